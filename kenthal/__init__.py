@@ -1,0 +1,1 @@
+"""Kenthal track-and-hold: measurement, search and trim."""

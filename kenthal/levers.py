@@ -1,0 +1,33 @@
+"""Lever polarities and dead zones of the Kenthal buffer"""
+
+from fractions import Fraction
+
+from .measure import LSB
+from .search import Levers
+
+# sine amplitude at full DAC span, in digitizer LSB
+AMPLITUDE = Fraction(3, 10) / Fraction(LSB)
+
+
+def cubic_for(hd3):
+    """Cubic coefficient per LSB squared that gives this third harmonic at full span."""
+    return 4 * Fraction(hd3) / AMPLITUDE ** 2
+
+
+def square_for(hd2):
+    """Square coefficient per LSB that gives this second harmonic at full span."""
+    return 2 * Fraction(hd2) / AMPLITUDE
+
+
+# Polarities from the buffer_dc bench. Each dead zone is wider than half of what one floor
+# step moves its estimate at the most sensitive corner (ff_hot), and lies far inside its row.
+LEVERS = Levers(
+    gain_polarity=1,
+    offset_polarity=1,
+    odd_polarity=-1,
+    even_polarity=-1,
+    gain_zone=Fraction(3, 10000),
+    offset_zone=Fraction(3),
+    odd_zone=cubic_for(Fraction(12, 10**6)),
+    even_zone=square_for(Fraction(10, 10**6)),
+)

@@ -1,0 +1,17 @@
+"""ngspice session set-up"""
+
+import pytest
+
+from kenthal import ngspice
+
+
+def test_session_needs_the_start_up_file(monkeypatch, tmp_path):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.Session()
+
+
+def test_error_lines_are_recognised():
+    assert ngspice._ERROR.search("stderr Error: unknown subckt: xbuffer")
+    assert ngspice._ERROR.search("stderr doAnalyses: TRAN:  Timestep too small")
+    assert not ngspice._ERROR.search("stdout vh = 7.2e-01")

@@ -1,0 +1,73 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vbm}
+C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vbx}
+C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=vdd}
+C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=vss}
+T {Beta multiplier. MB is K times MA, RB rppd of the load width, so gm of a device at MA's} 0 -300 0 0 0.2 0.2 {}
+T {current density is fixed by 1/RB and gm R of the pair holds over corners.} 0 -275 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -150 0 0 {name=MP1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 -120 0 0 {name=l1 lab=pg}
+C {devices/lab_pin.sym} 80 -150 0 0 {name=l2 lab=pg}
+C {devices/lab_pin.sym} 120 -180 0 0 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} 120 -150 0 0 {name=l4 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -150 0 0 {name=MP2 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -120 0 0 {name=l5 lab=vn}
+C {devices/lab_pin.sym} 380 -150 0 0 {name=l6 lab=pg}
+C {devices/lab_pin.sym} 420 -180 0 0 {name=l7 lab=vdd}
+C {devices/lab_pin.sym} 420 -150 0 0 {name=l8 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MA l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l9 lab=vn}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=vn}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MB l=0.26u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 -30 0 0 {name=l13 lab=pg}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l14 lab=vn}
+C {devices/lab_pin.sym} 120 30 0 0 {name=l15 lab=sb}
+C {devices/lab_pin.sym} 120 0 0 0 {name=l16 lab=vss}
+C {sg13g2_pr/rppd.sym} 120 120 0 0 {name=RB w=2.0e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 120 90 0 0 {name=l17 lab=sb}
+C {devices/lab_pin.sym} 120 150 0 0 {name=l18 lab=vss}
+T {Diodes of the tail type and length, for 1.34 mA main tails and 0.16 mA cross tails at tt} 600 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -150 0 0 {name=MP3 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 -120 0 0 {name=l19 lab=vbm}
+C {devices/lab_pin.sym} 680 -150 0 0 {name=l20 lab=pg}
+C {devices/lab_pin.sym} 720 -180 0 0 {name=l21 lab=vdd}
+C {devices/lab_pin.sym} 720 -150 0 0 {name=l22 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MDM l=2.0u w=51.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 -30 0 0 {name=l23 lab=vbm}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l24 lab=vbm}
+C {devices/lab_pin.sym} 720 30 0 0 {name=l25 lab=vss}
+C {devices/lab_pin.sym} 720 0 0 0 {name=l26 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -150 0 0 {name=MP4 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -120 0 0 {name=l27 lab=vbx}
+C {devices/lab_pin.sym} 980 -150 0 0 {name=l28 lab=pg}
+C {devices/lab_pin.sym} 1020 -180 0 0 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} 1020 -150 0 0 {name=l30 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MDX l=1.0u w=19u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l31 lab=vbx}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l32 lab=vbx}
+C {devices/lab_pin.sym} 1020 30 0 0 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l34 lab=vss}
+T {Start-up: a weak long PMOS lifts st while vn is low, and MS3 then pulls current} 0 200 0 0 0.2 0.2 {}
+T {out of pg. Once vn rises MS2 grounds st and MS3 is off.} 0 225 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 350 0 0 {name=MS1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 380 0 0 {name=l35 lab=st}
+C {devices/lab_pin.sym} 80 350 0 0 {name=l36 lab=vss}
+C {devices/lab_pin.sym} 120 320 0 0 {name=l37 lab=vdd}
+C {devices/lab_pin.sym} 120 350 0 0 {name=l38 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 350 0 0 {name=MS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 320 0 0 {name=l39 lab=st}
+C {devices/lab_pin.sym} 380 350 0 0 {name=l40 lab=vn}
+C {devices/lab_pin.sym} 420 380 0 0 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 420 350 0 0 {name=l42 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 350 0 0 {name=MS3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 320 0 0 {name=l43 lab=pg}
+C {devices/lab_pin.sym} 680 350 0 0 {name=l44 lab=st}
+C {devices/lab_pin.sym} 720 380 0 0 {name=l45 lab=vn}
+C {devices/lab_pin.sym} 720 350 0 0 {name=l46 lab=vss}
