@@ -1,16 +1,9 @@
-* boot_switch bench: clock_buffer driving two boot_switch cells (Kenthal sampler)
-* Each side: source -> 50 ohm -> boot_switch -> 0.5 pF cap_cmim hold cap + 80 fF buffer-like load.
-* Clock: 50 ohm source, 30 ps edges, 500 MHz, high = track, falling edge samples.
-* Run 1 (xcb, xsp, xsn): 5 cycles; inp 0.70 -> 1.00 -> 0.70 -> 0.85, inn mirrored, so both
-*   extremes meet both clock edges (stress), a 0.3 V step is tracked for 1 ns (track error),
-*   and a mid-range sample gives the pedestal and the gate fall time.
-* Run 2 (xcbr, xrp, xrn): clock held high (track), inputs ramp slowly 0.69 -> 1.01 V with
-*   200 uA drawn from the hold node; Ron = (v(in) - v(out)) / i(switch).
+* boot_switch bench
 
 vdd vdd 0 {vdd}
 vcal cal 0 0
 
-* ---- run 1
+* edges and stress: both input extremes meet both clock edges, then a tracked 0.3 V step
 vclk clks 0 pulse(0 {vdd} 1000p 30p 30p 970p 2000p)
 rclk clks clk 50
 xcb clk cal trk trkb vdd 0 clock_buffer
@@ -21,12 +14,12 @@ rsn srcn inn 50
 xsp inp outp trk trkb vdd 0 boot_switch
 xsn inn outn trk trkb vdd 0 boot_switch
 * hold capacitor Cs (top level owns it) and the buffer's input pair
-xcsp outp 0 cap_cmim w=18.2u l=18.2u
-xcsn outn 0 cap_cmim w=18.2u l=18.2u
-clp outp 0 80f
-cln outn 0 80f
+xcsp outp 0 cap_cmim w=20.5u l=20.5u
+xcsn outn 0 cap_cmim w=20.5u l=20.5u
+xcip outp 0 cap_cmim w=9u l=9u
+xcin outn 0 cap_cmim w=9u l=9u
 
-* ---- run 2 (Ron)
+* on-resistance: clock held in track, slow input ramp, 200 uA drawn from the hold node
 vclkr clkrs 0 pwl(0 0 1000p 0 1030p {vdd})
 rclkr clkrs clkr 50
 xcbr clkr cal trkr trkbr vdd 0 clock_buffer
@@ -38,10 +31,10 @@ xrp inrp outrp trkr trkbr vdd 0 boot_switch
 xrn inrn outrn trkr trkbr vdd 0 boot_switch
 vmp outrp outrpc 0
 vmn outrn outrnc 0
-xcsrp outrpc 0 cap_cmim w=18.2u l=18.2u
-xcsrn outrnc 0 cap_cmim w=18.2u l=18.2u
-clrp outrpc 0 80f
-clrn outrnc 0 80f
+xcsrp outrpc 0 cap_cmim w=20.5u l=20.5u
+xcsrn outrnc 0 cap_cmim w=20.5u l=20.5u
+xclrp outrpc 0 cap_cmim w=9u l=9u
+xclrn outrnc 0 cap_cmim w=9u l=9u
 ilrp outrpc 0 200u
 ilrn outrnc 0 200u
 
@@ -245,10 +238,10 @@ if s_xsp_Mdis > smax
   let smax = s_xsp_Mdis
 end
 echo stress of xsp_Mdis: $&s_xsp_Mdis
-let vgs_ = v(xsp.cbg)-v(vdd)
-let vgd_ = v(xsp.cbg)-v(xsp.mid)
+let vgs_ = v(trkb)-v(vdd)
+let vgd_ = v(trkb)-v(xsp.mid)
 let vds_ = v(xsp.mid)-v(vdd)
-let vgb_ = v(xsp.cbg)-v(vdd)
+let vgb_ = v(trkb)-v(vdd)
 let off_ = (vgs_ gt -0.3) and (vgd_ gt -0.3)
 let m_ = win*abs(vgs_)
 let m_ = m_ + (win*abs(vgd_) gt m_)*(win*abs(vgd_) - m_)
@@ -441,10 +434,10 @@ if s_xsn_Mdis > smax
   let smax = s_xsn_Mdis
 end
 echo stress of xsn_Mdis: $&s_xsn_Mdis
-let vgs_ = v(xsn.cbg)-v(vdd)
-let vgd_ = v(xsn.cbg)-v(xsn.mid)
+let vgs_ = v(trkb)-v(vdd)
+let vgd_ = v(trkb)-v(xsn.mid)
 let vds_ = v(xsn.mid)-v(vdd)
-let vgb_ = v(xsn.cbg)-v(vdd)
+let vgb_ = v(trkb)-v(vdd)
 let off_ = (vgs_ gt -0.3) and (vgd_ gt -0.3)
 let m_ = win*abs(vgs_)
 let m_ = m_ + (win*abs(vgd_) gt m_)*(win*abs(vgd_) - m_)

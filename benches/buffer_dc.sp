@@ -66,37 +66,59 @@ let pi2 = 2*3.14159265358979
 
 * run the mid-code sweeps, then each lever step
 * case 0 mid-code, 1 p1 and p2 +1, 2 p1 +1, 3 p3 and p4 +8, 4 p4 +8 and p3 -8
-foreach case 0 1 2 3 4
-  if $case = 0
-    alterparam p1=128
-    alterparam p2=128
-    alterparam p3=128
-    alterparam p4=128
-  end
+* cases 5 to 7 and 8 to 10 repeat 0, 3 and 1 with p3 and p4 near the ends of their range
+foreach case 0 1 2 3 4 5 6 7 8 9 10
+  let code1 = 128
+  let code2 = 128
+  let code3 = 128
+  let code4 = 128
   if $case = 1
-    alterparam p1=129
-    alterparam p2=129
-    alterparam p3=128
-    alterparam p4=128
+    let code1 = 129
+    let code2 = 129
   end
   if $case = 2
-    alterparam p1=129
-    alterparam p2=128
-    alterparam p3=128
-    alterparam p4=128
+    let code1 = 129
   end
   if $case = 3
-    alterparam p1=128
-    alterparam p2=128
-    alterparam p3=136
-    alterparam p4=136
+    let code3 = 136
+    let code4 = 136
   end
   if $case = 4
-    alterparam p1=128
-    alterparam p2=128
-    alterparam p3=120
-    alterparam p4=136
+    let code3 = 120
+    let code4 = 136
   end
+  if $case = 5
+    let code3 = 16
+    let code4 = 16
+  end
+  if $case = 6
+    let code3 = 24
+    let code4 = 24
+  end
+  if $case = 7
+    let code1 = 129
+    let code2 = 129
+    let code3 = 16
+    let code4 = 16
+  end
+  if $case = 8
+    let code3 = 232
+    let code4 = 232
+  end
+  if $case = 9
+    let code3 = 240
+    let code4 = 240
+  end
+  if $case = 10
+    let code1 = 129
+    let code2 = 129
+    let code3 = 232
+    let code4 = 232
+  end
+  alterparam p1=$&code1
+  alterparam p2=$&code2
+  alterparam p3=$&code3
+  alterparam p4=$&code4
   reset
 
   * fit a line through the 64 levels of the ramp
@@ -160,6 +182,21 @@ let hd3_sum8_dbc = 20*log10(abs($h3_3))
 let hd2_diff16_dbc = 20*log10(abs($h2_4))
 print dgain_lsb_pct doffset_lsb_mv dh3_sum_lsb_ppm dh2_sum_lsb_ppm dgain_sum_lsb_pct
 print dh3_diff_lsb_ppm dh2_diff_lsb_ppm doffset_diff_lsb_mv hd3_sum8_dbc hd2_diff16_dbc
+
+* report the odd lever at constant gain, mid-code and near both ends of p3 + p4
+* The gain lever steps p1 and p2 together, the odd lever p3 + p4 by one, as in the figures above.
+let dh3_lsb_ppm = 1e6*($h3_1 - $h3_0)
+let odd_gain_ratio = dgain_sum_lsb_pct/dgain_lsb_pct
+let odd_lever_ppm = dh3_sum_lsb_ppm - dh3_lsb_ppm*odd_gain_ratio
+let dgain_low = ($gain6 - $gain5)/$gain5/16
+let dh3_low = 1e6*($h3_6 - $h3_5)/16
+let odd_lever_low_ppm = dh3_low - 1e6*($h3_7 - $h3_5)*dgain_low/(($gain7 - $gain5)/$gain5)
+let dgain_high = ($gain9 - $gain8)/$gain8/16
+let dh3_high = 1e6*($h3_9 - $h3_8)/16
+let odd_lever_high_ppm = dh3_high - 1e6*($h3_10 - $h3_8)*dgain_high/(($gain10 - $gain8)/$gain8)
+let h3_low_ppm = 1e6*$h3_5
+let h3_high_ppm = 1e6*$h3_8
+print dh3_lsb_ppm odd_gain_ratio odd_lever_ppm odd_lever_low_ppm odd_lever_high_ppm h3_low_ppm h3_high_ppm
 
 * check headroom at both input extremes
 let margin = 10

@@ -1,4 +1,4 @@
-* bypass bench: DAC level x at the output pins against the DAC outputs, with the disabled buffer on the pins
+* bypass bench
 .option reltol=1e-4 vntol=1e-9 abstol=1e-15 method=gear
 
 vdd vdd 0 {vdd}

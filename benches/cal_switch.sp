@@ -1,9 +1,4 @@
-* cal_switch bench: DAC levels through 60 kohm to the transmission gates (Kenthal sampler)
-* ron_cal_ohm : cal = 1, bypass = 0; DC sweep of the DAC level 0.70 .. 1.00 V with 1 uA drawn
-*               from each hold node; Ron = (v(dac pin) - v(hold)) / 1 uA, largest of both sides
-* hold_pull_mv: cal = 1, bypass = 1 (gates open, pull-downs on), DAC at 1.00 V; hold level
-* cin_off_ff  : cal = 0, bypass = 0 (normal sampling: switch off); AC on the hold node at
-*               0.70 and 1.00 V, C = Im(I) / (2 pi f V): junctions plus overlaps of the cell
+* cal_switch bench
 
 vdd vdd 0 {vdd}
 vcal cal 0 {vdd}
@@ -14,8 +9,8 @@ rdp dps dacp 60k
 rdn dns dacn 60k
 xdut dacp dacn holdp holdn cal bypass vdd 0 cal_switch
 * hold capacitor Cs of the top level and the buffer's input pair
-xcsp holdp 0 cap_cmim w=18.2u l=18.2u
-xcsn holdn 0 cap_cmim w=18.2u l=18.2u
+xcsp holdp 0 cap_cmim w=20.5u l=20.5u
+xcsn holdn 0 cap_cmim w=20.5u l=20.5u
 ihp holdp 0 1u
 ihn holdn 0 1u
 

@@ -1,10 +1,4 @@
-* test_dac bench: every code by DC operating point, span error, INL, string current, one-code settling
-* Run with signoff sim (it supplies models, corner, cells). By hand: netlist with xschem --tcl 'set top_is_subckt 1' and use the kit osdi .spiceinit; the .lib lines are tt.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.param vdd=1.2
-* microvolt levels: tight absolute tolerances (checked: reltol 1e-6 moves no figure by more than 1e-9)
+* test_dac bench
 .option reltol=1e-4 vntol=1e-9 abstol=1e-15 method=gear
 
 vdd vdd 0 {vdd}

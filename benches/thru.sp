@@ -18,7 +18,7 @@ rinp sinp inp 50
 rinn sinn inn 50
 
 * clock through 50 ohm with 30 ps edges, high is track
-vclk sclk 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
+vclk sclk 0 pulse({vdd} 0 {period/2} {edge} {edge} {period/2-edge} {period})
 rclk sclk clk 50
 
 * normal mode

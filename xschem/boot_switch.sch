@@ -11,92 +11,93 @@ C {devices/ipin.sym} -200 120 0 0 {name=p4 lab=trkb}
 C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=vss}
 T {boot_switch: bootstrapped NMOS sampling switch (Abo-Gray style)} -200 -120 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Msw l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Msw l=0.13u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 2 0 {name=l_220_-30 lab=out}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l_180_0 lab=g}
 C {devices/lab_pin.sym} 220 30 2 0 {name=l_220_30 lab=in}
 C {devices/lab_pin.sym} 220 0 2 0 {name=l_220_0 lab=vss}
-T {Msw: main switch: Ron < 160 ohm at ss_cold, 0.70-1.00 V} 140 50 0 0 0.18 0.18 {}
+T {Msw: main switch: tau of (Ron + 50 ohm) x 0.8 pF settles a 0.3 V step to 1 mV in the ss_cold track phase} 140 50 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=Min l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 640 -30 2 0 {name=l_640_-30 lab=in}
 C {devices/lab_pin.sym} 600 0 0 0 {name=l_600_0 lab=g}
 C {devices/lab_pin.sym} 640 30 2 0 {name=l_640_30 lab=cb}
 C {devices/lab_pin.sym} 640 0 2 0 {name=l_640_0 lab=vss}
 T {Min: puts the boot cap bottom plate on the input in track} 560 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=Mcb l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=Mcb l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -30 2 0 {name=l_1060_-30 lab=cb}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l_1020_0 lab=cbg}
 C {devices/lab_pin.sym} 1060 30 2 0 {name=l_1060_30 lab=vss}
 C {devices/lab_pin.sym} 1060 0 2 0 {name=l_1060_0 lab=vss}
-T {Mcb: grounds the bottom plate in hold} 980 50 0 0 0.18 0.18 {}
+T {Mcb: grounds the bottom plate in hold; wide so the gate charge drawn through Cb at the start of track leaves cb within 50 mV of vss} 980 50 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 0 0 0 {name=MB1n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -30 2 0 {name=l_1480_-30 lab=tn}
 C {devices/lab_pin.sym} 1440 0 0 0 {name=l_1440_0 lab=trkb}
 C {devices/lab_pin.sym} 1480 30 2 0 {name=l_1480_30 lab=vss}
 C {devices/lab_pin.sym} 1480 0 2 0 {name=l_1480_0 lab=vss}
-T {MB1n: local delay of trkb for Mcb: on ~20 ps after Mdis (less input kick), off ~20 ps after the boot loop closes (no bottom-plate undershoot)} 1400 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 260 0 0 {name=MB1p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MB1n: local delay of trkb for Mcb: on after Mdis (less input kick), off once g has taken its first charge from Cb (no bottom-plate undershoot)} 1400 50 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 260 0 0 {name=MB1p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 290 2 0 {name=l_220_290 lab=tn}
 C {devices/lab_pin.sym} 180 260 0 0 {name=l_180_260 lab=trkb}
 C {devices/lab_pin.sym} 220 230 2 0 {name=l_220_230 lab=vdd}
 C {devices/lab_pin.sym} 220 260 2 0 {name=l_220_260 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 260 0 0 {name=MB2n l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 260 0 0 {name=MB2n l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 640 230 2 0 {name=l_640_230 lab=cbg}
 C {devices/lab_pin.sym} 600 260 0 0 {name=l_600_260 lab=tn}
 C {devices/lab_pin.sym} 640 290 2 0 {name=l_640_290 lab=vss}
 C {devices/lab_pin.sym} 640 260 2 0 {name=l_640_260 lab=vss}
-T {MB2n: drives the 20u Mcb gate (~40 fF)} 560 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MB2p l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MB2n: drives the 32u Mcb gate; strong enough to hold cbg at vss while cb falls} 560 310 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MB2p l=0.13u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 290 2 0 {name=l_1060_290 lab=cbg}
 C {devices/lab_pin.sym} 1020 260 0 0 {name=l_1020_260 lab=tn}
 C {devices/lab_pin.sym} 1060 230 2 0 {name=l_1060_230 lab=vdd}
 C {devices/lab_pin.sym} 1060 260 2 0 {name=l_1060_260 lab=vdd}
+T {MB2p: holds cbg at vdd against the kick of tn rising} 980 310 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 260 0 0 {name=Mct l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 290 2 0 {name=l_1480_290 lab=ct}
 C {devices/lab_pin.sym} 1440 260 0 0 {name=l_1440_260 lab=g}
 C {devices/lab_pin.sym} 1480 230 2 0 {name=l_1480_230 lab=vdd}
 C {devices/lab_pin.sym} 1480 260 2 0 {name=l_1480_260 lab=ct}
 T {Mct: charges the top plate to vdd in hold; gate on g keeps Vgs <= vdd; n-well on ct} 1400 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 520 0 0 {name=Mtg l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 520 0 0 {name=Mtg l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 550 2 0 {name=l_220_550 lab=g}
 C {devices/lab_pin.sym} 180 520 0 0 {name=l_180_520 lab=x}
 C {devices/lab_pin.sym} 220 490 2 0 {name=l_220_490 lab=ct}
 C {devices/lab_pin.sym} 220 520 2 0 {name=l_220_520 lab=ct}
 T {Mtg: top plate to switch gate in track; n-well on ct} 140 570 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 520 0 0 {name=Mx l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 520 0 0 {name=Mx l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 640 550 2 0 {name=l_640_550 lab=x}
 C {devices/lab_pin.sym} 600 520 0 0 {name=l_600_520 lab=trk}
 C {devices/lab_pin.sym} 640 490 2 0 {name=l_640_490 lab=vdd}
 C {devices/lab_pin.sym} 640 520 2 0 {name=l_640_520 lab=vdd}
-T {Mx: holds Mtg off in hold} 560 570 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=Mxa l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Mx: holds Mtg off in hold; 3u so x reaches vdd before the discharge starts} 560 570 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=Mxa l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 490 2 0 {name=l_1060_490 lab=x}
 C {devices/lab_pin.sym} 1020 520 0 0 {name=l_1020_520 lab=trk}
 C {devices/lab_pin.sym} 1060 550 2 0 {name=l_1060_550 lab=cb}
 C {devices/lab_pin.sym} 1060 520 2 0 {name=l_1060_520 lab=vss}
 T {Mxa: starts Mtg at the track edge (cb still at 0)} 980 570 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 520 0 0 {name=Mcas l=0.13u w=36u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 520 0 0 {name=Mcas l=0.13u w=72u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 490 2 0 {name=l_1480_490 lab=g}
 C {devices/lab_pin.sym} 1440 520 0 0 {name=l_1440_520 lab=vdd}
 C {devices/lab_pin.sym} 1480 550 2 0 {name=l_1480_550 lab=mid}
 C {devices/lab_pin.sym} 1480 520 2 0 {name=l_1480_520 lab=vss}
-T {Mcas: cascode (gate at vdd): keeps Mdis under 1.32 V, DR10} 1400 570 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 780 0 0 {name=Mdis l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Mcas: cascode (gate at vdd): sets the discharge current, 3x Mdis so mid falls no faster than g, DR10} 1400 570 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 780 0 0 {name=Mdis l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 750 2 0 {name=l_220_750 lab=mid}
 C {devices/lab_pin.sym} 180 780 0 0 {name=l_180_780 lab=trkb}
 C {devices/lab_pin.sym} 220 810 2 0 {name=l_220_810 lab=vss}
 C {devices/lab_pin.sym} 220 780 2 0 {name=l_220_780 lab=vss}
-T {Mdis: discharges the gate at the sampling edge: < 40 ps fall} 140 830 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 780 0 0 {name=Mmid l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Mdis: discharges the gate at the sampling edge: < 40 ps fall at ss_cold} 140 830 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 780 0 0 {name=Mmid l=0.13u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 640 810 2 0 {name=l_640_810 lab=mid}
-C {devices/lab_pin.sym} 600 780 0 0 {name=l_600_780 lab=cbg}
+C {devices/lab_pin.sym} 600 780 0 0 {name=l_600_780 lab=trkb}
 C {devices/lab_pin.sym} 640 750 2 0 {name=l_640_750 lab=vdd}
 C {devices/lab_pin.sym} 640 780 2 0 {name=l_640_780 lab=vdd}
-T {Mmid: parks mid at vdd in track so Mcas sees g - vdd only; gate on the delayed trkb so mid is held while trkb rises (no overshoot above vdd)} 560 830 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 780 0 0 {name=Cb model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+T {Mmid: parks mid at vdd in track so Mcas sees g - vdd only; on trkb with Mdis, it also precharges g through Mcas at the start of track, off the boot cap} 560 830 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 780 0 0 {name=Cb model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 750 2 0 {name=l_1040_750 lab=ct}
 C {devices/lab_pin.sym} 1040 810 2 0 {name=l_1040_810 lab=cb}
-T {Cb: boot cap ~5x the gate-node load, so Vgs ~ 0.85 vdd} 980 830 0 0 0.18 0.18 {}
+T {Cb: boot cap (about 1 pF) several times the gate-node load, so Vgs ~ 0.82 vdd} 980 830 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cpara.sym} 1460 780 0 0 {name=CPg model=cparasitic C=4f spiceprefix=X}
 C {devices/lab_pin.sym} 1460 750 2 0 {name=l_1460_750 lab=g}
 C {devices/lab_pin.sym} 1460 810 2 0 {name=l_1460_810 lab=vss}

@@ -43,34 +43,34 @@ C {devices/lab_pin.sym} 640 290 2 0 {name=l_640_290 lab=a}
 C {devices/lab_pin.sym} 600 260 0 0 {name=l_600_260 lab=calb}
 C {devices/lab_pin.sym} 640 230 2 0 {name=l_640_230 lab=vdd}
 C {devices/lab_pin.sym} 640 260 2 0 {name=l_640_260 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MI1n l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MI1n l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 230 2 0 {name=l_1060_230 lab=trk}
 C {devices/lab_pin.sym} 1020 260 0 0 {name=l_1020_260 lab=a}
 C {devices/lab_pin.sym} 1060 290 2 0 {name=l_1060_290 lab=vss}
 C {devices/lab_pin.sym} 1060 260 2 0 {name=l_1060_260 lab=vss}
-T {MI1n: trk loads only Mx and Mxa gates of two switches (~10 fF)} 980 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 260 0 0 {name=MI1p l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MI1n: strong pull-down parks x early at the sampling edge; weak pull-up delays trk until trkb has fallen} 980 310 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 260 0 0 {name=MI1p l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 290 2 0 {name=l_1480_290 lab=trk}
 C {devices/lab_pin.sym} 1440 260 0 0 {name=l_1440_260 lab=a}
 C {devices/lab_pin.sym} 1480 230 2 0 {name=l_1480_230 lab=vdd}
 C {devices/lab_pin.sym} 1480 260 2 0 {name=l_1480_260 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 520 0 0 {name=MI2n l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 520 0 0 {name=MI2n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 490 2 0 {name=l_220_490 lab=b}
 C {devices/lab_pin.sym} 180 520 0 0 {name=l_180_520 lab=a}
 C {devices/lab_pin.sym} 220 550 2 0 {name=l_220_550 lab=vss}
 C {devices/lab_pin.sym} 220 520 2 0 {name=l_220_520 lab=vss}
-T {MI2n: trkb pre-driver, fan-out ~4 from the NAND} 140 570 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 520 0 0 {name=MI2p l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MI2n: trkb pre-driver; strong pull-up for an early trkb fall at the start of track} 140 570 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 520 0 0 {name=MI2p l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 640 550 2 0 {name=l_640_550 lab=b}
 C {devices/lab_pin.sym} 600 520 0 0 {name=l_600_520 lab=a}
 C {devices/lab_pin.sym} 640 490 2 0 {name=l_640_490 lab=vdd}
 C {devices/lab_pin.sym} 640 520 2 0 {name=l_640_520 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=MI3n l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=MI3n l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 490 2 0 {name=l_1060_490 lab=trkb}
 C {devices/lab_pin.sym} 1020 520 0 0 {name=l_1020_520 lab=b}
 C {devices/lab_pin.sym} 1060 550 2 0 {name=l_1060_550 lab=vss}
 C {devices/lab_pin.sym} 1060 520 2 0 {name=l_1060_520 lab=vss}
-T {MI3n: drives Mdis, Mmid and the Mcb buffer of two switches (~50 fF): sharp edges} 980 570 0 0 0.18 0.18 {}
+T {MI3n: drives Mdis, Mmid and the Mcb buffer of two switches (~90 fF); strong pull-down for the early fall} 980 570 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 520 0 0 {name=MI3p l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 550 2 0 {name=l_1480_550 lab=trkb}
 C {devices/lab_pin.sym} 1440 520 0 0 {name=l_1440_520 lab=b}
