@@ -6,7 +6,7 @@ CONFIG := signoff/kenthal.toml
 PYTHON ?= python3
 SIGNOFF_SIM := signoff sim $(CONFIG)
 
-.PHONY: all netlist typical test check corners clean
+.PHONY: all netlist typical test check corners plots clean
 
 all: typical
 
@@ -43,3 +43,7 @@ corners: netlist
 
 clean:
 	rm -rf build
+
+# datasheet plots from the runs of the main job
+plots:
+	$(PYTHON) -m kenthal.plots build/signoff doc

@@ -14,8 +14,8 @@ rsn srcn inn 50
 xsp inp outp trk trkb vdd 0 boot_switch
 xsn inn outn trk trkb vdd 0 boot_switch
 * hold capacitor Cs (top level owns it) and the buffer's input pair
-xcsp outp 0 cap_cmim w=20.5u l=20.5u
-xcsn outn 0 cap_cmim w=20.5u l=20.5u
+xcsp outp 0 cap_cmim w=21u l=21u
+xcsn outn 0 cap_cmim w=21u l=21u
 xcip outp 0 cap_cmim w=9u l=9u
 xcin outn 0 cap_cmim w=9u l=9u
 
@@ -31,8 +31,8 @@ xrp inrp outrp trkr trkbr vdd 0 boot_switch
 xrn inrn outrn trkr trkbr vdd 0 boot_switch
 vmp outrp outrpc 0
 vmn outrn outrnc 0
-xcsrp outrpc 0 cap_cmim w=20.5u l=20.5u
-xcsrn outrnc 0 cap_cmim w=20.5u l=20.5u
+xcsrp outrpc 0 cap_cmim w=21u l=21u
+xcsrn outrnc 0 cap_cmim w=21u l=21u
 xclrp outrpc 0 cap_cmim w=9u l=9u
 xclrn outrnc 0 cap_cmim w=9u l=9u
 ilrp outrpc 0 200u

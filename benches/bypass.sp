@@ -18,8 +18,8 @@ xdac refp refn en d0 d1 d2 d3 d4 d5 dacp dacn vdd 0 test_dac
 * cal_switch opens in bypass and pulls the hold nodes, with their hold capacitors, to vss
 vcal cal 0 {vdd}
 xcal dacp dacn holdp holdn cal bypass vdd 0 cal_switch
-xcsp holdp 0 cap_cmim w=20.5u l=20.5u
-xcsn holdn 0 cap_cmim w=20.5u l=20.5u
+xcsp holdp 0 cap_cmim w=21u l=21u
+xcsn holdn 0 cap_cmim w=21u l=21u
 xmux dacp dacn outp outn bypass off offb vdd 0 bypass_mux
 * the digitizer's 200 fF sampling load on each output pin (11.5 um square of cap_cmim)
 xlp outp 0 cap_cmim w=11.5u l=11.5u

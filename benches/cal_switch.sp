@@ -9,8 +9,8 @@ rdp dps dacp 60k
 rdn dns dacn 60k
 xdut dacp dacn holdp holdn cal bypass vdd 0 cal_switch
 * hold capacitor Cs of the top level and the buffer's input pair
-xcsp holdp 0 cap_cmim w=20.5u l=20.5u
-xcsn holdn 0 cap_cmim w=20.5u l=20.5u
+xcsp holdp 0 cap_cmim w=21u l=21u
+xcsn holdn 0 cap_cmim w=21u l=21u
 ihp holdp 0 1u
 ihn holdn 0 1u
 

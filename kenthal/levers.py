@@ -29,5 +29,5 @@ LEVERS = Levers(
     gain_zone=Fraction(3, 10000),
     offset_zone=Fraction(3),
     odd_zone=cubic_for(Fraction(12, 10**6)),
-    even_zone=square_for(Fraction(10, 10**6)),
+    even_zone=square_for(Fraction(20, 10**6)),
 )

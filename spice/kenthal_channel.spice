@@ -25,9 +25,9 @@ xclock clk cal trk trkb vdd vss clock_buffer
 xswitchp inp holdp trk trkb vdd vss boot_switch
 xswitchn inn holdn trk trkb vdd vss boot_switch
 
-* hold capacitors, 630 fF each: 5 times the 120 fF buffer input, over 400 fF for kT/C
-xholdp holdp vss cap_cmim w=20.5e-6 l=20.5e-6 m=1
-xholdn holdn vss cap_cmim w=20.5e-6 l=20.5e-6 m=1
+* hold capacitors, 660 fF each: 5 times the 130 fF buffer input, over 400 fF for kT/C
+xholdp holdp vss cap_cmim w=21e-6 l=21e-6 m=1
+xholdn holdn vss cap_cmim w=21e-6 l=21e-6 m=1
 
 * feedthrough dummies: the main switch device, crossed and held off
 xdummyp inp vss holdn vss sg13_lv_nmos w=20u l=0.13u ng=10 m=1

@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 120 0 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/rppd.sym} 120 120 0 0 {name=RB w=2.0e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 120 90 0 0 {name=l17 lab=sb}
 C {devices/lab_pin.sym} 120 150 0 0 {name=l18 lab=vss}
-T {Diodes of the tail type and length, for 1.34 mA main tails and 0.16 mA cross tails at tt} 600 -300 0 0 0.2 0.2 {}
+T {Diodes of the tail type and length, for 1.34 mA main tails and 0.16 mA cross tails at tt. MDX has 1.5 um fingers like the cross tails' fixed devices.} 600 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -150 0 0 {name=MP3 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -120 0 0 {name=l19 lab=vbm}
 C {devices/lab_pin.sym} 680 -150 0 0 {name=l20 lab=pg}
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 1020 -120 0 0 {name=l27 lab=vbx}
 C {devices/lab_pin.sym} 980 -150 0 0 {name=l28 lab=pg}
 C {devices/lab_pin.sym} 1020 -180 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 1020 -150 0 0 {name=l30 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MDX l=1.0u w=19u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MDX l=2.0u w=62u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l31 lab=vbx}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l32 lab=vbx}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l33 lab=vss}

@@ -19,8 +19,8 @@ C {devices/iopin.sym} -400 440 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} -400 480 0 0 {name=p13 lab=vss}
 T {Instance parameters: unit_width and length (um), fixed_units and fixed_fingers. The main tails} 0 -310 0 0 0.2 0.2 {}
 T {use the defaults (1 x 2 um units, 1020 fixed, so the 255 LSB span 25% of the fixed current).} 0 -285 0 0 0.2 0.2 {}
-T {The cross tails use 0.4 x 1 um units and 128 fixed, so the code moves their current from 0.5} 0 -260 0 0 0.2 0.2 {}
-T {to 1.5 times mid-code. Long units keep the current from following the pair's source node.} 0 -235 0 0 0.2 0.2 {}
+T {The cross tails use 0.15 x 2 um units and 1530 fixed in 1.5 um fingers, so one LSB is a small step} 0 -260 0 0 0.2 0.2 {}
+T {of the cross current. Long units keep the current from following the pair's source node.} 0 -235 0 0 0.2 0.2 {}
 T {One device per bit, w and ng scaled by 2^k, so each bit draws its own mismatch. No switch in d.} 0 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MENP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l1 lab=enb}
