@@ -44,6 +44,6 @@ corners: netlist
 clean:
 	rm -rf build
 
-# datasheet plots from the runs of the main job
+# datasheet plots from the runs of signoff run
 plots:
-	$(PYTHON) -m kenthal.plots build/signoff doc
+	$(PYTHON) -m kenthal.plots build/signoff/kenthal/spec doc

@@ -5,7 +5,7 @@ Each entry is a failure met while the channel was designed, with its cause and i
 
 Buffer linearity of the first cut
 ---------------------------------
-The first buffer reached −46.5 dBc of static HD3 at tt. With unity gain and resistor loads the pair current is modulated by the output swing over the load drop (about 0.62 at a 0.24 V drop), and its cubic term scales with that ratio squared. The cross pair sat in weak inversion and switched fully over the input range, so it subtracted a square wave. The cross pair was moved to strong inversion (10/0.4 µm), where its cubic term falls as its tail current rises, and the static HD3 at tt fell to −68 dBc.
+The first buffer reached −46.5 dBc of static HD3 at tt. With unity gain and resistor loads the pair current is modulated by the output swing over the load drop (about 0.62 at a 0.24 V drop), and its cubic term scales with that ratio squared. The cross pair sat in weak inversion and switched fully over the input range, so it subtracted a square wave. The cross pair was given a cubic term that cancels the main pair's over the input range (see the odd lever below), and the static HD3 at tt fell to −75 dBc.
 
 Tail current spread over corners
 --------------------------------
@@ -29,7 +29,7 @@ With steps floored at 1 LSB, each floor step moves p1 or p2 by 2 LSB, and a gain
 
 Odd lever parallel to the gain lever
 ------------------------------------
-One LSB of p3 + p4 moved the gain by −0.028% and h3 by −10 ppm, while one LSB of p1 + p2 moved the gain by +0.025% and h3 by about +8 ppm through the load drop. With the gain held by p1 + p2, the odd lever was left with about −1 ppm per LSB, and on the trim bench the codes ran to the rails. This is open, and the buffer is being reworked so that the cross pair's tail moves its cubic term at constant gain.
+One LSB of p3 + p4 moved the gain by −0.028% and h3 by −10 ppm, while one LSB of p1 + p2 moved the gain by +0.025% and h3 by about +8 ppm through the load drop. With the gain held by p1 + p2, the odd lever was left with about −1 ppm per LSB, and on the trim bench at tt the codes ran to the rails. The cross pair is now 40/0.26 µm near weak inversion with its own Rx (gm·Rx/2 near 1), and its tails have the main tails' length with a fixed part of 1530 units. One LSB of p3 + p4 now moves the gain by −0.006% and h3 by −8 ppm, the lever at constant gain is −5 to −6 ppm per LSB over the whole code range at tt, and the search at tt settles within 10 iterations. At ss_cold the lever is still under 1 ppm per LSB and changes sign, and at ff_hot its range does not reach the untrimmed h3, which is open.
 
 Boot switch stress and speed
 ----------------------------
@@ -38,3 +38,11 @@ The first boot switch reached 1.345 V across Mcb at ff_hot and a 45 ps gate fall
 KLU and the compiled models
 ---------------------------
 ngspice's KLU solver reports a singular matrix on the noise nodes of the PDK's compiled MOS models in a DC sweep. The default sparse solver is used.
+
+Gain mismatch beyond the gain lever
+-----------------------------------
+At tt, two of the eight fixed-seed mismatch samples start with gain errors of +5.0% and −2.8%, beyond the ±3.2% that p1 + p2 can reach, so their gain codes pin at a rail. The gain is set by the ratio of the loads to Rs, and both are small rppd resistors (2 × 1 µm and 2 × 0.81 µm) whose mismatch is large. This is open. The resistors need several times their area at the same value, with the bias resistor widened alike so that gm·R keeps tracking.
+
+Bypass level at ff_hot
+----------------------
+At ff_hot the DAC span read through the bypass is 0.599 V, 0.11% short of the DAC's own span, although the hold nodes are pulled to vss in bypass. The disabled buffer still leaks onto its outputs, and the leakage depends on the output level, so it compresses x. The search trims y to this x, which leaves the gain 0.1% off at that corner. This is open.

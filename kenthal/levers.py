@@ -20,7 +20,7 @@ def square_for(hd2):
 
 
 # Polarities from the buffer_dc bench. Each dead zone is wider than half of what one floor
-# step moves its estimate at the most sensitive corner (ff_hot), and lies far inside its row.
+# step moves its estimate at the most sensitive corner, and lies far inside its row.
 LEVERS = Levers(
     gain_polarity=1,
     offset_polarity=1,

@@ -58,9 +58,10 @@ def trajectory(log, title, output):
 
 def main(folder, output):
     folder, output = Path(folder), Path(output)
-    spectrum(folder / "kenthal.sim.thru/spec/thru/tt/thru.txt", "Thru at reset codes, tt", output / "thru_spectrum_tt.png")
-    spectrum(folder / "kenthal.sim.sfdr/spec/sfdr/tt/thru.txt", "Thru after trim, tt", output / "sfdr_spectrum_tt.png")
-    trajectory(folder / "kenthal.sim.trim/spec/trim/tt/command.log", "Search on transistors, tt", output / "trim_codes_tt.png")
+    spectrum(folder / "thru/tt/thru.txt", "Thru at reset codes, tt", output / "thru_spectrum_tt.png")
+    spectrum(folder / "sfdr/tt/thru.txt", "Thru after trim, tt", output / "sfdr_spectrum_tt.png")
+    trajectory(folder / "sfdr/tt/command.log", "Search on transistors, tt", output / "trim_codes_tt.png")
+    trajectory(folder / "trim/tt_sample_1/command.log", "Search on transistors, tt, mismatch sample 1", output / "trim_codes_tt_sample_1.png")
 
 
 if __name__ == "__main__":

@@ -3,10 +3,9 @@
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
-from . import channel, measure, ngspice, thru, trim
+from . import channel, command, ngspice, thru, trim
 
 DECK = channel.ROOT / "benches/thru.sp"
 
@@ -45,8 +44,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasurementError, ngspice.SimulationError, ValueError, KeyError) as error:
-        print(f"sfdr failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command.run(main, "sfdr")

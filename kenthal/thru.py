@@ -1,12 +1,11 @@
 """Held samples, spectrum and supply power of a thru transient"""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import command, measure
 
 PERIOD = 2e-9
 SAMPLES = 64
@@ -62,8 +61,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasurementError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command.run(main, "thru")

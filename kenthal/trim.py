@@ -1,11 +1,10 @@
 """Trim bench: search on transistors, then the self-measurement at the converged codes"""
 
 import os
-import sys
 import time
 from pathlib import Path
 
-from . import channel, measure, ngspice, search
+from . import channel, command, measure, search
 from .levers import LEVERS
 
 
@@ -59,8 +58,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasurementError, ngspice.SimulationError, ValueError, KeyError) as error:
-        print(f"trim failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command.run(main, "trim")

@@ -110,3 +110,4 @@ C {devices/lab_pin.sym} 1400 1030 0 0 {name=l70 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1500 1000 0 0 {name=Csw model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 1500 970 0 0 {name=l71 lab=sw}
 C {devices/lab_pin.sym} 1500 1030 0 0 {name=l72 lab=vss}
+T {Written by xschem/draw_dac.py. Change the script and run it, not this file.} -600 -460 0 0 0.4 0.4 {}

@@ -1,0 +1,40 @@
+"""Deck lines of the DC benches"""
+
+import math
+import re
+
+from kenthal import channel
+
+
+def test_code_sources_set_the_right_bits():
+    lines = channel.code_sources([128, 1, 255, 0], 1.2)
+    high = {line.split()[0] for line in lines if line.split()[-1] == "1.2"}
+    assert high == {"vp1_7", "vp2_0", *{f"vp3_{bit}" for bit in range(8)}}
+    assert len(lines) == 32
+
+
+def test_dac_bits_follow_the_swept_index():
+    lines = [line for line in channel.path_bench(1.2) if line.startswith("bdac")]
+    assert len(lines) == 6
+    for index in (0, 1, 21, 42, 63):
+        for line in lines:
+            bit = int(re.match(r"bdac(\d)", line)[1])
+            expression = line.split("v=", 1)[1].replace("v(index)", str(float(index)))
+            volts = eval(expression, {"floor": math.floor})
+            assert volts == (1.2 if index >> bit & 1 else 0)
+
+
+def test_buffer_bench_holds_the_recorded_levels():
+    levels = ([0.7 + code * 0.3 / 63 for code in range(64)], [1.0 - code * 0.3 / 63 for code in range(64)])
+    lines = channel.buffer_bench(1.2, levels)
+    table = next(line for line in lines if line.startswith("bholdp"))
+    assert "63, 1.000000000" in table and "0, 0.700000000" in table
+    assert lines.index(next(line for line in lines if line.startswith("xbias"))) < lines.index(
+        next(line for line in lines if line.startswith("xbuffer")))
+
+
+def test_channel_instantiates_bias_and_buffer_first():
+    # the buffer deck draws the same mismatch sample only while this order holds
+    text = (channel.ROOT / "spice/kenthal_channel.spice").read_text()
+    instances = [line.split()[0] for line in text.splitlines() if line.lower().startswith("x")]
+    assert instances[:2] == ["xbias", "xbuffer"]

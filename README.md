@@ -4,7 +4,7 @@ Kenthal is one channel of the track-and-hold front end of a time-interleaved ADC
 
 ```
  inp/inn ─► boot_switch ×2 ─► hold ─► buffer + 4 tail arrays ──────────────► outp/outn (200 fF each)
-                 ▲           630 fF ▲               ▲ vbm, vbx                  ▲
+                 ▲           660 fF ▲               ▲ vbm, vbx                  ▲
  clk ─► clock_buffer          cal_switch ◄─ test_dac ┼──────── bypass_mux ──────┘
                                                 ▲    │
                                    refp/refn ───┘   bias (constant gm)
@@ -13,7 +13,33 @@ Kenthal is one channel of the track-and-hold front end of a time-interleaved ADC
 
 ## Results
 
-RESULTS_TABLE
+The figures below are schematic-level ngspice simulations with the PDK's junction areas and cparasitic wire loads, from `signoff run signoff/kenthal.toml` on this version (42 minutes on 8 cores). Each cell gives the worst value at that corner, over eight fixed-seed mismatch samples where the row has them. No block is drawn yet, so no figure comes from an extracted layout, and no model exists yet.
+
+| Row | Limit | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|
+| channel_typ | ≥ 45 | 62.66 | – | – | dB |
+| channel | ≥ 40 | 62.66 | 38.77 | 52.03 | dB |
+| bias_startup | ≤ 5 | 0 | 0 | 0 | us |
+| sfdr_trimmed | ≥ 50 | 63.09 | 38.62 | 59.59 | dB |
+| sfdr_trimmed_typ | ≥ 58 | 63.09 | – | – | dB |
+| gain_error_trimmed | ≤ 0.1 | 2.213 (8 samples) | 2.153 (8 samples) | 3.233 (8 samples) | % |
+| offset_trimmed | ≤ 0.8 | 4.203 (8 samples) | 5.185 (8 samples) | 7.519 (8 samples) | mV |
+| power | ≤ 10 | 4.739 | – | – | mW |
+| search_converges | ≤ 48 | 96 (8 samples) | 10 (8 samples) | 11 (8 samples) |  |
+| buffer_headroom | ≥ 40 | 61.82 | 63.59 | 37.09 | mV |
+| buffer_output_common_mode | ≥ 0.9 | 0.9008 | 0.9101 | 0.8461 | V |
+| buffer_input_capacitance | ≤ 132 | 125.2 | 121.6 | 130.1 | fF |
+| buffer_time_constant | ≤ 115 | 28.84 | 38.56 | 20.92 | ps |
+| bypass_level | ≤ 30 | 13.77 | 0.7317 | 74.34 | uV |
+| gain_before_trim | ≤ 3 | 4.999 (8 samples) | 5.157 (8 samples) | 4.521 (8 samples) | % |
+| dac_span | ≤ 0.02 | 0.02244 (8 samples) | 0.004595 (8 samples) | 0.1134 (8 samples) | % |
+| dac_settling | ≤ 1000 | 561.8 | 668.2 | 451.9 | ns |
+| switch_on_resistance | ≤ 160 | 46.82 | 58.81 | 41.8 | ohm |
+| switch_stress | ≤ 1.32 | 1.391 | 1.443 | 1.337 | V |
+| switch_edge | ≤ 40 | 32.55 | 39.29 | 30.17 | ps |
+| cal_switch_off_capacitance | ≤ 12.6 | 3.573 | 3.659 | 3.5 | fF |
+
+At typical the channel does its job. Before trim the thru run reaches 62.7 dB SFDR near Nyquist (HD3 −74.6 dBc), after trim 63.1 dB, and the channel draws 4.74 mW with the DAC off. With nominal devices the search settles within 10 iterations, and the self-measurement at the converged codes gives a gain error of −0.008% and an offset under 1 µV. Six of the eight mismatch samples at tt trim to within 0.044% and 0.092 mV. The other two start with gain errors of −2.8% and +5.0%, beyond the reach of p1 + p2, and their codes pin at a rail. The rows that are not met are listed with their causes in `signoff/pending`, and the design failures met on the way are in `doc/design_failures.rst`.
 
 ## Set-up
 
@@ -27,3 +53,17 @@ Two commands do all the set-up on a fresh machine:
 | `make check` | Runs the tests (`python3 -m pytest -q tests`) and `signoff run` on every configuration in `signoff/` |
 
 `bash .ci/run` installs the Python packages and runs `make check`, as CI does.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | Leaf cells and their symbols. `draw_dac.py` writes the test DAC and bypass schematics |
+| spice/ | The top level `kenthal_channel` |
+| benches/ | ngspice decks of the block and channel benches |
+| kenthal/ | Digitizer, estimates, search, trim and SFDR benches, spectra and plots |
+| signoff/ | The configuration, the copy of the locked limits and the pending list |
+| tests/ | Tests of the measurement and search code |
+| doc/ | Datasheet, design review, design failures and plots |
+
+Longer runs are make targets: `make corners` runs every deck bench at the three corners without mismatch, and `make plots` redraws the datasheet plots from the last `signoff run`.
