@@ -4,6 +4,8 @@ CELLS := clock_buffer boot_switch cal_switch tail_array buffer bias test_dac byp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kenthal.toml
 PYTHON ?= python3
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 SIGNOFF_SIM := signoff sim $(CONFIG)
 
 .PHONY: all netlist typical test check corners plots clean

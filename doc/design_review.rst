@@ -36,12 +36,12 @@ First review
      - With a fixed tail current gm·R falls 19% at ff_hot and the gain 7%, beyond the trim range.
      - high
      - Constant-gm bias on an rppd resistor drawn like the loads, with start-up.
-     - ``buffer_dc`` bench ``gain`` and the ``trim`` bench ``gain_before`` at every corner, ``startup`` bench
+     - ``buffer_dc`` bench ``gain``, the ``trim`` bench's untrimmed gain error at every corner and sample (row ``gain_before_trim``), ``startup`` bench (row ``bias_startup``)
    * - DR5
      - An enable switch in the string current or 50 Ω sources on a 164 kΩ string shrink the span by 0.06 to 2%, which the search cannot see.
      - high
      - String of at least 500 kΩ, PMOS enable at refp, ideal levels taken at the reference pins, span error budget 0.02%.
-     - ``trim`` bench ``dac_span_error_pct`` at every corner and sample, ``test_dac`` bench
+     - ``trim`` bench ``dac_span_error_pct`` at every corner and sample (row ``dac_span``), ``test_dac`` bench
    * - DR6
      - A 12-bit digitizer hides gain errors from −0.024% to +0.050% in correlated rounding.
      - high
@@ -89,12 +89,12 @@ Second review
      - In bypass at ff_hot the disabled pair links the outputs through Rs while cal_switch holds its gates at the DAC levels. Nanoamps of leakage through the 500 kΩ string move x by about 0.1%, and a search on the buffer alone never sees it.
      - high
      - In bypass cal_switch opens and pulls both hold nodes to vss. The search reads x and y from DC sweeps of the whole channel, DAC, bypass and disabled buffer included.
-     - ``cal_switch`` bench ``hold_pull_mv``, ``trim`` bench
+     - ``cal_switch`` bench (row ``hold_released_in_bypass``), ``bypass`` bench with the disabled buffer on the pins (row ``bypass_level``), ``trim`` bench
    * - R2-2
      - The DAC needs about 240 ns to settle to half a 14-bit LSB after a code step, and the logic has no wait.
      - high
      - The logic waits at least 1 µs after each change of ``dac``, ``cal`` or ``bypass`` before it accepts a reading.
-     - Not built yet: the rule is in the logic's pending entry. ``test_dac`` bench ``settle_ns`` gives the settling time
+     - Not built yet: the rule is in the logic's pending entry. The ``test_dac`` bench gives the settling time (row ``dac_settling``)
    * - R2-3
      - At the floor step the gain and offset estimates are never exactly zero, so p1 or p2 moves by 2 LSB at every iteration and never stays within 1 LSB.
      - high

@@ -13,7 +13,7 @@ Kenthal is one channel of the track-and-hold front end of a time-interleaved ADC
 
 ## Results
 
-The figures below are schematic-level ngspice simulations with the PDK's junction areas and cparasitic wire loads, from `signoff run signoff/kenthal.toml` on this version (42 minutes on 8 cores). Each cell gives the worst value at that corner, over eight fixed-seed mismatch samples where the row has them. No block is drawn yet, so no figure comes from an extracted layout, and no model exists yet.
+The figures below are schematic-level ngspice simulations with the PDK's junction areas and cparasitic wire loads, from `signoff run signoff/kenthal.toml` on this version. Each cell gives the worst value at that corner, over eight fixed-seed mismatch samples where the row has them. No block is drawn yet, so no figure comes from an extracted layout, and no model exists yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
@@ -52,7 +52,7 @@ Two commands do all the set-up on a fresh machine:
 | `make` | Netlists the cells and runs the main job at typical: trim, the trimmed thru transient, the untrimmed thru transient and start-up, then prints the results table |
 | `make check` | Runs the tests (`python3 -m pytest -q tests`) and `signoff run` on every configuration in `signoff/` |
 
-`bash .ci/run` installs the Python packages and runs `make check`, as CI does.
+`bash .ci/run` installs the Python packages and runs `make check`, as CI does. On a clean clone with an empty HOME it took 43 minutes on 8 cores (329 CPU-minutes), over the 30 minutes aimed at. The 24 trim runs (about 5 minutes each) and the six thru transients of the thru and sfdr benches (about 15 minutes each) take nearly all of it.
 
 ## Repository
 
