@@ -19,7 +19,7 @@ def read_figures(path):
     for line in Path(path).read_text().splitlines():
         match = re.match(r"(\w+) (\w+): (.*)", line)
         if match:
-            found.update(dict(re.findall(r"(\w+)=(\S+)", match[3])))
+            found.update(dict(re.findall(r"(\w+)=([^,\s]+)", match[3])))
     if not found:
         raise ValueError(f"{path} holds no figures")
     return found

@@ -49,7 +49,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the cells and runs the main job at typical: trim, the trimmed thru transient, the untrimmed thru transient and start-up, then prints the results table |
+| `make` | Netlists the cells and runs the main job at typical: trim, the trimmed thru transient, the untrimmed thru transient and start-up, then prints the results table (about 50 minutes on one core) |
 | `make check` | Runs the tests (`python3 -m pytest -q tests`) and `signoff run` on every configuration in `signoff/` |
 
 `bash .ci/run` installs the Python packages and runs `make check`, as CI does. On a clean clone with an empty HOME it took 43 minutes on 8 cores (329 CPU-minutes), over the 30 minutes aimed at. The 24 trim runs (about 5 minutes each) and the six thru transients of the thru and sfdr benches (about 15 minutes each) take nearly all of it, so the per-run budgets of 2 minutes for trim, 4 for thru and 6 for sfdr on one core are missed as well.
