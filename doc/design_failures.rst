@@ -46,3 +46,7 @@ At tt, two of the eight fixed-seed mismatch samples start with gain errors of +5
 Bypass level at ff_hot
 ----------------------
 At ff_hot the DAC span read through the bypass is 0.599 V, 0.11% short of the DAC's own span, although the hold nodes are pulled to vss in bypass. The disabled buffer still leaks onto its outputs, and the leakage depends on the output level, so it compresses x. The search trims y to this x, which leaves the gain 0.1% off at that corner. This is open.
+
+Feedthrough dummies behind the switch
+-------------------------------------
+When the sampling switch grew from 20 µm to 26 µm for the ss_cold edge, the crossed dummies at the top level stayed at 20 µm, so their off capacitance no longer matched the switch's and the hold-mode feedthrough no longer cancelled. The dummies now have the switch's size, and a test compares them with the switch in the schematic.

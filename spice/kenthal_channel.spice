@@ -29,9 +29,9 @@ xswitchn inn holdn trk trkb vdd vss boot_switch
 xholdp holdp vss cap_cmim w=21e-6 l=21e-6 m=1
 xholdn holdn vss cap_cmim w=21e-6 l=21e-6 m=1
 
-* feedthrough dummies: the main switch device, crossed and held off
-xdummyp inp vss holdn vss sg13_lv_nmos w=20u l=0.13u ng=10 m=1
-xdummyn inn vss holdp vss sg13_lv_nmos w=20u l=0.13u ng=10 m=1
+* feedthrough dummies: the main switch device (26u, 13 fingers), crossed and held off
+xdummyp inp vss holdn vss sg13_lv_nmos w=26u l=0.13u ng=13 m=1
+xdummyn inn vss holdp vss sg13_lv_nmos w=26u l=0.13u ng=13 m=1
 
 * calibration path
 xdac refp refn cal dac_0 dac_1 dac_2 dac_3 dac_4 dac_5 dacp dacn vdd vss test_dac

@@ -38,3 +38,13 @@ def test_channel_instantiates_bias_and_buffer_first():
     text = (channel.ROOT / "spice/kenthal_channel.spice").read_text()
     instances = [line.split()[0] for line in text.splitlines() if line.lower().startswith("x")]
     assert instances[:2] == ["xbias", "xbuffer"]
+
+
+def test_feedthrough_dummies_match_the_sampling_switch():
+    schematic = (channel.ROOT / "xschem/boot_switch.sch").read_text()
+    switch = re.search(r"name=Msw l=(\S+) w=(\S+) ng=(\S+)", schematic)
+    top = (channel.ROOT / "spice/kenthal_channel.spice").read_text()
+    dummies = re.findall(r"(?m)^xdummy\w+ .* w=(\S+) l=(\S+) ng=(\S+)", top)
+    assert len(dummies) == 2
+    for width, length, fingers in dummies:
+        assert (length, width, fingers) == switch.groups()
