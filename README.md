@@ -39,7 +39,7 @@ The figures below are schematic-level ngspice simulations with the PDK's junctio
 | switch_edge | ≤ 40 | 32.55 | 39.29 | 30.17 | ps |
 | cal_switch_off_capacitance | ≤ 12.6 | 3.573 | 3.659 | 3.5 | fF |
 
-At typical the channel does its job. Before trim the thru run reaches 62.7 dB SFDR near Nyquist (HD3 −74.6 dBc), after trim 63.1 dB, and the channel draws 4.74 mW with the DAC off. With nominal devices the search settles within 10 iterations, and the self-measurement at the converged codes gives a gain error of −0.008% and an offset under 1 µV. Six of the eight mismatch samples at tt trim to within 0.044% and 0.092 mV. The other two start with gain errors of −2.8% and +5.0%, beyond the reach of p1 + p2, and their codes pin at a rail. The rows that are not met are listed with their causes in `signoff/pending`, and the design failures met on the way are in `doc/design_failures.rst`.
+At typical the channel does its job. Before trim the thru run reaches 62.7 dB SFDR near Nyquist (HD3 −74.6 dBc), after trim 63.1 dB, and the channel draws 4.74 mW with the DAC off. With nominal devices the search settles within 10 iterations, and the self-measurement at the converged codes gives a gain error of −0.008% and an offset under 1 µV. Six of the eight mismatch samples at tt trim to within 0.044% and 0.092 mV. The other two start with gain errors of −2.8% and +5.0%, beyond the reach of p1 + p2, and their codes pin at a rail. After that run the feedthrough dummies were resized to the sampling switch, and the thru bench alone was run again at the three corners (62.7 dB at tt, 37.0 dB at ss_cold, 52.0 dB at ff_hot). The rows that are not met are listed with their causes in `signoff/pending`, and the design failures met on the way are in `doc/design_failures.rst`.
 
 ## Set-up
 
