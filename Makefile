@@ -8,7 +8,10 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 SIGNOFF_SIM := signoff sim $(CONFIG)
 
-.PHONY: all netlist typical test check corners plots clean
+BLOCK_BENCHES := boot_switch cal_switch buffer_dc test_dac bypass startup
+CROSSED := ss_hot,ff_hot_low,ss_bcs,ff_wcs
+
+.PHONY: all netlist typical test check corners crossed mismatch plots clean
 
 all: typical
 
@@ -19,14 +22,11 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o ../build/xschem -N $*.spice $*.sch
 	@grep -q "IS MISSING" $@ && { echo "$@: a symbol was not found"; rm -f $@; exit 1; } || true
 
-# main job at typical: trim, the trimmed thru run, the untrimmed thru run and start-up
+# main job at typical: trim, the trimmed and untrimmed thru runs, and start-up, side by side
 typical: netlist
-	@mkdir -p build/typical
-	$(SIGNOFF_SIM) trim --corner tt --samples 0 | tee build/typical/trim.txt
-	$(SIGNOFF_SIM) sfdr --corner tt | tee build/typical/sfdr.txt
-	$(SIGNOFF_SIM) thru --corner tt | tee build/typical/thru.txt
-	$(SIGNOFF_SIM) startup --corner tt | tee build/typical/startup.txt
-	$(PYTHON) -m kenthal.results build/typical | tee build/typical/results.md
+	@mkdir -p build
+	$(SIGNOFF_SIM) trim sfdr thru startup --corner tt --samples 0 --out build/typical | tee build/typical.txt
+	$(PYTHON) -m kenthal.results build/typical/spec | tee build/typical_results.md
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -34,14 +34,21 @@ test:
 check: netlist test
 	signoff run $(CONFIG)
 
-# every bench at the three corners, outside CI; results go to doc/runs/
+# every deck bench at the three corners without mismatch, outside CI
 corners: netlist
-	@mkdir -p build/corners
-	for bench in boot_switch cal_switch buffer_dc test_dac bypass startup thru; do \
-	  for corner in tt ss_cold ff_hot; do \
-	    $(SIGNOFF_SIM) $$bench --corner $$corner --samples 0 | tee -a build/corners/$$bench.txt || true; \
-	  done; \
-	done
+	-$(SIGNOFF_SIM) $(BLOCK_BENCHES) thru --corner tt,ss_cold,ff_hot --samples 0 --out build/corners | tee build/corners.txt
+
+# block benches at the crossed corners of benches/crossed.toml, outside CI; misses are recorded too
+crossed: netlist
+	-signoff sim benches/crossed.toml $(BLOCK_BENCHES) --corner $(CROSSED) --samples 0 --out build/crossed | tee build/crossed.txt
+	{ echo "# Blocks at crossed corners"; echo; \
+	  echo "Written by \`make crossed\` from the schematics (signoff sim benches/crossed.toml, corners $(CROSSED))."; echo; \
+	  cat build/crossed/spec/table.md; } > doc/crossed_corners.md
+
+# 30 fixed-seed mismatch samples at tt through trim and confirmation, outside CI
+mismatch: netlist
+	-signoff sim $(CONFIG) trim --corner tt --samples 30 --out build/mismatch | tee build/mismatch.txt
+	$(PYTHON) -m kenthal.spread build/mismatch.txt | tee build/mismatch_spread.txt
 
 clean:
 	rm -rf build

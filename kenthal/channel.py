@@ -3,6 +3,8 @@
 import os
 from pathlib import Path
 
+import numpy as np
+
 from . import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,13 +41,28 @@ def path_bench(volts):
         "vclk clk 0 0", f"vcal cal 0 {volts}", "vbypass bypass 0 0", "vindex index 0 0",
     ]
 
-    # code bits of the swept index
-    for bit in range(6):
-        lines.append(f"bdac{bit} dac_{bit} 0 v={volts}*(floor(v(index)/{2**bit}+1e-3)-2*floor(v(index)/{2**(bit + 1)}+1e-3))")
+    # Gray code of the swept index, so that one tree level switches between sweep points
+    def bit(number):
+        return f"(floor(v(index)/{2**number}+1e-3)-2*floor(v(index)/{2**(number + 1)}+1e-3))"
+
+    for number in range(6):
+        low, high = bit(number), bit(number + 1)
+        lines.append(f"bdac{number} dac_{number} 0 v={volts}*({low}+{high}-2*{low}*{high})")
     lines += code_sources([128] * 4, volts)
     dac = " ".join(f"dac_{bit}" for bit in range(6))
     lines += [f"xchannel inp inn outp outn clk cal bypass refp refn {dac} {tail_ports()} vdd 0 kenthal_channel", *LOADS, PATH_OPTIONS]
     return lines
+
+
+def gray(index):
+    return index ^ (index >> 1)
+
+
+def in_code_order(vector):
+    """Values of a path sweep, which steps through the DAC codes in Gray order, put in code order."""
+    ordered = np.empty_like(vector)
+    ordered[[gray(index) for index in range(len(vector))]] = vector
+    return ordered
 
 
 def buffer_bench(volts, hold_levels):
@@ -112,7 +129,8 @@ class Channel:
         self.load("path")
         self.set_codes(codes)
         self.session.alter("vbypass", self.volts if bypass else 0)
-        return self.sweep(("outp", "outn", "xchannel.dacp", "xchannel.dacn", "xchannel.holdp", "xchannel.holdn", "refp", "refn"))
+        found = self.sweep(("outp", "outn", "xchannel.dacp", "xchannel.dacn", "xchannel.holdp", "xchannel.holdn", "refp", "refn"))
+        return {name: in_code_order(vector) for name, vector in found.items()}
 
     def levels(self, codes):
         """x at the output pins through the bypass with the buffer off, the DAC outputs, and the reference pins."""

@@ -15,7 +15,7 @@ def spectrum(waveform, title, output):
     import matplotlib.pyplot as plt
 
     time, (positive, negative, _) = thru.read_wrdata(waveform, 3)
-    samples = thru.held_samples(time, positive, negative)
+    samples = thru.held(time, positive - negative)
     magnitude = np.abs(np.fft.rfft(samples - samples.mean()))
     level = 20 * np.log10(np.maximum(magnitude / magnitude[thru.CYCLES], 1e-9))
     frequency = np.arange(level.size) * 500 / samples.size

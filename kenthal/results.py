@@ -11,24 +11,26 @@ SHOWN = {
              "dac_span_error_pct", "code_p1", "code_p2", "code_p3", "code_p4"],
     "startup": ["settle_us"],
 }
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
-def read_figures(path):
-    """Figures from the line 'BENCH CORNER: name=value ...' that signoff sim prints."""
+def read_figures(folder):
+    """Figures printed as 'name = value' in the logs of one run folder."""
     found = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"(\w+) (\w+): (.*)", line)
-        if match:
-            found.update(dict(re.findall(r"(\w+)=([^,\s]+)", match[3])))
+    for log in sorted(Path(folder).glob("*.log")):
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match:
+                found[match[1]] = match[2]
     if not found:
-        raise ValueError(f"{path} holds no figures")
+        raise ValueError(f"{folder} holds no figures")
     return found
 
 
-def main(folder):
-    rows = ["| Bench | Figure | Value at tt (schematic) |", "|---|---|---|"]
+def main(spec, corner="tt"):
+    rows = [f"| Bench | Figure | Value at {corner} (schematic) |", "|---|---|---|"]
     for bench, names in SHOWN.items():
-        figures = read_figures(Path(folder) / f"{bench}.txt")
+        figures = read_figures(Path(spec) / bench / corner)
         for name in names:
             if name not in figures:
                 raise ValueError(f"{bench} printed no {name}")

@@ -89,7 +89,12 @@ class State:
     steps: list = dataclasses.field(default_factory=lambda: [FIRST_STEP] * 4)
     last_signs: list = dataclasses.field(default_factory=lambda: [0] * 4)
     history: list = dataclasses.field(default_factory=list)
+    signs: list = dataclasses.field(default_factory=list)
     done: bool = False
+    cycle: tuple = None
+
+    def key(self):
+        return tuple(self.codes), tuple(self.steps), tuple(self.last_signs)
 
 
 def update(state, signs, levers=Levers()):
@@ -115,13 +120,24 @@ def update(state, signs, levers=Levers()):
         -step_odd * odd + step_even * even,
         -step_odd * odd - step_even * even,
     ]
+
+    # Floor steps of odd and even together move p3 or p4 alone by 2 LSB, and the two estimates
+    # can flip together on every iteration. Limit that move to 1 LSB, so the pair settles.
+    if step_odd == 1 and step_even == 1:
+        moves[2:] = [max(-1, min(1, move)) for move in moves[2:]]
+
     state.codes = [min(CODE_MAX, max(0, code + move)) for code, move in zip(state.codes, moves)]
     state.history.append(list(state.codes))
+    state.signs.append(list(signs))
+    state.done = _done(state)
+    return state
 
+
+def _done(state):
+    """Every step at its floor or idle, and no code moved by more than 1 LSB over the last QUIET iterations."""
     recent = state.history[-QUIET:]
     quiet = len(recent) == QUIET and all(max(c) - min(c) <= 1 for c in zip(*recent))
-    state.done = quiet and all(step == 1 or sign == 0 for step, sign in zip(state.steps, signs))
-    return state
+    return quiet and all(step == 1 or sign == 0 for step, sign in zip(state.steps, state.signs[-1]))
 
 
 def settled_at(history):
@@ -136,15 +152,39 @@ def settled_at(history):
 
 
 def run(measure, levers=Levers(), iterations=ITERATIONS, start=None, log=None):
-    """Run the search; measure(codes) returns the digitizer's x and y codes at those codes."""
+    """Run the search; measure(codes) returns the digitizer's x and y codes at those codes.
+
+    The next state follows from the present one alone, because a measurement at the same codes
+    gives the same readings. Once codes, steps and last signs repeat, the rest of the run is that
+    cycle, so it is written out without measuring again.
+    """
     state = State()
     if start is not None:
         state.codes = list(start)
+    trail = [state.key()]
     for number in range(1, iterations + 1):
+        if state.key() in trail[:-1]:
+            _repeat(state, trail, iterations)
+            break
         x, y = measure(list(state.codes))
         found = estimate(x, y, levers)
         signs = [found.gain, found.offset, found.odd, found.even]
         update(state, signs, levers)
+        trail.append(state.key())
         if log:
             log(number, signs, state)
     return state
+
+
+def _repeat(state, trail, iterations):
+    """Extend the history with the cycle that the last state closes, up to the full count of iterations."""
+    first = trail.index(trail[-1])
+    period = len(trail) - 1 - first
+    while len(state.history) < iterations:
+        index = len(state.history) - period
+        state.history.append(list(state.history[index]))
+        state.signs.append(list(state.signs[index]))
+    codes, steps, last_signs = trail[first + (iterations - first) % period]
+    state.codes, state.steps, state.last_signs = list(codes), list(steps), list(last_signs)
+    state.cycle = (first, period)
+    state.done = _done(state)

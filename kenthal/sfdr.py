@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import channel, command, ngspice, thru, trim
+from . import channel, command, converged, ngspice, thru, trim
 
 DECK = channel.ROOT / "benches/thru.sp"
 
@@ -24,10 +24,11 @@ def thru_deck(folder, codes):
 def run_thru(folder, codes):
     deck = thru_deck(folder, codes)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (Path(folder) / "thru_trimmed.log").write_text(log)
-    if done.returncode or re.search(r"(?im)^(error|fatal)\b|timestep too small|simulation\(s\) aborted", log):
-        raise ngspice.SimulationError(f"the thru transient failed, see {folder}/thru_trimmed.log")
+    log = Path(folder) / "thru_trimmed.log"
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise ngspice.SimulationError(f"the thru transient failed, see {log}")
+    converged.check(log)
     return thru.figures(Path(folder) / "thru.txt", float(os.environ["SIGNOFF_VDD"]))
 
 

@@ -9,17 +9,21 @@ from .levers import LEVERS
 
 
 def trim(folder, report=print):
-    started = time.time()
+    started = time.process_time()
+
+    def took():
+        return f"{time.process_time() - started:.0f} CPU-s"
+
     device = channel.Channel(folder)
     reset = [search.RESET_CODE] * 4
 
     # x through the bypass, and the untrimmed path
     x_volts, dac_volts, refp, refn = device.levels(reset)
     x = measure.digitize(x_volts)
-    report(f"x read through the bypass, span {x_volts[-1] - x_volts[0]:.5f} V")
+    report(f"x read through the bypass, span {x_volts[-1] - x_volts[0]:.5f} V, {took()}")
     before, refp, refn = device.through_path(reset)
     gain_before, offset_before = measure.gain_offset(measure.ideal_levels(refp, refn), before)
-    report(f"before trim: gain error {gain_before:+.4f} %, offset {offset_before:+.4f} mV")
+    report(f"before trim: gain error {gain_before:+.4f} %, offset {offset_before:+.4f} mV, {took()}")
     report(f"buffer alone matches the whole path within {device.same_sample(reset, before):.2f} uV")
 
     # search on buffer sweeps
@@ -30,12 +34,16 @@ def trim(folder, report=print):
         report(f"iteration {number:2d}: signs {signs} codes {state.codes} steps {state.steps}")
 
     state = search.run(measure_codes, LEVERS, log=log)
+    if state.cycle:
+        first, period = state.cycle
+        report(f"the state after iteration {first + period} repeats the one after iteration {first}, so iterations "
+               f"up to {search.ITERATIONS} repeat that cycle of {period} without new sweeps")
+    report(f"search: {device.sweeps} sweeps, {took()}")
 
     # self-measurement at the converged codes
     after, refp, refn = device.through_path(state.codes)
     gain_after, offset_after = measure.gain_offset(measure.ideal_levels(refp, refn), after)
-    report(f"after trim: gain error {gain_after:+.4f} %, offset {offset_after:+.4f} mV, {device.sweeps} sweeps, "
-           f"{time.time() - started:.0f} s")
+    report(f"after trim: gain error {gain_after:+.4f} %, offset {offset_after:+.4f} mV, {device.sweeps} sweeps, {took()}")
     return {
         "gain_error_pct": abs(gain_after),
         "offset_mv": abs(offset_after),

@@ -3,6 +3,8 @@
 import math
 import re
 
+import numpy as np
+
 from kenthal import channel
 
 
@@ -13,15 +15,28 @@ def test_code_sources_set_the_right_bits():
     assert len(lines) == 32
 
 
-def test_dac_bits_follow_the_swept_index():
+def test_dac_bits_follow_the_swept_index_in_gray_code():
     lines = [line for line in channel.path_bench(1.2) if line.startswith("bdac")]
     assert len(lines) == 6
-    for index in (0, 1, 21, 42, 63):
+    codes = []
+    for index in range(64):
+        code = 0
         for line in lines:
             bit = int(re.match(r"bdac(\d)", line)[1])
             expression = line.split("v=", 1)[1].replace("v(index)", str(float(index)))
             volts = eval(expression, {"floor": math.floor})
-            assert volts == (1.2 if index >> bit & 1 else 0)
+            assert volts in (0, 1.2)
+            code |= (volts > 0) << bit
+        codes.append(code)
+    assert codes[:5] == [0, 1, 3, 2, 6]
+    assert sorted(codes) == list(range(64))
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(codes, codes[1:]))
+
+
+def test_path_sweep_is_put_back_in_code_order():
+    swept = np.array([channel.gray(index) * 10.0 for index in range(64)])
+    assert list(channel.in_code_order(swept)) == [code * 10.0 for code in range(64)]
+    assert channel.in_code_order(np.arange(64.0))[2] == 3.0
 
 
 def test_buffer_bench_holds_the_recorded_levels():

@@ -15,3 +15,10 @@ def test_error_lines_are_recognised():
     assert ngspice._ERROR.search("stderr Error: unknown subckt: xbuffer")
     assert ngspice._ERROR.search("stderr doAnalyses: TRAN:  Timestep too small")
     assert not ngspice._ERROR.search("stdout vh = 7.2e-01")
+
+
+def test_fallback_lines_are_errors():
+    assert ngspice._ERROR.search("Warning: source stepping failed")
+    assert ngspice._ERROR.search("stderr Warning: Dynamic gmin stepping failed")
+    assert ngspice._ERROR.search("Note: Transient op started")
+    assert not ngspice._ERROR.search("stderr Note: Dynamic gmin stepping completed")

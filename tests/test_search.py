@@ -1,6 +1,8 @@
 """Search reference on synthetic channels with known levers"""
 
+import json
 from fractions import Fraction
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -131,3 +133,68 @@ def test_settled_at():
     assert search.settled_at([[1, 2, 3, 4]] * 5) == 1
     with pytest.raises(ValueError):
         search.settled_at([])
+
+
+def full_run(plant, levers, iterations=search.ITERATIONS):
+    state = search.State()
+    for _ in range(iterations):
+        found = search.estimate(*plant(list(state.codes)), levers)
+        search.update(state, [found.gain, found.offset, found.odd, found.even], levers)
+    return state
+
+
+class Counted:
+    def __init__(self, plant):
+        self.plant, self.calls = plant, 0
+
+    def __call__(self, codes):
+        self.calls += 1
+        return self.plant(codes)
+
+
+@pytest.mark.parametrize("plant, levers", [
+    (Plant(), zones()),
+    (Plant(cubic=0.0, square=0.0), search.Levers(gain_zone=Fraction(0), offset_zone=Fraction(0),
+                                                 odd_zone=Fraction(10**9), even_zone=Fraction(10**9))),
+])
+def test_repeated_state_ends_the_measurements_with_the_same_result(plant, levers):
+    counted = Counted(plant)
+    short = search.run(counted, levers)
+    full = full_run(plant, levers)
+    assert counted.calls < 40
+    assert short.history == full.history
+    assert short.signs == full.signs
+    assert (short.codes, short.steps, short.last_signs, short.done) == (full.codes, full.steps, full.last_signs, full.done)
+    assert search.settled_at(short.history) == search.settled_at(full.history)
+
+
+def test_floor_steps_of_odd_and_even_together_move_a_code_by_one():
+    state = search.State(codes=[128, 128, 100, 100], steps=[1, 1, 1, 1], last_signs=[1, 1, 1, 1])
+    search.update(state, [0, 0, 1, 1])
+    assert state.codes[2:] == [100, 101]
+    search.update(state, [0, 0, -1, -1])
+    assert state.codes[2:] == [100, 100]
+    state = search.State(codes=[128, 128, 100, 100], steps=[1, 1, 2, 1], last_signs=[1, 1, 1, 1])
+    search.update(state, [0, 0, 1, 1])
+    assert state.codes[2:] == [101, 103]
+
+
+def recorded(name):
+    case = json.loads((Path(__file__).parent / "cases" / name).read_text())
+    levers = search.Levers(**{key: Fraction(value) if isinstance(value, str) else value
+                              for key, value in case["levers"].items()})
+    return case, levers
+
+
+def test_recorded_sample_with_odd_and_even_at_the_floor_settles():
+    # tt sample 8 once moved p4 by 2 LSB to the end of the run when odd and even stepped together
+    case, levers = recorded("search_tt_sample_8.json")
+
+    def measure_codes(codes):
+        return case["x"], case["sweeps"][",".join(map(str, codes))]
+
+    state = search.run(measure_codes, levers)
+    assert search.settled_at(state.history) == case["iterations"] <= 48
+    assert state.codes == case["codes"]
+    assert state.done
+    assert max(abs(a - b) for a, b in zip(state.history[-2], state.history[-1])) <= 1

@@ -6,12 +6,14 @@ import pytest
 from kenthal import measure, thru
 
 
-def write_waveform(path, hd3_db=-52.0, current=-3e-3, shift=0.0):
+def write_waveform(path, hd3_db=-52.0, current=-3e-3, shift=0.0, gain_drift=0.0, common_drift=0.0):
     time = np.arange(0, 140e-9, 5e-12)
     fin = thru.CYCLES / thru.SAMPLES / thru.PERIOD
     phase = 2 * np.pi * fin * (time + shift)
-    difference = 0.3 * np.sin(phase) + 0.3 * 10 ** (hd3_db / 20) * np.sin(3 * phase)
-    columns = [time, 1.0 + difference / 2, time, 1.0 - difference / 2, time, np.full(time.size, current)]
+    ramp = np.clip((time - 10e-9) / 126e-9, 0, 1)
+    difference = (1 + gain_drift * ramp) * (0.3 * np.sin(phase) + 0.3 * 10 ** (hd3_db / 20) * np.sin(3 * phase))
+    common = 1.0 + common_drift * ramp
+    columns = [time, common + difference / 2, time, common - difference / 2, time, np.full(time.size, current)]
     np.savetxt(path, np.column_stack(columns))
 
 
@@ -46,4 +48,31 @@ def test_short_transient_fails(tmp_path):
     time = np.arange(0, 50e-9, 5e-12)
     np.savetxt(tmp_path / "thru.txt", np.column_stack([time, time, time, time, time, time]))
     with pytest.raises(measure.MeasurementError):
+        thru.figures(tmp_path / "thru.txt", 1.2)
+
+
+@pytest.mark.parametrize("step", [0.0008, -0.0008])
+@pytest.mark.parametrize("phase", [0.3, 1.2, 2.0])
+def test_steady_state_reads_a_gain_step(step, phase):
+    # gain steady over the first and last 16 samples, 0.08 % apart, and a -52 dBc third harmonic
+    index = np.arange(thru.SAMPLES)
+    angle = 2 * np.pi * thru.CYCLES * index / thru.SAMPLES + phase
+    envelope = np.clip(1 + step * (index - 15) / 33, min(1, 1 + step), max(1, 1 + step))
+    samples = envelope * 0.3 * (np.sin(angle) + 0.0025 * np.sin(3 * angle))
+    common = 0.95 + 0.0015 * (index >= 32)
+    gain, shift = thru.steady_state(samples, common)
+    assert gain == pytest.approx(100 * step, rel=0.3)
+    assert shift == pytest.approx(1.5, rel=1e-6)
+
+
+def test_steady_record_reads_no_drift(tmp_path):
+    write_waveform(tmp_path / "thru.txt", hd3_db=-45.0)
+    found = thru.figures(tmp_path / "thru.txt", 1.2)
+    assert abs(found["gain_drift_pct"]) < 1e-3 and abs(found["common_drift_mv"]) < 1e-3
+
+
+@pytest.mark.parametrize("gain_drift, common_drift", [(0.002, 0.0), (-0.002, 0.0), (0.0, 0.002), (0.0, -0.002)])
+def test_run_out_of_steady_state_fails(tmp_path, gain_drift, common_drift):
+    write_waveform(tmp_path / "thru.txt", gain_drift=gain_drift, common_drift=common_drift)
+    with pytest.raises(measure.MeasurementError, match="steady state"):
         thru.figures(tmp_path / "thru.txt", 1.2)
