@@ -48,7 +48,7 @@ crossed: netlist
 # 30 fixed-seed mismatch samples at tt through trim and confirmation, outside CI
 mismatch: netlist
 	-signoff sim $(CONFIG) trim --corner tt --samples 30 --out build/mismatch | tee build/mismatch.txt
-	$(PYTHON) -m kenthal.spread build/mismatch.txt | tee build/mismatch_spread.txt
+	$(PYTHON) -m kenthal.spread build/mismatch/spec/trim | tee build/mismatch_spread.txt
 
 clean:
 	rm -rf build
