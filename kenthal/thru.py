@@ -10,7 +10,7 @@ from . import command, converged, measure
 PERIOD = 2e-9
 SAMPLES = 64
 CYCLES = 31
-FIRST_HOLD = 4
+FIRST_HOLD = 16
 AHEAD = 20e-12
 GROUP = 16
 STEADY_GAIN_PCT = 0.05
@@ -46,25 +46,29 @@ def held(time, values):
 def steady_state(samples, common, harmonics=5):
     """Gain and output common-mode change from the first to the last GROUP held samples.
 
-    A group of 16 samples cannot tell the tone from the aliases of its harmonics, so the harmonics are
-    fitted over the whole record, where they are orthogonal, and taken out before the tone's amplitude
-    is fitted in each group.
+    A group of 16 samples cannot tell the tone from the aliases of its harmonics, and the common mode
+    carries the even harmonics of the signal. Both are fitted over the whole record, where they are
+    orthogonal, and taken out before each group's tone amplitude and mean common mode are compared.
     """
     index = np.arange(SAMPLES)
     phase = 2 * np.pi * CYCLES * index / SAMPLES
     tone = [np.cos(phase), np.sin(phase)]
     overtones = [f(order * phase) for order in range(2, harmonics + 1) for f in (np.cos, np.sin)]
-    fit = np.linalg.lstsq(np.column_stack(tone + overtones + [np.ones(SAMPLES)]), samples, rcond=None)[0]
+    basis = np.column_stack(tone + overtones + [np.ones(SAMPLES)])
+
+    fit = np.linalg.lstsq(basis, samples, rcond=None)[0]
     remainder = samples - np.column_stack(overtones) @ fit[2:-1]
+    fit = np.linalg.lstsq(basis, common, rcond=None)[0]
+    level = common - basis[:, :-1] @ fit[:-1]
 
     def amplitude(group):
-        basis = np.column_stack([tone[0][group], tone[1][group], np.ones(GROUP)])
-        cosine, sine, _ = np.linalg.lstsq(basis, remainder[group], rcond=None)[0]
+        cosine, sine, _ = np.linalg.lstsq(np.column_stack([tone[0][group], tone[1][group], np.ones(GROUP)]),
+                                          remainder[group], rcond=None)[0]
         return np.hypot(cosine, sine)
 
     first, last = slice(0, GROUP), slice(SAMPLES - GROUP, SAMPLES)
     gain = 100 * (amplitude(last) / amplitude(first) - 1)
-    shift = 1000 * (np.mean(common[last]) - np.mean(common[first]))
+    shift = 1000 * (np.mean(level[last]) - np.mean(level[first]))
     return float(gain), float(shift)
 
 

@@ -7,10 +7,10 @@ from kenthal import measure, thru
 
 
 def write_waveform(path, hd3_db=-52.0, current=-3e-3, shift=0.0, gain_drift=0.0, common_drift=0.0):
-    time = np.arange(0, 140e-9, 5e-12)
+    time = np.arange(0, 165e-9, 5e-12)
     fin = thru.CYCLES / thru.SAMPLES / thru.PERIOD
     phase = 2 * np.pi * fin * (time + shift)
-    ramp = np.clip((time - 10e-9) / 126e-9, 0, 1)
+    ramp = np.clip((time - 34e-9) / 126e-9, 0, 1)
     difference = (1 + gain_drift * ramp) * (0.3 * np.sin(phase) + 0.3 * 10 ** (hd3_db / 20) * np.sin(3 * phase))
     common = 1.0 + common_drift * ramp
     columns = [time, common + difference / 2, time, common - difference / 2, time, np.full(time.size, current)]
@@ -30,7 +30,7 @@ def test_sample_instants_lie_before_each_track_phase():
     times = thru.sample_times()
     assert times.size == 64
     assert np.diff(times) == pytest.approx(np.full(63, 2e-9))
-    assert times[0] == pytest.approx(10e-9 - 20e-12)
+    assert times[0] == pytest.approx(34e-9 - 20e-12)
 
 
 def test_missing_waveform_fails(tmp_path):
@@ -45,7 +45,7 @@ def test_garbled_waveform_fails(tmp_path):
 
 
 def test_short_transient_fails(tmp_path):
-    time = np.arange(0, 50e-9, 5e-12)
+    time = np.arange(0, 100e-9, 5e-12)
     np.savetxt(tmp_path / "thru.txt", np.column_stack([time, time, time, time, time, time]))
     with pytest.raises(measure.MeasurementError):
         thru.figures(tmp_path / "thru.txt", 1.2)
@@ -59,10 +59,10 @@ def test_steady_state_reads_a_gain_step(step, phase):
     angle = 2 * np.pi * thru.CYCLES * index / thru.SAMPLES + phase
     envelope = np.clip(1 + step * (index - 15) / 33, min(1, 1 + step), max(1, 1 + step))
     samples = envelope * 0.3 * (np.sin(angle) + 0.0025 * np.sin(3 * angle))
-    common = 0.95 + 0.0015 * (index >= 32)
+    common = 0.95 + 0.0015 * (index >= 32) + 0.004 * np.cos(2 * angle)
     gain, shift = thru.steady_state(samples, common)
     assert gain == pytest.approx(100 * step, rel=0.3)
-    assert shift == pytest.approx(1.5, rel=1e-6)
+    assert shift == pytest.approx(1.5, rel=0.1)
 
 
 def test_steady_record_reads_no_drift(tmp_path):
