@@ -31,8 +31,11 @@ typical: netlist
 test:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, the locked limits aside
 check: netlist test
-	signoff run $(CONFIG)
+	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 # every deck bench at the three corners without mismatch, outside CI
 corners: netlist
