@@ -1,6 +1,6 @@
 # Kenthal track-and-hold channel
 
-CELLS := clock_buffer boot_switch cal_switch tail_array buffer bias test_dac bypass_mux
+CELLS := clock_buffer boot_switch cal_switch tail_array buffer bias dac_switch test_dac bypass_mux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kenthal.toml
 PYTHON ?= python3

@@ -58,7 +58,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Folder | Contents |
 |---|---|
-| xschem/ | Leaf cells and their symbols. `draw_dac.py` writes the test DAC and bypass schematics |
+| xschem/ | Leaf cells and their symbols |
 | spice/ | The top level `kenthal_channel` |
 | benches/ | ngspice decks of the block and channel benches |
 | kenthal/ | Digitizer, estimates, search, trim and SFDR benches, spectra and plots |
