@@ -12,8 +12,9 @@ T {Mbbn 1u and Mbbp 2u: bb drives two pass gates and one inverter.
 Moff and Moffb 2u and 4u: header gates and tail enables, 20 fF of wire each.} -460 320 0 0 0.2 0.2 {}
 T {Pass devices} 240 -40 0 0 0.3 0.3 {}
 T {Mpass 2u / 0.13u: 7 kOhm at 0.70 V and 0 C on ss, small against the DAC behind it.
-Mpassn 0.5u / 0.3u on off takes the low taps and keeps the DC sweeps converging.
-Together about 3 fF of junction on each output pin.} 240 220 0 0 0.2 0.2 {}
+Mpassn 1u / 0.3u on off takes the low taps, sized so that Ron changes least from 0.70 to 1.00 V,
+because the disabled buffer leaks onto the pins at 85 C and unequal Ron turns that into a level error.
+Together about 2 fF of junction on each output pin.} 240 220 0 0 0.2 0.2 {}
 T {Wire loads} -460 420 0 0 0.3 0.3 {}
 N -380 130 -380 150 {lab=bb}
 N -380 150 -380 170 {lab=bb}
@@ -69,7 +70,7 @@ C {devices/lab_pin.sym} 320 70 2 0 {name=l17 lab=dacp,dacn}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l18 lab=bb}
 C {devices/lab_pin.sym} 320 100 2 0 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 320 130 2 0 {name=l20 lab=outp,outn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=Mpassn[1:0] l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=Mpassn[1:0] l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 70 2 0 {name=l31 lab=outp,outn}
 C {devices/lab_pin.sym} 480 100 0 0 {name=l32 lab=off}
 C {devices/lab_pin.sym} 520 100 2 0 {name=l33 lab=vss}
