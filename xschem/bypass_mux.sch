@@ -18,8 +18,7 @@ Together about 2 fF of junction on each output pin.} 240 220 0 0 0.2 0.2 {}
 T {Wire loads} -460 420 0 0 0.3 0.3 {}
 N -380 130 -380 150 {lab=bb}
 N -380 150 -380 170 {lab=bb}
-N -380 150 -300 150 {lab=bb}
-N -300 150 -220 150 {lab=bb}
+N -380 150 -220 150 {lab=bb}
 N -420 100 -420 150 {lab=bypass}
 N -420 150 -420 200 {lab=bypass}
 N -460 150 -420 150 {lab=bypass}
@@ -27,8 +26,7 @@ N -220 100 -220 150 {lab=bb}
 N -220 150 -220 200 {lab=bb}
 N -180 130 -180 150 {lab=off}
 N -180 150 -180 170 {lab=off}
-N -180 150 -100 150 {lab=off}
-N -100 150 -20 150 {lab=off}
+N -180 150 -20 150 {lab=off}
 N -20 100 -20 150 {lab=off}
 N -20 150 -20 200 {lab=off}
 N 20 130 20 150 {lab=offb}

@@ -22,8 +22,7 @@ T {p tree: node j of level k takes its odd child while bit k is high} -100 -100 
 T {n tree: the same cells with s and sb swapped, so it selects tap 63 - i} -100 220 0 0 0.3 0.3 {}
 N -780 130 -780 150 {lab=enb}
 N -780 150 -780 170 {lab=enb}
-N -780 150 -700 150 {lab=enb}
-N -700 150 -620 150 {lab=enb}
+N -780 150 -620 150 {lab=enb}
 N -820 100 -820 150 {lab=en}
 N -820 150 -820 200 {lab=en}
 N -860 150 -820 150 {lab=en}
