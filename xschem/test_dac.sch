@@ -15,11 +15,11 @@ T {63 segments of rppd 1u x 36u, 9.3 kOhm each:
 586 kOhm at tt and 530 kOhm with bcs resistors at 85 C,
 above the 500 kOhm floor, so about 0.5 uA.} -420 220 0 0 0.2 0.2 {}
 T {Bit inverters} -860 420 0 0 0.3 0.3 {}
-T {1u / 2u: at bit 0, db drives 128 tree gates (about 0.3 pF) in a few ns.
-The trees take the true bits straight from the pins, so each pin carries as much.} -860 660 0 0 0.2 0.2 {}
+T {1u / 2u: at bit 0, db drives the 64 MA gates of both trees (about 0.15 pF) in a few ns.
+The trees take the true bits straight from the pins, which carry about 0.2 pF each at bit 0.} -860 660 0 0 0.2 0.2 {}
 T {Wire loads} -860 780 0 0 0.3 0.3 {}
-T {p tree: node j of level k takes its odd child while bit k is high} -100 -100 0 0 0.3 0.3 {}
-T {n tree: the same cells with s and sb swapped, so it selects tap 63 - i} -100 220 0 0 0.3 0.3 {}
+T {p tree: node j of level k takes its odd child (a) while bit k is high} -100 -100 0 0 0.3 0.3 {}
+T {n tree: the even child on a, so it selects tap 63 - i} -100 220 0 0 0.3 0.3 {}
 N -780 130 -780 150 {lab=enb}
 N -780 150 -780 170 {lab=enb}
 N -780 150 -620 150 {lab=enb}
@@ -138,50 +138,50 @@ C {devices/lab_pin.sym} 2080 0 2 0 {name=l65 lab=dacp}
 C {devices/lab_pin.sym} 2080 40 2 0 {name=l66 lab=vdd}
 C {devices/lab_pin.sym} 2080 60 2 0 {name=l206 lab=vss}
 C {dac_switch.sym} 0 320 0 0 {name=XN0[31:0]}
-C {devices/lab_pin.sym} -80 320 0 0 {name=l67 lab=top,t[61:1:2]}
-C {devices/lab_pin.sym} -80 340 0 0 {name=l68 lab=t[62:2:2],refn}
-C {devices/lab_pin.sym} -80 360 0 0 {name=l69 lab=db[0]}
-C {devices/lab_pin.sym} -80 380 0 0 {name=l70 lab=d0}
+C {devices/lab_pin.sym} -80 320 0 0 {name=l67 lab=t[62:2:2],refn}
+C {devices/lab_pin.sym} -80 340 0 0 {name=l68 lab=top,t[61:1:2]}
+C {devices/lab_pin.sym} -80 360 0 0 {name=l69 lab=d0}
+C {devices/lab_pin.sym} -80 380 0 0 {name=l70 lab=db[0]}
 C {devices/lab_pin.sym} 80 320 2 0 {name=l71 lab=n0[31:0]}
 C {devices/lab_pin.sym} 80 360 2 0 {name=l72 lab=vdd}
 C {devices/lab_pin.sym} 80 380 2 0 {name=l207 lab=vss}
 C {dac_switch.sym} 400 320 0 0 {name=XN1[15:0]}
-C {devices/lab_pin.sym} 320 320 0 0 {name=l73 lab=n0[31:1:2]}
-C {devices/lab_pin.sym} 320 340 0 0 {name=l74 lab=n0[30:0:2]}
-C {devices/lab_pin.sym} 320 360 0 0 {name=l75 lab=db[1]}
-C {devices/lab_pin.sym} 320 380 0 0 {name=l76 lab=d1}
+C {devices/lab_pin.sym} 320 320 0 0 {name=l73 lab=n0[30:0:2]}
+C {devices/lab_pin.sym} 320 340 0 0 {name=l74 lab=n0[31:1:2]}
+C {devices/lab_pin.sym} 320 360 0 0 {name=l75 lab=d1}
+C {devices/lab_pin.sym} 320 380 0 0 {name=l76 lab=db[1]}
 C {devices/lab_pin.sym} 480 320 2 0 {name=l77 lab=n1[15:0]}
 C {devices/lab_pin.sym} 480 360 2 0 {name=l78 lab=vdd}
 C {devices/lab_pin.sym} 480 380 2 0 {name=l208 lab=vss}
 C {dac_switch.sym} 800 320 0 0 {name=XN2[7:0]}
-C {devices/lab_pin.sym} 720 320 0 0 {name=l79 lab=n1[15:1:2]}
-C {devices/lab_pin.sym} 720 340 0 0 {name=l80 lab=n1[14:0:2]}
-C {devices/lab_pin.sym} 720 360 0 0 {name=l81 lab=db[2]}
-C {devices/lab_pin.sym} 720 380 0 0 {name=l82 lab=d2}
+C {devices/lab_pin.sym} 720 320 0 0 {name=l79 lab=n1[14:0:2]}
+C {devices/lab_pin.sym} 720 340 0 0 {name=l80 lab=n1[15:1:2]}
+C {devices/lab_pin.sym} 720 360 0 0 {name=l81 lab=d2}
+C {devices/lab_pin.sym} 720 380 0 0 {name=l82 lab=db[2]}
 C {devices/lab_pin.sym} 880 320 2 0 {name=l83 lab=n2[7:0]}
 C {devices/lab_pin.sym} 880 360 2 0 {name=l84 lab=vdd}
 C {devices/lab_pin.sym} 880 380 2 0 {name=l209 lab=vss}
 C {dac_switch.sym} 1200 320 0 0 {name=XN3[3:0]}
-C {devices/lab_pin.sym} 1120 320 0 0 {name=l85 lab=n2[7:1:2]}
-C {devices/lab_pin.sym} 1120 340 0 0 {name=l86 lab=n2[6:0:2]}
-C {devices/lab_pin.sym} 1120 360 0 0 {name=l87 lab=db[3]}
-C {devices/lab_pin.sym} 1120 380 0 0 {name=l88 lab=d3}
+C {devices/lab_pin.sym} 1120 320 0 0 {name=l85 lab=n2[6:0:2]}
+C {devices/lab_pin.sym} 1120 340 0 0 {name=l86 lab=n2[7:1:2]}
+C {devices/lab_pin.sym} 1120 360 0 0 {name=l87 lab=d3}
+C {devices/lab_pin.sym} 1120 380 0 0 {name=l88 lab=db[3]}
 C {devices/lab_pin.sym} 1280 320 2 0 {name=l89 lab=n3[3:0]}
 C {devices/lab_pin.sym} 1280 360 2 0 {name=l90 lab=vdd}
 C {devices/lab_pin.sym} 1280 380 2 0 {name=l210 lab=vss}
 C {dac_switch.sym} 1600 320 0 0 {name=XN4[1:0]}
-C {devices/lab_pin.sym} 1520 320 0 0 {name=l91 lab=n3[3:1:2]}
-C {devices/lab_pin.sym} 1520 340 0 0 {name=l92 lab=n3[2:0:2]}
-C {devices/lab_pin.sym} 1520 360 0 0 {name=l93 lab=db[4]}
-C {devices/lab_pin.sym} 1520 380 0 0 {name=l94 lab=d4}
+C {devices/lab_pin.sym} 1520 320 0 0 {name=l91 lab=n3[2:0:2]}
+C {devices/lab_pin.sym} 1520 340 0 0 {name=l92 lab=n3[3:1:2]}
+C {devices/lab_pin.sym} 1520 360 0 0 {name=l93 lab=d4}
+C {devices/lab_pin.sym} 1520 380 0 0 {name=l94 lab=db[4]}
 C {devices/lab_pin.sym} 1680 320 2 0 {name=l95 lab=n4[1:0]}
 C {devices/lab_pin.sym} 1680 360 2 0 {name=l96 lab=vdd}
 C {devices/lab_pin.sym} 1680 380 2 0 {name=l211 lab=vss}
 C {dac_switch.sym} 2000 320 0 0 {name=XN5}
-C {devices/lab_pin.sym} 1920 320 0 0 {name=l97 lab=n4[1]}
-C {devices/lab_pin.sym} 1920 340 0 0 {name=l98 lab=n4[0]}
-C {devices/lab_pin.sym} 1920 360 0 0 {name=l99 lab=db[5]}
-C {devices/lab_pin.sym} 1920 380 0 0 {name=l100 lab=d5}
+C {devices/lab_pin.sym} 1920 320 0 0 {name=l97 lab=n4[0]}
+C {devices/lab_pin.sym} 1920 340 0 0 {name=l98 lab=n4[1]}
+C {devices/lab_pin.sym} 1920 360 0 0 {name=l99 lab=d5}
+C {devices/lab_pin.sym} 1920 380 0 0 {name=l100 lab=db[5]}
 C {devices/lab_pin.sym} 2080 320 2 0 {name=l101 lab=dacn}
 C {devices/lab_pin.sym} 2080 360 2 0 {name=l102 lab=vdd}
 C {devices/lab_pin.sym} 2080 380 2 0 {name=l212 lab=vss}
