@@ -19,6 +19,9 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o ../build/xschem -N $*.spice $*.sch
 	@grep -q "IS MISSING" $@ && { echo "$@: a symbol was not found"; rm -f $@; exit 1; } || true
 
+# the switch cell is netlisted into the DAC
+build/xschem/test_dac.spice: xschem/dac_switch.sch
+
 # main job at typical: trim, the trimmed thru run, the untrimmed thru run and start-up
 typical: netlist
 	@mkdir -p build/typical
