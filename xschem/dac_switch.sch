@@ -5,11 +5,12 @@ V {}
 S {}
 E {}
 T {One node of a DAC tree: out takes a while g is high and b while it is low.} 0 -220 0 0 0.3 0.3 {}
-T {Only the a side is a transmission gate. Each side then has a device driven by g itself, so a node never hangs on the
-inverter that makes gb while a DC sweep flips the bit. With a single PMOS on both sides the node floated in those
-Newton steps, and a leakage current at the DAC outputs sent the sweep into gmin stepping.} 0 -190 0 0 0.2 0.2 {}
-T {MA 1.5u / 0.13u with MAn 0.5u / 0.3u, and MB 1u / 0.13u: at ss_cold 8.6 and 13 kOhm at 0.70 V, 2.1 and 3.1 kOhm at 1.00 V.
-MA is sized so that the gate charge of a flipping bit nearly cancels: MB and MAn swing one way, MA the other.
+T {Only the a side is a transmission gate. For either edge of the bit, the node keeps a device that conducts until the
+inverter output has moved, so it never floats in the Newton steps of a DC sweep. With a single PMOS on both sides
+it did, and a leakage current at the DAC outputs then sent the sweeps into gmin stepping.} 0 -190 0 0 0.2 0.2 {}
+T {MA 2u / 0.13u with MAn 0.5u / 0.3u, and MB 1.5u / 0.13u: at ss_cold 6.4 and 8.7 kOhm at 0.70 V, 1.6 and 2.1 kOhm at 1.00 V.
+Both trees put the a side on the low taps, and these widths make a leakage at the outputs shift both ends of the span alike.
+MA nearly cancels the gate charge of MB and MAn, which swing the other way when a bit flips.
 An unbalanced cell (MA 1u, MB 2u) doubled the settling after a code step.
 The minimum length gives the PMOS its lowest Ron, and 0.3u gives the NMOS a lower Vth than 0.13u.} 0 200 0 0 0.2 0.2 {}
 N 120 -80 120 -30 {lab=a}
@@ -33,10 +34,10 @@ C {devices/ipin.sym} 40 0 0 0 {name=p4 lab=gb}
 C {devices/iopin.sym} 420 80 0 0 {name=p5 lab=out}
 C {devices/iopin.sym} 420 0 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} 420 160 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MA l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 160 0 2 0 {name=l1 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 130 0 0 {name=MAn l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 130 0 0 {name=l2 lab=g}
 C {devices/lab_pin.sym} 120 160 2 0 {name=l3 lab=a}
 C {devices/lab_pin.sym} 160 130 2 0 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
