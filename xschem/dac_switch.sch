@@ -5,14 +5,15 @@ V {}
 S {}
 E {}
 T {One node of a DAC tree: out takes a while g is high and b while it is low.} 0 -220 0 0 0.3 0.3 {}
-T {Only the a side is a transmission gate. For either edge of the bit, the node keeps a device that conducts until the
-inverter output has moved, so it never floats in the Newton steps of a DC sweep. With a single PMOS on both sides
-it did, and a leakage current at the DAC outputs then sent the sweeps into gmin stepping.} 0 -190 0 0 0.2 0.2 {}
+T {Only the a side is a transmission gate. g must be the bit itself, never its inverse: the newly selected side then
+always has a device driven by g, so a node never floats in the Newton steps of a DC sweep while the inverter output
+moves. With a single PMOS on both sides, or with g on the inverse, a leakage current at the DAC outputs sent the
+sweeps of the channel into gmin stepping.} 0 -200 0 0 0.2 0.2 {}
 T {MA 2u / 0.13u with MAn 0.5u / 0.3u, and MB 1.5u / 0.13u: at ss_cold 6.4 and 8.7 kOhm at 0.70 V, 1.6 and 2.1 kOhm at 1.00 V.
-Both trees put the a side on the low taps, and these widths make a leakage at the outputs shift both ends of the span alike.
 MA nearly cancels the gate charge of MB and MAn, which swing the other way when a bit flips.
 An unbalanced cell (MA 1u, MB 2u) doubled the settling after a code step.
-The minimum length gives the PMOS its lowest Ron, and 0.3u gives the NMOS a lower Vth than 0.13u.} 0 200 0 0 0.2 0.2 {}
+The minimum length gives the PMOS its lowest Ron, and 0.3u gives the NMOS a lower Vth than 0.13u.
+Note that the low taps of the p tree pass MB alone, so a leakage current at dacp shifts code 0 most.} 0 200 0 0 0.2 0.2 {}
 N 120 -80 120 -30 {lab=a}
 N 40 -80 120 -80 {lab=a}
 N 320 -100 320 -30 {lab=b}

@@ -18,7 +18,7 @@ T {Bit inverters} -860 420 0 0 0.3 0.3 {}
 T {1u / 2u: at bit 0, db drives 64 switch cells of the two trees (about 0.2 pF) in a few ns.
 The trees take the true bits straight from the pins, which carry as much.} -860 660 0 0 0.2 0.2 {}
 T {Wire loads} -860 780 0 0 0.3 0.3 {}
-T {p tree: even children on a and g on db, so node j of level k takes its odd child while bit k is high} -100 -100 0 0 0.3 0.3 {}
+T {p tree: odd children on a, so node j of level k takes its odd child while bit k is high} -100 -100 0 0 0.3 0.3 {}
 T {n tree: even children on a and g on the bit itself, so it selects tap 63 - i} -100 220 0 0 0.3 0.3 {}
 N -780 130 -780 150 {lab=enb}
 N -780 150 -780 170 {lab=enb}
@@ -90,50 +90,50 @@ C {sg13g2_pr/cap_cpara.sym} -140 880 0 0 {name=Cdacn model=cparasitic C=5f spice
 C {devices/lab_pin.sym} -140 850 2 0 {name=l29 lab=dacn}
 C {devices/lab_pin.sym} -140 910 2 0 {name=l30 lab=vss}
 C {dac_switch.sym} 0 0 0 0 {name=XP0[31:0]}
-C {devices/lab_pin.sym} -80 0 0 0 {name=l31 lab=t[62:2:2],refn}
-C {devices/lab_pin.sym} -80 20 0 0 {name=l32 lab=top,t[61:1:2]}
-C {devices/lab_pin.sym} -80 40 0 0 {name=l33 lab=db[0]}
-C {devices/lab_pin.sym} -80 60 0 0 {name=l34 lab=d0}
+C {devices/lab_pin.sym} -80 0 0 0 {name=l31 lab=top,t[61:1:2]}
+C {devices/lab_pin.sym} -80 20 0 0 {name=l32 lab=t[62:2:2],refn}
+C {devices/lab_pin.sym} -80 40 0 0 {name=l33 lab=d0}
+C {devices/lab_pin.sym} -80 60 0 0 {name=l34 lab=db[0]}
 C {devices/lab_pin.sym} 80 0 2 0 {name=l35 lab=p0[31:0]}
 C {devices/lab_pin.sym} 80 40 2 0 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 80 60 2 0 {name=l201 lab=vss}
 C {dac_switch.sym} 400 0 0 0 {name=XP1[15:0]}
-C {devices/lab_pin.sym} 320 0 0 0 {name=l37 lab=p0[30:0:2]}
-C {devices/lab_pin.sym} 320 20 0 0 {name=l38 lab=p0[31:1:2]}
-C {devices/lab_pin.sym} 320 40 0 0 {name=l39 lab=db[1]}
-C {devices/lab_pin.sym} 320 60 0 0 {name=l40 lab=d1}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l37 lab=p0[31:1:2]}
+C {devices/lab_pin.sym} 320 20 0 0 {name=l38 lab=p0[30:0:2]}
+C {devices/lab_pin.sym} 320 40 0 0 {name=l39 lab=d1}
+C {devices/lab_pin.sym} 320 60 0 0 {name=l40 lab=db[1]}
 C {devices/lab_pin.sym} 480 0 2 0 {name=l41 lab=p1[15:0]}
 C {devices/lab_pin.sym} 480 40 2 0 {name=l42 lab=vdd}
 C {devices/lab_pin.sym} 480 60 2 0 {name=l202 lab=vss}
 C {dac_switch.sym} 800 0 0 0 {name=XP2[7:0]}
-C {devices/lab_pin.sym} 720 0 0 0 {name=l43 lab=p1[14:0:2]}
-C {devices/lab_pin.sym} 720 20 0 0 {name=l44 lab=p1[15:1:2]}
-C {devices/lab_pin.sym} 720 40 0 0 {name=l45 lab=db[2]}
-C {devices/lab_pin.sym} 720 60 0 0 {name=l46 lab=d2}
+C {devices/lab_pin.sym} 720 0 0 0 {name=l43 lab=p1[15:1:2]}
+C {devices/lab_pin.sym} 720 20 0 0 {name=l44 lab=p1[14:0:2]}
+C {devices/lab_pin.sym} 720 40 0 0 {name=l45 lab=d2}
+C {devices/lab_pin.sym} 720 60 0 0 {name=l46 lab=db[2]}
 C {devices/lab_pin.sym} 880 0 2 0 {name=l47 lab=p2[7:0]}
 C {devices/lab_pin.sym} 880 40 2 0 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 880 60 2 0 {name=l203 lab=vss}
 C {dac_switch.sym} 1200 0 0 0 {name=XP3[3:0]}
-C {devices/lab_pin.sym} 1120 0 0 0 {name=l49 lab=p2[6:0:2]}
-C {devices/lab_pin.sym} 1120 20 0 0 {name=l50 lab=p2[7:1:2]}
-C {devices/lab_pin.sym} 1120 40 0 0 {name=l51 lab=db[3]}
-C {devices/lab_pin.sym} 1120 60 0 0 {name=l52 lab=d3}
+C {devices/lab_pin.sym} 1120 0 0 0 {name=l49 lab=p2[7:1:2]}
+C {devices/lab_pin.sym} 1120 20 0 0 {name=l50 lab=p2[6:0:2]}
+C {devices/lab_pin.sym} 1120 40 0 0 {name=l51 lab=d3}
+C {devices/lab_pin.sym} 1120 60 0 0 {name=l52 lab=db[3]}
 C {devices/lab_pin.sym} 1280 0 2 0 {name=l53 lab=p3[3:0]}
 C {devices/lab_pin.sym} 1280 40 2 0 {name=l54 lab=vdd}
 C {devices/lab_pin.sym} 1280 60 2 0 {name=l204 lab=vss}
 C {dac_switch.sym} 1600 0 0 0 {name=XP4[1:0]}
-C {devices/lab_pin.sym} 1520 0 0 0 {name=l55 lab=p3[2:0:2]}
-C {devices/lab_pin.sym} 1520 20 0 0 {name=l56 lab=p3[3:1:2]}
-C {devices/lab_pin.sym} 1520 40 0 0 {name=l57 lab=db[4]}
-C {devices/lab_pin.sym} 1520 60 0 0 {name=l58 lab=d4}
+C {devices/lab_pin.sym} 1520 0 0 0 {name=l55 lab=p3[3:1:2]}
+C {devices/lab_pin.sym} 1520 20 0 0 {name=l56 lab=p3[2:0:2]}
+C {devices/lab_pin.sym} 1520 40 0 0 {name=l57 lab=d4}
+C {devices/lab_pin.sym} 1520 60 0 0 {name=l58 lab=db[4]}
 C {devices/lab_pin.sym} 1680 0 2 0 {name=l59 lab=p4[1:0]}
 C {devices/lab_pin.sym} 1680 40 2 0 {name=l60 lab=vdd}
 C {devices/lab_pin.sym} 1680 60 2 0 {name=l205 lab=vss}
 C {dac_switch.sym} 2000 0 0 0 {name=XP5}
-C {devices/lab_pin.sym} 1920 0 0 0 {name=l61 lab=p4[0]}
-C {devices/lab_pin.sym} 1920 20 0 0 {name=l62 lab=p4[1]}
-C {devices/lab_pin.sym} 1920 40 0 0 {name=l63 lab=db[5]}
-C {devices/lab_pin.sym} 1920 60 0 0 {name=l64 lab=d5}
+C {devices/lab_pin.sym} 1920 0 0 0 {name=l61 lab=p4[1]}
+C {devices/lab_pin.sym} 1920 20 0 0 {name=l62 lab=p4[0]}
+C {devices/lab_pin.sym} 1920 40 0 0 {name=l63 lab=d5}
+C {devices/lab_pin.sym} 1920 60 0 0 {name=l64 lab=db[5]}
 C {devices/lab_pin.sym} 2080 0 2 0 {name=l65 lab=dacp}
 C {devices/lab_pin.sym} 2080 40 2 0 {name=l66 lab=vdd}
 C {devices/lab_pin.sym} 2080 60 2 0 {name=l206 lab=vss}
