@@ -15,11 +15,11 @@ T {63 segments of rppd 1u x 36u, 9.3 kOhm each:
 586 kOhm at tt and 530 kOhm with bcs resistors at 85 C,
 above the 500 kOhm floor, so about 0.5 uA.} -420 220 0 0 0.2 0.2 {}
 T {Bit inverters} -860 420 0 0 0.3 0.3 {}
-T {1u / 2u: at bit 0, db drives 64 switch cells of the two trees (about 0.2 pF) in a few ns.
-The trees take the true bits straight from the pins, which carry as much.} -860 660 0 0 0.2 0.2 {}
+T {1u / 2u: at bit 0, db drives the MA gates of 64 switch cells (about 0.15 pF) in a few ns.
+The trees take the true bits straight from the pins, which carry about 0.2 pF each at bit 0.} -860 660 0 0 0.2 0.2 {}
 T {Wire loads} -860 780 0 0 0.3 0.3 {}
 T {p tree: odd children on a, so node j of level k takes its odd child while bit k is high} -100 -100 0 0 0.3 0.3 {}
-T {n tree: even children on a and g on the bit itself, so it selects tap 63 - i} -100 220 0 0 0.3 0.3 {}
+T {n tree: even children on a, so it selects tap 63 - i} -100 220 0 0 0.3 0.3 {}
 N -780 130 -780 150 {lab=enb}
 N -780 150 -780 170 {lab=enb}
 N -780 150 -620 150 {lab=enb}
