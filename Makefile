@@ -1,6 +1,6 @@
 # Kenthal track-and-hold channel
 
-CELLS := clock_buffer boot_switch cal_switch tail_array buffer bias test_dac bypass_mux
+CELLS := clock_buffer boot_switch cal_switch tail_array buffer bias dac_switch test_dac bypass_mux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kenthal.toml
 PYTHON ?= python3
@@ -21,6 +21,10 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o ../build/xschem -N $*.spice $*.sch
 	@grep -q "IS MISSING" $@ && { echo "$@: a symbol was not found"; rm -f $@; exit 1; } || true
+
+# subcells are netlisted into their parents
+build/xschem/test_dac.spice: xschem/dac_switch.sch
+build/xschem/buffer.spice: xschem/tail_array.sch
 
 # main job at typical: trim, the trimmed and untrimmed thru runs, and start-up, side by side
 typical: netlist
