@@ -33,14 +33,14 @@ C {devices/lab_pin.sym} 120 0 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/rppd.sym} 120 120 0 0 {name=RB w=2.0e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 120 90 0 0 {name=l17 lab=sb}
 C {devices/lab_pin.sym} 120 150 0 0 {name=l18 lab=vss}
-T {Diodes of the tail type and length, for 1.34 mA main tails and 0.16 mA cross tails at tt. MDX has 1.5 um fingers like the cross tails' fixed devices.} 600 -300 0 0 0.2 0.2 {}
+T {Diodes of the tail type and length, for 1.42 mA main tails and 0.155 mA cross tails at tt. MDX has 1.5 um fingers like the cross tails' fixed devices.} 600 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -150 0 0 {name=MP3 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -120 0 0 {name=l19 lab=vbm}
 C {devices/lab_pin.sym} 680 -150 0 0 {name=l20 lab=pg}
 C {devices/lab_pin.sym} 720 -180 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 720 -150 0 0 {name=l22 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MDM l=2.0u w=51.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 -30 0 0 {name=l23 lab=vbm}
+C {devices/lab_pin.sym} 720 -30 0 0 {name=l23 lab=sr}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l24 lab=vbm}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l26 lab=vss}
@@ -71,3 +71,17 @@ C {devices/lab_pin.sym} 720 320 0 0 {name=l43 lab=pg}
 C {devices/lab_pin.sym} 680 350 0 0 {name=l44 lab=st}
 C {devices/lab_pin.sym} 720 380 0 0 {name=l45 lab=vn}
 C {devices/lab_pin.sym} 720 350 0 0 {name=l46 lab=vss}
+T {Replica of M1 at its current density, so MDM sees the tails' drain voltage (the pair's source) and not its own gate.} 600 -270 0 0 0.2 0.2 {}
+T {Without it the tails carry 0.93 of the mirror ratio at ss_cold and 1.07 at ff_hot.} 600 -245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -60 0 0 {name=MR l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 870 -90 0 0 {name=l47 lab=vbm}
+C {devices/lab_pin.sym} 830 -60 0 0 {name=l48 lab=vg}
+C {devices/lab_pin.sym} 870 -30 0 0 {name=l49 lab=sr}
+C {devices/lab_pin.sym} 870 -60 0 0 {name=l50 lab=vss}
+T {Replica gate at 0.708 vdd, the 0.85 V input common mode at 1.2 V. Long and narrow for 20 uA.} 1200 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 -200 0 0 {name=RT w=0.5e-6 l=34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1300 -230 0 0 {name=l51 lab=vdd}
+C {devices/lab_pin.sym} 1300 -170 0 0 {name=l52 lab=vg}
+C {sg13g2_pr/rppd.sym} 1300 -100 0 0 {name=RD w=0.5e-6 l=82e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1300 -130 0 0 {name=l53 lab=vg}
+C {devices/lab_pin.sym} 1300 -70 0 0 {name=l54 lab=vss}
