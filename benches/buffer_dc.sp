@@ -67,7 +67,8 @@ let pi2 = 2*3.14159265358979
 * run the mid-code sweeps, then each lever step
 * case 0 mid-code, 1 p1 and p2 +1, 2 p1 +1, 3 p3 and p4 +8, 4 p4 +8 and p3 -8
 * cases 5 to 7 and 8 to 10 repeat 0, 3 and 1 with p3 and p4 near the ends of their range
-foreach case 0 1 2 3 4 5 6 7 8 9 10
+* cases 11 to 14 put p1 and p2 at the ends of the gain and offset levers, ramp only
+foreach case 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let code1 = 128
   let code2 = 128
   let code3 = 128
@@ -115,6 +116,22 @@ foreach case 0 1 2 3 4 5 6 7 8 9 10
     let code3 = 232
     let code4 = 232
   end
+  if $case = 11
+    let code1 = 0
+    let code2 = 0
+  end
+  if $case = 12
+    let code1 = 255
+    let code2 = 255
+  end
+  if $case = 13
+    let code1 = 255
+    let code2 = 0
+  end
+  if $case = 14
+    let code1 = 0
+    let code2 = 255
+  end
   alterparam p1=$&code1
   alterparam p2=$&code2
   alterparam p3=$&code3
@@ -137,6 +154,11 @@ foreach case 0 1 2 3 4 5 6 7 8 9 10
   set gain$case = "$&slope"
   let offmv = 1000*icept/slope
   set offset$case = "$&offmv"
+
+  if $case ge 11
+    destroy all
+    continue
+  end
 
   * project the static transfer of a 0.3 V cosine onto its harmonics
   alter vramp dc=0
@@ -197,6 +219,16 @@ let odd_lever_high_ppm = dh3_high - 1e6*($h3_10 - $h3_8)*dgain_high/(($gain10 - 
 let h3_low_ppm = 1e6*$h3_5
 let h3_high_ppm = 1e6*$h3_8
 print dh3_lsb_ppm odd_gain_ratio odd_lever_ppm odd_lever_low_ppm odd_lever_high_ppm h3_low_ppm h3_high_ppm
+
+* report the reach of the gain and offset levers from codes 128, and the share of it that the untrimmed error needs
+let gain_err_pct = 100*($gain0 - 1)
+let gain_reach_down_pct = 100*($gain11 - $gain0)
+let gain_reach_up_pct = 100*($gain12 - $gain0)
+let gain_lever_use = max((1 - $gain0)/($gain11 - $gain0), (1 - $gain0)/($gain12 - $gain0))
+let offset_reach_a_mv = $offset13 - $offset0
+let offset_reach_b_mv = $offset14 - $offset0
+let offset_lever_use = max(-$offset0/offset_reach_a_mv, -$offset0/offset_reach_b_mv)
+print gain_err_pct gain_reach_down_pct gain_reach_up_pct gain_lever_use offset_reach_a_mv offset_reach_b_mv offset_lever_use
 
 * check headroom at both input extremes
 let margin = 10

@@ -57,13 +57,61 @@ C {devices/lab_pin.sym} 520 -220 0 0 {name=l5 lab=hn}
 C {devices/lab_pin.sym} 480 -250 0 0 {name=l6 lab=off}
 C {devices/lab_pin.sym} 520 -280 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 520 -250 0 0 {name=l8 lab=vdd}
-T {Loads rppd 2.0 x 0.74 um, drop near 0.26 V at tt, so the output common mode stays above 0.9 V at ff_hot} 0 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 120 -150 0 0 {name=RL1 w=2.0e-6 l=0.74e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 120 -180 0 0 {name=l9 lab=hp}
-C {devices/lab_pin.sym} 120 -120 0 0 {name=l10 lab=outp}
-C {sg13g2_pr/rppd.sym} 520 -150 0 0 {name=RL2 w=2.0e-6 l=0.74e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 520 -180 0 0 {name=l11 lab=hn}
-C {devices/lab_pin.sym} 520 -120 0 0 {name=l12 lab=outn}
+T {Loads 3 x 3 units (one unit), drop near 0.26 V at tt, so the output common mode stays above 0.9 V at ff_hot} 0 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 -400 0 0 {name=RL1_1 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2000 -430 0 0 {name=lrl1a1 lab=hp}
+C {devices/lab_pin.sym} 2000 -370 0 0 {name=lrl1b1 lab=rl1__1_1}
+C {sg13g2_pr/rppd.sym} 2000 -300 0 0 {name=RL1_2 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2000 -330 0 0 {name=lrl1a2 lab=rl1__1_1}
+C {devices/lab_pin.sym} 2000 -270 0 0 {name=lrl1b2 lab=rl1__1_2}
+C {sg13g2_pr/rppd.sym} 2000 -200 0 0 {name=RL1_3 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2000 -230 0 0 {name=lrl1a3 lab=rl1__1_2}
+C {devices/lab_pin.sym} 2000 -170 0 0 {name=lrl1b3 lab=outp}
+C {sg13g2_pr/rppd.sym} 2080 -400 0 0 {name=RL1_4 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2080 -430 0 0 {name=lrl1a4 lab=hp}
+C {devices/lab_pin.sym} 2080 -370 0 0 {name=lrl1b4 lab=rl1__2_1}
+C {sg13g2_pr/rppd.sym} 2080 -300 0 0 {name=RL1_5 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2080 -330 0 0 {name=lrl1a5 lab=rl1__2_1}
+C {devices/lab_pin.sym} 2080 -270 0 0 {name=lrl1b5 lab=rl1__2_2}
+C {sg13g2_pr/rppd.sym} 2080 -200 0 0 {name=RL1_6 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2080 -230 0 0 {name=lrl1a6 lab=rl1__2_2}
+C {devices/lab_pin.sym} 2080 -170 0 0 {name=lrl1b6 lab=outp}
+C {sg13g2_pr/rppd.sym} 2160 -400 0 0 {name=RL1_7 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2160 -430 0 0 {name=lrl1a7 lab=hp}
+C {devices/lab_pin.sym} 2160 -370 0 0 {name=lrl1b7 lab=rl1__3_1}
+C {sg13g2_pr/rppd.sym} 2160 -300 0 0 {name=RL1_8 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2160 -330 0 0 {name=lrl1a8 lab=rl1__3_1}
+C {devices/lab_pin.sym} 2160 -270 0 0 {name=lrl1b8 lab=rl1__3_2}
+C {sg13g2_pr/rppd.sym} 2160 -200 0 0 {name=RL1_9 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2160 -230 0 0 {name=lrl1a9 lab=rl1__3_2}
+C {devices/lab_pin.sym} 2160 -170 0 0 {name=lrl1b9 lab=outp}
+C {sg13g2_pr/rppd.sym} 2300 -400 0 0 {name=RL2_1 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2300 -430 0 0 {name=lrl2a1 lab=hn}
+C {devices/lab_pin.sym} 2300 -370 0 0 {name=lrl2b1 lab=rl2__1_1}
+C {sg13g2_pr/rppd.sym} 2300 -300 0 0 {name=RL2_2 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2300 -330 0 0 {name=lrl2a2 lab=rl2__1_1}
+C {devices/lab_pin.sym} 2300 -270 0 0 {name=lrl2b2 lab=rl2__1_2}
+C {sg13g2_pr/rppd.sym} 2300 -200 0 0 {name=RL2_3 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2300 -230 0 0 {name=lrl2a3 lab=rl2__1_2}
+C {devices/lab_pin.sym} 2300 -170 0 0 {name=lrl2b3 lab=outn}
+C {sg13g2_pr/rppd.sym} 2380 -400 0 0 {name=RL2_4 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2380 -430 0 0 {name=lrl2a4 lab=hn}
+C {devices/lab_pin.sym} 2380 -370 0 0 {name=lrl2b4 lab=rl2__2_1}
+C {sg13g2_pr/rppd.sym} 2380 -300 0 0 {name=RL2_5 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2380 -330 0 0 {name=lrl2a5 lab=rl2__2_1}
+C {devices/lab_pin.sym} 2380 -270 0 0 {name=lrl2b5 lab=rl2__2_2}
+C {sg13g2_pr/rppd.sym} 2380 -200 0 0 {name=RL2_6 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2380 -230 0 0 {name=lrl2a6 lab=rl2__2_2}
+C {devices/lab_pin.sym} 2380 -170 0 0 {name=lrl2b6 lab=outn}
+C {sg13g2_pr/rppd.sym} 2460 -400 0 0 {name=RL2_7 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2460 -430 0 0 {name=lrl2a7 lab=hn}
+C {devices/lab_pin.sym} 2460 -370 0 0 {name=lrl2b7 lab=rl2__3_1}
+C {sg13g2_pr/rppd.sym} 2460 -300 0 0 {name=RL2_8 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2460 -330 0 0 {name=lrl2a8 lab=rl2__3_1}
+C {devices/lab_pin.sym} 2460 -270 0 0 {name=lrl2b8 lab=rl2__3_2}
+C {sg13g2_pr/rppd.sym} 2460 -200 0 0 {name=RL2_9 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2460 -230 0 0 {name=lrl2a9 lab=rl2__3_2}
+C {devices/lab_pin.sym} 2460 -170 0 0 {name=lrl2b9 lab=outn}
 T {Main pair 70 / 0.13 um: M1 stays saturated at ff_hot. A wider pair lowers 1/gm's share} 0 -85 0 0 0.2 0.2 {}
 T {of the degeneration, but input capacitance sets the upper limit.} 0 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 50 0 0 {name=M1 l=0.13u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -76,25 +124,127 @@ C {devices/lab_pin.sym} 520 20 0 0 {name=l17 lab=outp}
 C {devices/lab_pin.sym} 480 50 0 0 {name=l18 lab=inn}
 C {devices/lab_pin.sym} 520 80 0 0 {name=l19 lab=s2}
 C {devices/lab_pin.sym} 520 50 0 0 {name=l20 lab=vss}
-T {Degeneration rppd 2.0 x 0.505 um sets gain 1.000 at tt with the cross pair on} 150 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 170 0 0 {name=RS w=2.0e-6 l=0.505e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 320 140 0 0 {name=l21 lab=s1}
-C {devices/lab_pin.sym} 320 200 0 0 {name=l22 lab=s2}
-T {Cross pair 20 / 0.26 um, drains swapped, degenerated by Rx. Half the former width keeps the input capacitance under 132 fF at ff_hot.} 800 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 50 0 0 {name=M3 l=0.26u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Rs 3 series x 4 parallel units (0.75 unit) sets gain 1.000 at tt with the cross pair on} 150 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 100 0 0 {name=RS1 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2000 70 0 0 {name=lrsa1 lab=s1}
+C {devices/lab_pin.sym} 2000 130 0 0 {name=lrsb1 lab=rs_1_1}
+C {sg13g2_pr/rppd.sym} 2000 200 0 0 {name=RS2 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2000 170 0 0 {name=lrsa2 lab=rs_1_1}
+C {devices/lab_pin.sym} 2000 230 0 0 {name=lrsb2 lab=rs_1_2}
+C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=RS3 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2000 270 0 0 {name=lrsa3 lab=rs_1_2}
+C {devices/lab_pin.sym} 2000 330 0 0 {name=lrsb3 lab=s2}
+C {sg13g2_pr/rppd.sym} 2080 100 0 0 {name=RS4 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2080 70 0 0 {name=lrsa4 lab=s1}
+C {devices/lab_pin.sym} 2080 130 0 0 {name=lrsb4 lab=rs_2_1}
+C {sg13g2_pr/rppd.sym} 2080 200 0 0 {name=RS5 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2080 170 0 0 {name=lrsa5 lab=rs_2_1}
+C {devices/lab_pin.sym} 2080 230 0 0 {name=lrsb5 lab=rs_2_2}
+C {sg13g2_pr/rppd.sym} 2080 300 0 0 {name=RS6 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2080 270 0 0 {name=lrsa6 lab=rs_2_2}
+C {devices/lab_pin.sym} 2080 330 0 0 {name=lrsb6 lab=s2}
+C {sg13g2_pr/rppd.sym} 2160 100 0 0 {name=RS7 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2160 70 0 0 {name=lrsa7 lab=s1}
+C {devices/lab_pin.sym} 2160 130 0 0 {name=lrsb7 lab=rs_3_1}
+C {sg13g2_pr/rppd.sym} 2160 200 0 0 {name=RS8 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2160 170 0 0 {name=lrsa8 lab=rs_3_1}
+C {devices/lab_pin.sym} 2160 230 0 0 {name=lrsb8 lab=rs_3_2}
+C {sg13g2_pr/rppd.sym} 2160 300 0 0 {name=RS9 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2160 270 0 0 {name=lrsa9 lab=rs_3_2}
+C {devices/lab_pin.sym} 2160 330 0 0 {name=lrsb9 lab=s2}
+C {sg13g2_pr/rppd.sym} 2240 100 0 0 {name=RS10 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2240 70 0 0 {name=lrsa10 lab=s1}
+C {devices/lab_pin.sym} 2240 130 0 0 {name=lrsb10 lab=rs_4_1}
+C {sg13g2_pr/rppd.sym} 2240 200 0 0 {name=RS11 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2240 170 0 0 {name=lrsa11 lab=rs_4_1}
+C {devices/lab_pin.sym} 2240 230 0 0 {name=lrsb11 lab=rs_4_2}
+C {sg13g2_pr/rppd.sym} 2240 300 0 0 {name=RS12 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2240 270 0 0 {name=lrsa12 lab=rs_4_2}
+C {devices/lab_pin.sym} 2240 330 0 0 {name=lrsb12 lab=s2}
+T {Cross pair 19.4 / 0.26 um, drains swapped, degenerated by Rx. The small width keeps the input capacitance under 132 fF at ff_hot.} 800 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 50 0 0 {name=M3 l=0.26u w=19.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 20 0 0 {name=l23 lab=outp}
 C {devices/lab_pin.sym} 880 50 0 0 {name=l24 lab=inp}
 C {devices/lab_pin.sym} 920 80 0 0 {name=l25 lab=s3}
 C {devices/lab_pin.sym} 920 50 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 50 0 0 {name=M4 l=0.26u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 50 0 0 {name=M4 l=0.26u w=19.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 20 0 0 {name=l27 lab=outn}
 C {devices/lab_pin.sym} 1280 50 0 0 {name=l28 lab=inn}
 C {devices/lab_pin.sym} 1320 80 0 0 {name=l29 lab=s4}
 C {devices/lab_pin.sym} 1320 50 0 0 {name=l30 lab=vss}
-T {Rx rppd 1.0 x 0.625 um cancels the main pair's cubic at tt, and p4 - p3 shifts the pair across it for even order} 950 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1120 170 0 0 {name=RX w=1.0e-6 l=0.625e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1120 140 0 0 {name=l31 lab=s3}
-C {devices/lab_pin.sym} 1120 200 0 0 {name=l32 lab=s4}
+T {Rx 6 series x 4 parallel units (1.5 unit) cancels the main pair's cubic at tt, and p4 - p3 shifts the pair across it for even order} 950 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 100 0 0 {name=RX1 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2400 70 0 0 {name=lrxa1 lab=s3}
+C {devices/lab_pin.sym} 2400 130 0 0 {name=lrxb1 lab=rx_1_1}
+C {sg13g2_pr/rppd.sym} 2400 200 0 0 {name=RX2 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2400 170 0 0 {name=lrxa2 lab=rx_1_1}
+C {devices/lab_pin.sym} 2400 230 0 0 {name=lrxb2 lab=rx_1_2}
+C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=RX3 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2400 270 0 0 {name=lrxa3 lab=rx_1_2}
+C {devices/lab_pin.sym} 2400 330 0 0 {name=lrxb3 lab=rx_1_3}
+C {sg13g2_pr/rppd.sym} 2400 400 0 0 {name=RX4 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2400 370 0 0 {name=lrxa4 lab=rx_1_3}
+C {devices/lab_pin.sym} 2400 430 0 0 {name=lrxb4 lab=rx_1_4}
+C {sg13g2_pr/rppd.sym} 2400 500 0 0 {name=RX5 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2400 470 0 0 {name=lrxa5 lab=rx_1_4}
+C {devices/lab_pin.sym} 2400 530 0 0 {name=lrxb5 lab=rx_1_5}
+C {sg13g2_pr/rppd.sym} 2400 600 0 0 {name=RX6 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2400 570 0 0 {name=lrxa6 lab=rx_1_5}
+C {devices/lab_pin.sym} 2400 630 0 0 {name=lrxb6 lab=s4}
+C {sg13g2_pr/rppd.sym} 2480 100 0 0 {name=RX7 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2480 70 0 0 {name=lrxa7 lab=s3}
+C {devices/lab_pin.sym} 2480 130 0 0 {name=lrxb7 lab=rx_2_1}
+C {sg13g2_pr/rppd.sym} 2480 200 0 0 {name=RX8 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2480 170 0 0 {name=lrxa8 lab=rx_2_1}
+C {devices/lab_pin.sym} 2480 230 0 0 {name=lrxb8 lab=rx_2_2}
+C {sg13g2_pr/rppd.sym} 2480 300 0 0 {name=RX9 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2480 270 0 0 {name=lrxa9 lab=rx_2_2}
+C {devices/lab_pin.sym} 2480 330 0 0 {name=lrxb9 lab=rx_2_3}
+C {sg13g2_pr/rppd.sym} 2480 400 0 0 {name=RX10 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2480 370 0 0 {name=lrxa10 lab=rx_2_3}
+C {devices/lab_pin.sym} 2480 430 0 0 {name=lrxb10 lab=rx_2_4}
+C {sg13g2_pr/rppd.sym} 2480 500 0 0 {name=RX11 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2480 470 0 0 {name=lrxa11 lab=rx_2_4}
+C {devices/lab_pin.sym} 2480 530 0 0 {name=lrxb11 lab=rx_2_5}
+C {sg13g2_pr/rppd.sym} 2480 600 0 0 {name=RX12 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2480 570 0 0 {name=lrxa12 lab=rx_2_5}
+C {devices/lab_pin.sym} 2480 630 0 0 {name=lrxb12 lab=s4}
+C {sg13g2_pr/rppd.sym} 2560 100 0 0 {name=RX13 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2560 70 0 0 {name=lrxa13 lab=s3}
+C {devices/lab_pin.sym} 2560 130 0 0 {name=lrxb13 lab=rx_3_1}
+C {sg13g2_pr/rppd.sym} 2560 200 0 0 {name=RX14 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2560 170 0 0 {name=lrxa14 lab=rx_3_1}
+C {devices/lab_pin.sym} 2560 230 0 0 {name=lrxb14 lab=rx_3_2}
+C {sg13g2_pr/rppd.sym} 2560 300 0 0 {name=RX15 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2560 270 0 0 {name=lrxa15 lab=rx_3_2}
+C {devices/lab_pin.sym} 2560 330 0 0 {name=lrxb15 lab=rx_3_3}
+C {sg13g2_pr/rppd.sym} 2560 400 0 0 {name=RX16 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2560 370 0 0 {name=lrxa16 lab=rx_3_3}
+C {devices/lab_pin.sym} 2560 430 0 0 {name=lrxb16 lab=rx_3_4}
+C {sg13g2_pr/rppd.sym} 2560 500 0 0 {name=RX17 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2560 470 0 0 {name=lrxa17 lab=rx_3_4}
+C {devices/lab_pin.sym} 2560 530 0 0 {name=lrxb17 lab=rx_3_5}
+C {sg13g2_pr/rppd.sym} 2560 600 0 0 {name=RX18 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2560 570 0 0 {name=lrxa18 lab=rx_3_5}
+C {devices/lab_pin.sym} 2560 630 0 0 {name=lrxb18 lab=s4}
+C {sg13g2_pr/rppd.sym} 2640 100 0 0 {name=RX19 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2640 70 0 0 {name=lrxa19 lab=s3}
+C {devices/lab_pin.sym} 2640 130 0 0 {name=lrxb19 lab=rx_4_1}
+C {sg13g2_pr/rppd.sym} 2640 200 0 0 {name=RX20 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2640 170 0 0 {name=lrxa20 lab=rx_4_1}
+C {devices/lab_pin.sym} 2640 230 0 0 {name=lrxb20 lab=rx_4_2}
+C {sg13g2_pr/rppd.sym} 2640 300 0 0 {name=RX21 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2640 270 0 0 {name=lrxa21 lab=rx_4_2}
+C {devices/lab_pin.sym} 2640 330 0 0 {name=lrxb21 lab=rx_4_3}
+C {sg13g2_pr/rppd.sym} 2640 400 0 0 {name=RX22 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2640 370 0 0 {name=lrxa22 lab=rx_4_3}
+C {devices/lab_pin.sym} 2640 430 0 0 {name=lrxb22 lab=rx_4_4}
+C {sg13g2_pr/rppd.sym} 2640 500 0 0 {name=RX23 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2640 470 0 0 {name=lrxa23 lab=rx_4_4}
+C {devices/lab_pin.sym} 2640 530 0 0 {name=lrxb23 lab=rx_4_5}
+C {sg13g2_pr/rppd.sym} 2640 600 0 0 {name=RX24 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2640 570 0 0 {name=lrxa24 lab=rx_4_5}
+C {devices/lab_pin.sym} 2640 630 0 0 {name=lrxb24 lab=s4}
 T {Tails: p1 under M1, p2 under M2, p3 under M3, p4 under M4, all disabled by offb low.} 0 300 0 0 0.2 0.2 {}
 T {Cross tails take 0.15 x 2 um units over 1530 fixed units, 0.16 mA at tt. The small step keeps one odd step's gain change near 0.2 of one gain step.} 0 325 0 0 0.2 0.2 {}
 C {tail_array.sym} 200 700 0 0 {name=XT1}
@@ -202,3 +352,5 @@ C {devices/lab_pin.sym} 180 900 0 0 {name=lsw31 lab=off}
 C {devices/lab_pin.sym} 220 930 0 0 {name=lsw32 lab=vss}
 C {devices/lab_pin.sym} 220 900 0 0 {name=lsw33 lab=vss}
 T {pulls the cross tails off in bypass} 140 950 0 0 0.2 0.2 {}
+T {Resistor unit: rppd 4.0 x 1.75 um, 131 ohm, each its own instance so that each draws its own mismatch.} 1950 -480 0 0 0.2 0.2 {}
+T {It has 3.5 times the area of the former 2 x 1 um load, so a 9-unit load matches 30 times better in area.} 1950 -460 0 0 0.2 0.2 {}
