@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 720 -120 0 0 {name=l19 lab=vbm}
 C {devices/lab_pin.sym} 680 -150 0 0 {name=l20 lab=pg}
 C {devices/lab_pin.sym} 720 -180 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 720 -150 0 0 {name=l22 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MDM l=2.0u w=52.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MDM l=2.0u w=51.7u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l23 lab=sr}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l24 lab=vbm}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l25 lab=vss}
