@@ -6,11 +6,37 @@ xdut inp inn outp outn vbm vbx off offb
 + p1_0 p1_1 p1_2 p1_3 p1_4 p1_5 p1_6 p1_7
 + p2_0 p2_1 p2_2 p2_3 p2_4 p2_5 p2_6 p2_7
 + p3_0 p3_1 p3_2 p3_3 p3_4 p3_5 p3_6 p3_7
-+ p4_0 p4_1 p4_2 p4_3 p4_4 p4_5 p4_6 p4_7 vdd 0 buffer
-xbias vbm vbx vdd 0 bias
++ p4_0 p4_1 p4_2 p4_3 p4_4 p4_5 p4_6 p4_7 vddb 0 buffer
+xbias vbm vbxb vdd 0 bias
 vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
 voff off 0 0
+
+* cross bias through a copy that vkx can switch off, so the tail currents come from supply differences
+bvbx vbx 0 v = v(vbxb)*v(kx)
+vkx kx 0 1
 voffb offb 0 {vdd}
+
+* replicas of M1, M2 and the fixed tail devices at the nodes of the buffer, for Vdsat alone
+* Their sizes copy the schematic's. They come after the buffer and bias so that its mismatch draw does not move.
+erm1d rm1d 0 outn 0 1
+erm1g rm1g 0 inp 0 1
+erm1s rm1s 0 xdut.s1 0 1
+xrm1 rm1d rm1g rm1s 0 sg13_lv_nmos w=70u l=0.13u ng=10
+erm2d rm2d 0 outp 0 1
+erm2g rm2g 0 inn 0 1
+erm2s rm2s 0 xdut.s2 0 1
+xrm2 rm2d rm2g rm2s 0 sg13_lv_nmos w=70u l=0.13u ng=10
+ert1d rt1d 0 xdut.s1 0 1
+ert2d rt2d 0 xdut.s2 0 1
+ertmg rtmg 0 xdut.vbmon 0 1
+xrt1 rt1d rtmg 0 0 sg13_lv_nmos w=1020u l=2u ng=102
+xrt2 rt2d rtmg 0 0 sg13_lv_nmos w=1020u l=2u ng=102
+ert3d rt3d 0 xdut.s3 0 1
+ert4d rt4d 0 xdut.s4 0 1
+ertxg rtxg 0 xdut.vbxon 0 1
+xrt3 rt3d rtxg 0 0 sg13_lv_nmos w=229.5u l=2u ng=153
+xrt4 rt4d rtxg 0 0 sg13_lv_nmos w=229.5u l=2u ng=153
 
 * next stage sampling capacitors
 xclp outp 0 cap_cmim w=11.55e-6 l=11.55e-6
@@ -230,26 +256,23 @@ let offset_reach_b_mv = $offset14 - $offset0
 let offset_lever_use = max(-$offset0/offset_reach_a_mv, -$offset0/offset_reach_b_mv)
 print gain_err_pct gain_reach_down_pct gain_reach_up_pct gain_lever_use offset_reach_a_mv offset_reach_b_mv offset_lever_use
 
-* check headroom at both input extremes
-let margin = 10
+* check headroom at both input extremes, Vds from the labelled nets and Vdsat from the replicas
 let margin_m1 = 10
 let margin_m2 = 10
 let margin_tail = 10
 foreach vin -0.3 0.3
   alter vramp dc=$vin
   op
-  let m1 = @n.xdut.xm1.nsg13_lv_nmos[vds]-@n.xdut.xm1.nsg13_lv_nmos[vdss]
-  let m2 = @n.xdut.xm2.nsg13_lv_nmos[vds]-@n.xdut.xm2.nsg13_lv_nmos[vdss]
-  let t1 = @n.xdut.xt1.xmf.nsg13_lv_nmos[vds]-@n.xdut.xt1.xmf.nsg13_lv_nmos[vdss]
-  let t2 = @n.xdut.xt2.xmf.nsg13_lv_nmos[vds]-@n.xdut.xt2.xmf.nsg13_lv_nmos[vdss]
-  let t3 = @n.xdut.xt3.xmf.nsg13_lv_nmos[vds]-@n.xdut.xt3.xmf.nsg13_lv_nmos[vdss]
-  let t4 = @n.xdut.xt4.xmf.nsg13_lv_nmos[vds]-@n.xdut.xt4.xmf.nsg13_lv_nmos[vdss]
-  let u1 = @n.xdut.xt1.xmu7.nsg13_lv_nmos[vds]-@n.xdut.xt1.xmu7.nsg13_lv_nmos[vdss]
-  let u2 = @n.xdut.xt2.xmu7.nsg13_lv_nmos[vds]-@n.xdut.xt2.xmu7.nsg13_lv_nmos[vdss]
+  let m1 = v(outn) - v(xdut.s1) - @n.xrm1.nsg13_lv_nmos[vdss]
+  let m2 = v(outp) - v(xdut.s2) - @n.xrm2.nsg13_lv_nmos[vdss]
+  let t1 = v(xdut.s1) - @n.xrt1.nsg13_lv_nmos[vdss]
+  let t2 = v(xdut.s2) - @n.xrt2.nsg13_lv_nmos[vdss]
+  let t3 = v(xdut.s3) - @n.xrt3.nsg13_lv_nmos[vdss]
+  let t4 = v(xdut.s4) - @n.xrt4.nsg13_lv_nmos[vdss]
   let margin_m1 = min(margin_m1, m1)
   let margin_m2 = min(margin_m2, m2)
-  let margin_tail = min(margin_tail, min(min(min(t1, t2), min(t3, t4)), min(u1, u2)))
-  echo "at vin $vin: m1 $&m1 m2 $&m2 tails $&t1 $&t2 $&t3 $&t4 units $&u1 $&u2"
+  let margin_tail = min(margin_tail, min(min(t1, t2), min(t3, t4)))
+  echo "at vin $vin: m1 $&m1 m2 $&m2 tails $&t1 $&t2 $&t3 $&t4"
   destroy all
 end
 let margin_mv = 1000*min(min(margin_m1, margin_m2), margin_tail)
@@ -261,14 +284,26 @@ print margin_mv margin_m1_mv margin_m2_mv margin_tail_mv
 * report supply current and output common mode at zero input
 alter vramp dc=0
 op
-let idd_ma = -1000*i(vdd)
+let idd_ma = -1000*(i(vdd) + i(vddb))
+let ibuffer = -i(vddb)
+set ibuffer = "$&ibuffer"
 let vcm_out = (v(outp)+v(outn))/2
 let vbm = v(vbm)
 let vbx = v(vbx)
-let itail_ma = 1000*(@n.xdut.xt1.xmf.nsg13_lv_nmos[ids]+@n.xdut.xt1.xmu7.nsg13_lv_nmos[ids])
-let icross_ma = 1000*(@n.xdut.xt3.xmf.nsg13_lv_nmos[ids]+@n.xdut.xt3.xmu7.nsg13_lv_nmos[ids])
-print idd_ma vcm_out vbm vbx itail_ma icross_ma
+print idd_ma vcm_out vbm vbx
 destroy all
+
+* take the tail currents from the buffer's supply, with and without the cross tails
+* Every tail current returns through the loads, so the buffer draws twice the main and cross tails.
+alter vkx dc=0
+op
+let imain = -i(vddb)
+set imain = "$&imain"
+destroy all
+alter vkx dc=1
+let itail_ma = 1000*$imain/2
+let icross_ma = 1000*($ibuffer - $imain)/2
+print itail_ma icross_ma
 
 * take input capacitance and output pole from a differential ac run
 ac dec 20 1e6 100e9
