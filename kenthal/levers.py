@@ -19,12 +19,14 @@ def square_for(hd2):
     return 2 * Fraction(hd2) / AMPLITUDE
 
 
-# Polarities from the buffer_dc bench. Each dead zone is wider than half of what one floor
+# Polarities from the lever_map bench. Each dead zone is wider than half of what one floor
 # step moves its estimate at the most sensitive corner, and lies far inside its row.
+# The odd lever at constant gain is positive at tt and ss_cold and negative at ff_hot, so
+# the search follows tt until the cross pair keeps one sign.
 LEVERS = Levers(
     gain_polarity=1,
     offset_polarity=1,
-    odd_polarity=-1,
+    odd_polarity=1,
     even_polarity=-1,
     gain_zone=Fraction(3, 10000),
     offset_zone=Fraction(3),
