@@ -12,9 +12,8 @@ vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 voff off 0 0
 
-* cross bias through a copy that vkx can switch off, so the tail currents come from supply differences
-bvbx vbx 0 v = v(vbxb)*v(kx)
-vkx kx 0 1
+* cross bias through a copy whose gain can be set to zero, so the tail currents come from supply differences
+evbx vbx 0 vbxb 0 1
 voffb offb 0 {vdd}
 
 * replicas of M1, M2 and the fixed tail devices at the nodes of the buffer, for Vdsat alone
@@ -295,12 +294,12 @@ destroy all
 
 * take the tail currents from the buffer's supply, with and without the cross tails
 * Every tail current returns through the loads, so the buffer draws twice the main and cross tails.
-alter vkx dc=0
+alter evbx gain=0
 op
 let imain = -i(vddb)
 set imain = "$&imain"
 destroy all
-alter vkx dc=1
+alter evbx gain=1
 let itail_ma = 1000*$imain/2
 let icross_ma = 1000*($ibuffer - $imain)/2
 print itail_ma icross_ma
