@@ -72,6 +72,31 @@ First review
      - medium
      - One DC sweep per iteration, faults aimed at short benches.
      - CI wall time in the README
+   * - DR12
+     - ``buffer_dc`` read margins and currents from devices by their schematic names, which the flat, renumbered extracted buffer does not have, so every row of the bench would fail on the drawn buffer.
+     - high
+     - Inner nets are labelled, margins come from their node voltages with Vdsat from replica devices in the bench, and tail currents from supply-current differences. Nothing reads a buffer device by name.
+     - ``buffer_dc`` and ``lever_map`` benches on the schematic. Not yet run on an extracted buffer, because the buffer is not drawn
+   * - DR13
+     - A 64-point sweep of the whole calibration path cost 2 to 6 minutes, so a trim with a lever map and a confirmation would take 8 to 12 minutes and 24 trims would pass the CI budget.
+     - high
+     - Path sweeps step the DAC code in Gray order, the DAC holds fewer devices, and the search stops once its state repeats. A path sweep now costs about 15 CPU-s at tt.
+     - CPU time printed by every ``trim`` run, and the CI total in the README
+   * - DR14
+     - A tail unit at the wrong width is absorbed by the search and cannot move ``model_agreement``, so a model fault aimed there would not be caught.
+     - high
+     - A model figure that the trim cannot hide, each array's largest step error, as a project row of a short bench.
+     - Not built yet: the model and its fault are on the pending list
+   * - DR15
+     - The logic bench has no corners or samples, so it cannot compare the logic with the Python search on every sample.
+     - medium
+     - The ``trim`` bench runs both searches on the same readings and prints how many iterations differ.
+     - Not built yet: the logic is on the pending list
+   * - DR16
+     - When ``bypass`` falls the hold nodes recharge from vss through the string, which takes an estimated 1.2 to 1.4 µs at codes 20 to 24, so a 1 µs wait leaves y up to 4.6 LSB short.
+     - high
+     - All 64 x are read with ``bypass`` high and then all 64 y, and each wait comes from a bench of the logic's own sequence on the real loads.
+     - Not built yet: the sequence bench and the logic are on the pending list
 
 Second review
 -------------
@@ -105,3 +130,152 @@ Second review
      - high
      - ``freeze`` and ``override`` drive ``cal`` and ``bypass`` low and hold the selected codes.
      - Not built yet: the rule is in the logic's pending entry
+
+Review of the first cut
+-----------------------
+
+The landed first cut was measured against the specification at its three corners and eight mismatch samples. Each case has a table of its own.
+
+RV1: operating point at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - In ``thru`` at ss_cold every stepping method failed and ngspice fell back to a transient operating point without an error. The held samples then drifted in gain from 1.053 to 0.978 and in output common mode from 0.873 to 0.908 V over the record, which set the 37.0 dB of ``channel`` there. The ``boot_switch`` bench alone and two ss_cold trim sessions fell back too.
+     - high
+     - @RV1FIX@
+     - Every deck bench runs ``kenthal.converged`` after it, and every ngspice session of the command benches, which fails a run on failed stepping or a transient operating point. The ``thru`` post fails a record whose gain or output common mode moves by more than 0.05% or 1 mV from the first to the last 16 samples (``tests/test_converged.py``, ``tests/test_thru.py``)
+
+RV2: gain and offset spread beyond the levers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The loads and Rs were single small rppd resistors with about 1% sigma each. The untrimmed gain reached 5.2% (ss_cold sample 6) against the ±3.2% of p1 + p2, and samples whose codes pinned at a rail lost their offset trim too.
+     - high
+     - @RV2FIX@
+     - ``buffer_dc`` lever-reach figures, ``trim`` bench ``gain_error_before_pct`` over eight samples at every corner (row ``gain_before_trim``)
+
+RV3: odd lever sign over corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - One LSB of p3 + p4 at constant gain moved h3 by −5 to −6 ppm at tt and by under 1 ppm with the opposite sign at ss_cold, and at ff_hot its range did not reach the untrimmed h3. The search's polarity is a constant, so at ss_cold it drove the code the wrong way.
+     - high
+     - @RV3FIX@
+     - ``lever_map`` bench, rows ``odd_lever_sign``, ``even_lever_sign``, ``odd_lever_reach`` and ``even_lever_reach``
+
+RV4: headroom and output common mode at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The constant-gm bias raised the tail current 1.5 times at ff_hot, so the tail margin fell to 37 mV and the output common mode to 0.846 V.
+     - medium
+     - @RV4FIX@
+     - ``buffer_dc`` bench (rows ``buffer_headroom``, ``buffer_output_common_mode``)
+
+RV5: x read through the bypass at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ff_hot the disabled buffer leaked onto the pins, so x was 0.11% short of the DAC span (``bypass_level`` 74 µV) and the search trimmed y to that short x.
+     - high
+     - In bypass four PMOS devices lift the pair's sources to vdd and the load headers are thick-oxide devices, so the pins see about 6 nA at ff_hot. The bypass gates carry an NMOS in parallel, so their resistance stays flat over the DAC range.
+     - ``bypass`` bench (row ``bypass_level``), ``trim`` bench (row ``dac_span``)
+
+RV6: oxide stress in boot_switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Mcas reached 1.39 V at tt and 1.44 V at ss_cold, and Mcb 1.337 V at ff_hot, over the 1.32 V row.
+     - medium
+     - @RV6FIX@
+     - ``boot_switch`` bench (row ``switch_stress``), also at the crossed corners by ``make crossed``
+
+RV7: odd and even toggling together
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - In tt sample 8 a floor step of odd and even together moved p4 by 2 LSB, and both estimates flipped at every iteration, so ``iterations`` read 96.
+     - medium
+     - When the odd and even steps are both at 1 LSB, the move of p3 and p4 is limited to 1 LSB each.
+     - ``tests/test_search.py``: the floor-step case and the recorded sweeps of tt sample 8 (``tests/cases/search_tt_sample_8.json``, written by ``python3 -m kenthal.record``), which now settle after 13 iterations
+
+RV8: run time
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CI took 43 minutes on 8 cores (329 CPU-minutes). A thru transient took about 23 minutes, an sfdr run 30 to 38 and a tt trim 10 to 13, where each 64-point path sweep cost 2 to 6 minutes with gmin stepping where the DAC trees switched, and the search ran all 96 iterations.
+     - high
+     - @RV8FIX@
+     - CPU time printed by every ``trim`` run, the CI total printed by ``.ci/run`` and recorded in the README
+
+RV9: schematics written by a script
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ``test_dac.sch`` and ``bypass_mux.sch`` were written by a script and did not say so.
+     - low
+     - Both are drawn in xschem with bus instances: one rppd vector of 63 segments, a ``dac_switch`` cell and one vector instance for each tree level. The script is removed.
+     - ``make netlist``, the ``test_dac`` and ``bypass`` benches
