@@ -4,7 +4,9 @@ vdd vdd 0 {vdd}
 vcal cal 0 0
 
 * edges and stress: both input extremes meet both clock edges, then a tracked 0.3 V step
-vclk clks 0 pulse(0 {vdd} 1000p 30p 30p 970p 2000p)
+* The clock starts high for the operating point, so the hold nodes sit on the inputs and not on
+* leakage, and falls at t = 0. Every later edge is where a clock starting low would put it.
+vclk clks 0 pulse({vdd} 0 0 30p 30p 970p 2000p)
 rclk clks clk 50
 xcb clk cal trk trkb vdd 0 clock_buffer
 vsp srcp 0 pwl(0 0.70 4500p 0.70 4530p 1.00 6500p 1.00 6530p 0.70 8500p 0.70 8530p 0.85)
@@ -20,7 +22,7 @@ xcip outp 0 cap_cmim w=9u l=9u
 xcin outn 0 cap_cmim w=9u l=9u
 
 * on-resistance: clock held in track, slow input ramp, 200 uA drawn from the hold node
-vclkr clkrs 0 pwl(0 0 1000p 0 1030p {vdd})
+vclkr clkrs 0 pwl(0 {vdd} 30p 0 1000p 0 1030p {vdd})
 rclkr clkrs clkr 50
 xcbr clkr cal trkr trkbr vdd 0 clock_buffer
 vrp srcrp 0 pwl(0 0.69 3000p 0.69 19000p 1.01)
@@ -213,7 +215,7 @@ echo stress of xsp_Mxa: $&s_xsp_Mxa
 let vgs_ = v(vdd)-v(xsp.mid)
 let vgd_ = v(vdd)-v(xsp.g)
 let vds_ = v(xsp.g)-v(xsp.mid)
-let vgb_ = v(vdd)-0
+let vgb_ = v(vdd)-v(xsp.mid)
 let off_ = (vgs_ lt 0.3) and (vgd_ lt 0.3)
 let m_ = win*abs(vgs_)
 let m_ = m_ + (win*abs(vgd_) gt m_)*(win*abs(vgd_) - m_)
@@ -409,7 +411,7 @@ echo stress of xsn_Mxa: $&s_xsn_Mxa
 let vgs_ = v(vdd)-v(xsn.mid)
 let vgd_ = v(vdd)-v(xsn.g)
 let vds_ = v(xsn.g)-v(xsn.mid)
-let vgb_ = v(vdd)-0
+let vgb_ = v(vdd)-v(xsn.mid)
 let off_ = (vgs_ lt 0.3) and (vgd_ lt 0.3)
 let m_ = win*abs(vgs_)
 let m_ = m_ + (win*abs(vgd_) gt m_)*(win*abs(vgd_) - m_)

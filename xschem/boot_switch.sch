@@ -35,11 +35,12 @@ C {devices/lab_pin.sym} 1440 0 0 0 {name=l_1440_0 lab=trkb}
 C {devices/lab_pin.sym} 1480 30 2 0 {name=l_1480_30 lab=vss}
 C {devices/lab_pin.sym} 1480 0 2 0 {name=l_1480_0 lab=vss}
 T {MB1n: local delay of trkb for Mcb: on after Mdis (less input kick), off once g has taken its first charge from Cb (no bottom-plate undershoot)} 1400 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 260 0 0 {name=MB1p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 260 0 0 {name=MB1p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 290 2 0 {name=l_220_290 lab=tn}
 C {devices/lab_pin.sym} 180 260 0 0 {name=l_180_260 lab=trkb}
 C {devices/lab_pin.sym} 220 230 2 0 {name=l_220_230 lab=vdd}
 C {devices/lab_pin.sym} 220 260 2 0 {name=l_220_260 lab=vdd}
+T {MB1p: weak (1.5u), so Mcb lets go of cb only after Min has it; the slow precharge of g with the isolated well on mid otherwise leaves cb floating, and it undershoots by 0.25 V} 140 310 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 260 0 0 {name=MB2n l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 640 230 2 0 {name=l_640_230 lab=cbg}
 C {devices/lab_pin.sym} 600 260 0 0 {name=l_600_260 lab=tn}
@@ -76,28 +77,28 @@ C {devices/lab_pin.sym} 1020 520 0 0 {name=l_1020_520 lab=trk}
 C {devices/lab_pin.sym} 1060 550 2 0 {name=l_1060_550 lab=cb}
 C {devices/lab_pin.sym} 1060 520 2 0 {name=l_1060_520 lab=vss}
 T {Mxa: starts Mtg at the track edge (cb still at 0)} 980 570 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 520 0 0 {name=Mcas l=0.13u w=72u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 520 0 0 {name=Mcas l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 490 2 0 {name=l_1480_490 lab=g}
 C {devices/lab_pin.sym} 1440 520 0 0 {name=l_1440_520 lab=vdd}
 C {devices/lab_pin.sym} 1480 550 2 0 {name=l_1480_550 lab=mid}
-C {devices/lab_pin.sym} 1480 520 2 0 {name=l_1480_520 lab=vss}
-T {Mcas: cascode (gate at vdd): sets the discharge current, 3x Mdis so mid falls no faster than g, DR10} 1400 570 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 780 0 0 {name=Mdis l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1480 520 2 0 {name=l_1480_520 lab=mid}
+T {Mcas: cascode (gate at vdd), DR10. g only starts to fall once mid is a threshold below vdd, so its Vds peaks near g - (vdd - Vth). Body on mid in an isolated p-well (no body effect) and 96u (small overdrive) keep that peak under 1.32 V at ss_cold} 1400 570 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 780 0 0 {name=Mdis l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 750 2 0 {name=l_220_750 lab=mid}
 C {devices/lab_pin.sym} 180 780 0 0 {name=l_180_780 lab=trkb}
 C {devices/lab_pin.sym} 220 810 2 0 {name=l_220_810 lab=vss}
 C {devices/lab_pin.sym} 220 780 2 0 {name=l_220_780 lab=vss}
-T {Mdis: discharges the gate at the sampling edge: < 40 ps fall at ss_cold} 140 830 0 0 0.18 0.18 {}
+T {Mdis: discharges the gate at the sampling edge; 30u for a fall under 40 ps at ss_cold with the wider cascode on g} 140 830 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 780 0 0 {name=Mmid l=0.13u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 640 810 2 0 {name=l_640_810 lab=mid}
 C {devices/lab_pin.sym} 600 780 0 0 {name=l_600_780 lab=trkb}
 C {devices/lab_pin.sym} 640 750 2 0 {name=l_640_750 lab=vdd}
 C {devices/lab_pin.sym} 640 780 2 0 {name=l_640_780 lab=vdd}
 T {Mmid: parks mid at vdd in track so Mcas sees g - vdd only; on trkb with Mdis, it also precharges g through Mcas at the start of track, off the boot cap} 560 830 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 780 0 0 {name=Cb model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 780 0 0 {name=Cb model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 750 2 0 {name=l_1040_750 lab=ct}
 C {devices/lab_pin.sym} 1040 810 2 0 {name=l_1040_810 lab=cb}
-T {Cb: boot cap (about 1 pF) several times the gate-node load, so Vgs ~ 0.82 vdd} 980 830 0 0 0.18 0.18 {}
+T {Cb: boot cap (0.73 pF), boost about 0.82 vdd at ss_cold. A larger cap lifts g and with it the Vds peak of Mcas over 1.32 V} 980 830 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cpara.sym} 1460 780 0 0 {name=CPg model=cparasitic C=4f spiceprefix=X}
 C {devices/lab_pin.sym} 1460 750 2 0 {name=l_1460_750 lab=g}
 C {devices/lab_pin.sym} 1460 810 2 0 {name=l_1460_810 lab=vss}
@@ -110,3 +111,8 @@ C {sg13g2_pr/cap_cpara.sym} 620 1040 0 0 {name=CPcb model=cparasitic C=8f spicep
 C {devices/lab_pin.sym} 620 1010 2 0 {name=l_620_1010 lab=cb}
 C {devices/lab_pin.sym} 620 1070 2 0 {name=l_620_1070 lab=vss}
 T {CPcb: boot bottom plate wiring and MIM bottom plate} 560 1090 0 0 0.18 0.18 {}
+C {sg13g2_pr/isolbox.sym} 1040 1040 0 0 {name=Diso model=isolbox l=16u w=12u spiceprefix=X}
+C {devices/lab_pin.sym} 1040 980 2 0 {name=l_1040_980 lab=mid}
+C {devices/lab_pin.sym} 1040 1040 2 0 {name=l_1040_1040 lab=vdd}
+C {devices/lab_pin.sym} 1040 1100 2 0 {name=l_1040_1100 lab=vss}
+T {Diso: isolated p-well of Mcas (16u x 12u around its 48 fingers), deep n-well on vdd, above mid at all times} 980 1130 0 0 0.18 0.18 {}

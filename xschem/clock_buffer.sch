@@ -48,8 +48,8 @@ C {devices/lab_pin.sym} 1060 230 2 0 {name=l_1060_230 lab=trk}
 C {devices/lab_pin.sym} 1020 260 0 0 {name=l_1020_260 lab=a}
 C {devices/lab_pin.sym} 1060 290 2 0 {name=l_1060_290 lab=vss}
 C {devices/lab_pin.sym} 1060 260 2 0 {name=l_1060_260 lab=vss}
-T {MI1n: strong pull-down parks x early at the sampling edge; weak pull-up delays trk until trkb has fallen} 980 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 260 0 0 {name=MI1p l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MI1n: strong pull-down parks x early at the sampling edge. MI1p is weak (2u) so trk rises after trkb has fallen, and g is precharged through Mcas before Cb connects (less bottom-plate undershoot on Mcb)} 980 310 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 260 0 0 {name=MI1p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 290 2 0 {name=l_1480_290 lab=trk}
 C {devices/lab_pin.sym} 1440 260 0 0 {name=l_1440_260 lab=a}
 C {devices/lab_pin.sym} 1480 230 2 0 {name=l_1480_230 lab=vdd}
