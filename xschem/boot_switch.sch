@@ -83,12 +83,12 @@ C {devices/lab_pin.sym} 1440 520 0 0 {name=l_1440_520 lab=vdd}
 C {devices/lab_pin.sym} 1480 550 2 0 {name=l_1480_550 lab=mid}
 C {devices/lab_pin.sym} 1480 520 2 0 {name=l_1480_520 lab=mid}
 T {Mcas: cascode (gate at vdd), DR10. g only starts to fall once mid is a threshold below vdd, so its Vds peaks near g - (vdd - Vth). Body on mid in an isolated p-well (no body effect) and 96u (small overdrive) keep that peak under 1.32 V at ss_cold} 1400 570 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 780 0 0 {name=Mdis l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 780 0 0 {name=Mdis l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 750 2 0 {name=l_220_750 lab=mid}
 C {devices/lab_pin.sym} 180 780 0 0 {name=l_180_780 lab=trkb}
 C {devices/lab_pin.sym} 220 810 2 0 {name=l_220_810 lab=vss}
 C {devices/lab_pin.sym} 220 780 2 0 {name=l_220_780 lab=vss}
-T {Mdis: discharges the gate at the sampling edge; 30u for a fall under 40 ps at ss_cold with the wider cascode on g} 140 830 0 0 0.18 0.18 {}
+T {Mdis: discharges the gate at the sampling edge; 40u for a fall under 40 ps at ss_hot, the slowest corner of the edge} 140 830 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 780 0 0 {name=Mmid l=0.13u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 640 810 2 0 {name=l_640_810 lab=mid}
 C {devices/lab_pin.sym} 600 780 0 0 {name=l_600_780 lab=trkb}
