@@ -254,6 +254,20 @@ if s_xsp_Mmid > smax
   let smax = s_xsp_Mmid
 end
 echo stress of xsp_Mmid: $&s_xsp_Mmid
+let vgs_ = v(xsp.cb)-v(vdd)
+let vgd_ = v(xsp.cb)-v(xsp.ct)
+let vds_ = v(xsp.ct)-v(vdd)
+let vgb_ = v(xsp.cb)-v(xsp.ct)
+let off_ = (vgs_ gt -0.3) and (vgd_ gt -0.3)
+let m_ = win*abs(vgs_)
+let m_ = m_ + (win*abs(vgd_) gt m_)*(win*abs(vgd_) - m_)
+let m_ = m_ + (win*abs(vds_) gt m_)*(win*abs(vds_) - m_)
+let m_ = m_ + (win*off_*abs(vgb_) gt m_)*(win*off_*abs(vgb_) - m_)
+let s_xsp_Mkeep = vecmax(m_)
+if s_xsp_Mkeep > smax
+  let smax = s_xsp_Mkeep
+end
+echo stress of xsp_Mkeep: $&s_xsp_Mkeep
 let vgs_ = v(xsn.g)-v(inn)
 let vgd_ = v(xsn.g)-v(outn)
 let vds_ = v(outn)-v(inn)
@@ -450,6 +464,20 @@ if s_xsn_Mmid > smax
   let smax = s_xsn_Mmid
 end
 echo stress of xsn_Mmid: $&s_xsn_Mmid
+let vgs_ = v(xsn.cb)-v(vdd)
+let vgd_ = v(xsn.cb)-v(xsn.ct)
+let vds_ = v(xsn.ct)-v(vdd)
+let vgb_ = v(xsn.cb)-v(xsn.ct)
+let off_ = (vgs_ gt -0.3) and (vgd_ gt -0.3)
+let m_ = win*abs(vgs_)
+let m_ = m_ + (win*abs(vgd_) gt m_)*(win*abs(vgd_) - m_)
+let m_ = m_ + (win*abs(vds_) gt m_)*(win*abs(vds_) - m_)
+let m_ = m_ + (win*off_*abs(vgb_) gt m_)*(win*off_*abs(vgb_) - m_)
+let s_xsn_Mkeep = vecmax(m_)
+if s_xsn_Mkeep > smax
+  let smax = s_xsn_Mkeep
+end
+echo stress of xsn_Mkeep: $&s_xsn_Mkeep
 let stress_max_v = smax
 print stress_max_v
 * ---- gate fall time at the mid-range sampling edge (cycle 4), both sides

@@ -116,3 +116,9 @@ C {devices/lab_pin.sym} 1040 980 2 0 {name=l_1040_980 lab=mid}
 C {devices/lab_pin.sym} 1040 1040 2 0 {name=l_1040_1040 lab=vdd}
 C {devices/lab_pin.sym} 1040 1100 2 0 {name=l_1040_1100 lab=vss}
 T {Diso: isolated p-well of Mcas (16u x 12u around its 48 fingers), deep n-well on vdd, above mid at all times} 980 1130 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1040 0 0 {name=Mkeep l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1480 1070 2 0 {name=l_1480_1070 lab=ct}
+C {devices/lab_pin.sym} 1440 1040 0 0 {name=l_1440_1040 lab=cb}
+C {devices/lab_pin.sym} 1480 1010 2 0 {name=l_1480_1010 lab=vdd}
+C {devices/lab_pin.sym} 1480 1040 2 0 {name=l_1480_1040 lab=ct}
+T {Mkeep: gives ct and g a DC level in track, where only leakage held them and the operating point failed at ss_cold. 0.3u/2u, so the boost drives well under 1 uA through it in track; n-well on ct} 1400 1090 0 0 0.18 0.18 {}
