@@ -4,7 +4,9 @@ vdd vdd 0 {vdd}
 vcal cal 0 0
 
 * edges and stress: both input extremes meet both clock edges, then a tracked 0.3 V step
-vclk clks 0 pulse(0 {vdd} 1000p 30p 30p 970p 2000p)
+* The clock starts high for the operating point, so the hold nodes sit on the inputs and not on
+* leakage, and falls at t = 0. Every later edge is where a clock starting low would put it.
+vclk clks 0 pulse({vdd} 0 0 30p 30p 970p 2000p)
 rclk clks clk 50
 xcb clk cal trk trkb vdd 0 clock_buffer
 vsp srcp 0 pwl(0 0.70 4500p 0.70 4530p 1.00 6500p 1.00 6530p 0.70 8500p 0.70 8530p 0.85)
@@ -20,7 +22,7 @@ xcip outp 0 cap_cmim w=9u l=9u
 xcin outn 0 cap_cmim w=9u l=9u
 
 * on-resistance: clock held in track, slow input ramp, 200 uA drawn from the hold node
-vclkr clkrs 0 pwl(0 0 1000p 0 1030p {vdd})
+vclkr clkrs 0 pwl(0 {vdd} 30p 0 1000p 0 1030p {vdd})
 rclkr clkrs clkr 50
 xcbr clkr cal trkr trkbr vdd 0 clock_buffer
 vrp srcrp 0 pwl(0 0.69 3000p 0.69 19000p 1.01)
@@ -213,7 +215,7 @@ echo stress of xsp_Mxa: $&s_xsp_Mxa
 let vgs_ = v(vdd)-v(xsp.mid)
 let vgd_ = v(vdd)-v(xsp.g)
 let vds_ = v(xsp.g)-v(xsp.mid)
-let vgb_ = v(vdd)-0
+let vgb_ = v(vdd)-v(xsp.mid)
 let off_ = (vgs_ lt 0.3) and (vgd_ lt 0.3)
 let m_ = win*abs(vgs_)
 let m_ = m_ + (win*abs(vgd_) gt m_)*(win*abs(vgd_) - m_)
@@ -252,6 +254,20 @@ if s_xsp_Mmid > smax
   let smax = s_xsp_Mmid
 end
 echo stress of xsp_Mmid: $&s_xsp_Mmid
+let vgs_ = v(xsp.cb)-v(vdd)
+let vgd_ = v(xsp.cb)-v(xsp.ct)
+let vds_ = v(xsp.ct)-v(vdd)
+let vgb_ = v(xsp.cb)-v(xsp.ct)
+let off_ = (vgs_ gt -0.3) and (vgd_ gt -0.3)
+let m_ = win*abs(vgs_)
+let m_ = m_ + (win*abs(vgd_) gt m_)*(win*abs(vgd_) - m_)
+let m_ = m_ + (win*abs(vds_) gt m_)*(win*abs(vds_) - m_)
+let m_ = m_ + (win*off_*abs(vgb_) gt m_)*(win*off_*abs(vgb_) - m_)
+let s_xsp_Mkeep = vecmax(m_)
+if s_xsp_Mkeep > smax
+  let smax = s_xsp_Mkeep
+end
+echo stress of xsp_Mkeep: $&s_xsp_Mkeep
 let vgs_ = v(xsn.g)-v(inn)
 let vgd_ = v(xsn.g)-v(outn)
 let vds_ = v(outn)-v(inn)
@@ -409,7 +425,7 @@ echo stress of xsn_Mxa: $&s_xsn_Mxa
 let vgs_ = v(vdd)-v(xsn.mid)
 let vgd_ = v(vdd)-v(xsn.g)
 let vds_ = v(xsn.g)-v(xsn.mid)
-let vgb_ = v(vdd)-0
+let vgb_ = v(vdd)-v(xsn.mid)
 let off_ = (vgs_ lt 0.3) and (vgd_ lt 0.3)
 let m_ = win*abs(vgs_)
 let m_ = m_ + (win*abs(vgd_) gt m_)*(win*abs(vgd_) - m_)
@@ -448,6 +464,20 @@ if s_xsn_Mmid > smax
   let smax = s_xsn_Mmid
 end
 echo stress of xsn_Mmid: $&s_xsn_Mmid
+let vgs_ = v(xsn.cb)-v(vdd)
+let vgd_ = v(xsn.cb)-v(xsn.ct)
+let vds_ = v(xsn.ct)-v(vdd)
+let vgb_ = v(xsn.cb)-v(xsn.ct)
+let off_ = (vgs_ gt -0.3) and (vgd_ gt -0.3)
+let m_ = win*abs(vgs_)
+let m_ = m_ + (win*abs(vgd_) gt m_)*(win*abs(vgd_) - m_)
+let m_ = m_ + (win*abs(vds_) gt m_)*(win*abs(vds_) - m_)
+let m_ = m_ + (win*off_*abs(vgb_) gt m_)*(win*off_*abs(vgb_) - m_)
+let s_xsn_Mkeep = vecmax(m_)
+if s_xsn_Mkeep > smax
+  let smax = s_xsn_Mkeep
+end
+echo stress of xsn_Mkeep: $&s_xsn_Mkeep
 let stress_max_v = smax
 print stress_max_v
 * ---- gate fall time at the mid-range sampling edge (cycle 4), both sides
