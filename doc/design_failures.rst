@@ -50,3 +50,63 @@ At ff_hot the DAC span read through the bypass is 0.599 V, 0.11% short of the DA
 Feedthrough dummies behind the switch
 -------------------------------------
 When the sampling switch grew from 20 µm to 26 µm for the ss_cold edge, the crossed dummies at the top level stayed at 20 µm, so their off capacitance no longer matched the switch's and the hold-mode feedthrough no longer cancelled. The dummies now have the switch's size, and a test compares them with the switch in the schematic.
+
+Path sweeps that switched a whole tree
+--------------------------------------
+A DC sweep of the calibration path stepped the DAC code in binary order, so at codes such as 31 to 32 every tree level switched at once and ngspice fell into gmin stepping at 11 to 25 of the 64 points. The sweep now steps the code in Gray order, so one level switches between points, and the results are put back in code order. At tt with the first DAC the path sweep fell from about 120 s to 53 CPU-s, and the whole trim from 6.9 to 3.7 minutes.
+
+Search that measured a known cycle
+----------------------------------
+The search ran all 96 iterations although its sweeps are deterministic, so after the codes settled each iteration repeated the last one. The search now stops once codes, steps and last signs repeat, and writes out the rest of the cycle, which gives the same history and ``iterations`` as the full run (``tests/test_search.py``).
+
+Thru record out of its periodic steady state
+--------------------------------------------
+With four periods of lead-in the tt record's tone amplitude rose by 0.074% from the first to the last 16 samples. A 265 ns run showed sample k and sample k + 64 apart by 476 µV at k = 4 and by under about 100 µV from k = 16 on. The record now starts after sixteen periods, and the SFDR at tt moved from 62.6 to 63.5 dB with it. The thru post fails a record whose gain or output common mode still moves by more than 0.05% or 1 mV.
+
+Single-device DAC trees
+-----------------------
+A tree node whose newly selected device is driven by a bit inverter floats during the Newton steps while that inverter moves, and tens of picoamps out of the DAC outputs then sent DC sweeps into gmin stepping. Each node now has a transmission gate on one side, and both trees take the bit from the pin, so the newly selected side always has a device driven by the bit itself. Driving the gate from the inverted bit instead brought the floating nodes back (52 gmin events at tt).
+
+Unbalanced DAC switch cell
+--------------------------
+With the two sides of the switch cell sized 1 µm and 2 µm, the gate charge of a flipping bit dipped the outputs by 47 mV, settling took 912 ns at tt and 1149 ns at ss_cold, and ss_cold showed decode errors. The cell's devices are now sized so that their gate charges cancel.
+
+Stale DAC netlist
+-----------------
+The DAC netlist did not depend on the switch cell's schematic, so an edit to the cell left it stale. The Makefile now lists every subcell that xschem netlists into a parent.
+
+Load drop over corners
+----------------------
+With a constant-gm bias the load drop scales about as 1/(µR), so it rose 1.8 times from ss_cold to ff_hot, and the tail mirror added 15% because its diode saw its own gate voltage while the tails saw the pair's source. The loads were cut to 0.74 of their value with Rs and Rx retuned, and a replica of M1 now holds the diode's drain at the pair's source voltage.
+
+Mismatch breakdown by switching groups off
+------------------------------------------
+With ``mm_ok=0`` on one device group, the mismatch draws of every later device change too, so the other groups no longer hold their values. Contributions were taken with one group on at a time, over 24 seeds. The gain is set mostly by the bias core (1.1 to 1.5% sigma) and the offset by the input pair (3.4 mV sigma).
+
+Disabled buffer on the pins
+---------------------------
+At ff_hot the disabled pair (about 180 nA) and the core-device headers (about 100 nA) leaked from the output pins, and the bypass gates' resistance varied from 3 to 9 kΩ with level, so even a constant leak moved x. In bypass four PMOS devices now lift the pair's sources to vdd, the headers are thick-oxide devices, and each bypass gate carries an NMOS in parallel. The pins see about 6 nA at ff_hot and ``bypass_level`` fell from 74 to 6.4 µV.
+
+Thick-oxide headers at ss_cold
+------------------------------
+The thick-oxide headers' resistance rises at ss_cold, where their overdrive is smallest, and it adds to the loads, so the untrimmed gain rose to 1.051 at ss_cold, beyond the reach of p1 + p2. This is open.
+
+Cross-pair cancellation over corners
+------------------------------------
+The main pair's cubic term scales with the inverse square of the load drop, while the correction of the cross pair near weak inversion stays roughly fixed, so the untrimmed h3 swings from about −7160 ppm at ss_cold to +1099 ppm at ff_hot. A narrower cross pair (19 µm) sets h3 near +280 ppm at tt but moves h3 by only −0.3 ppm per LSB of p3 + p4 itself, so the odd lever acts mostly through the gain lever's side effect and the search drives p3 and p4 to a rail. The 40 µm pair of the first cut, with the new loads, gives +10800 ppm at tt and −81 ppm at ss_cold. This is open.
+
+Cascode drain stress at the sampling edge
+-----------------------------------------
+The switch gate only starts to fall once mid is a threshold below vdd, so the cascode's Vds peaks near g − (vdd − Vth), which a weaker discharge device does not lower. The cascode now sits in an isolated p-well with its body on mid and is 96 µm wide, and a smaller boot capacitor lowers the peak of g, which brings 1.44 V at ss_cold down to 1.29 V.
+
+Bottom-plate undershoot at the start of track
+---------------------------------------------
+The isolated well's capacitance on mid slowed the precharge of the gate, so Mcb released the bottom plate before Min held it, the plate fell to −0.25 V and Mx saw 1.42 V. A weaker MB1p delays Mcb's release and a weaker MI1p delays trk, which keeps the plate within 50 mV of vss.
+
+Operating point lost in track at ss_cold
+----------------------------------------
+With the clock high, the switch gate and the boot capacitor's top plate sit near vdd held only by leakage, and at 0 °C Newton and every stepping method failed, so ngspice fell back to a transient operating point. Nodesets on every node of the channel did not help. A 0.3/2 µm PMOS from vdd to the top plate, gated by the bottom plate, gives them a DC level and draws well under 1 µA in track. The switch's on-resistance rose from 47 to 68 Ω at tt with the smaller boot capacitor and this keeper.
+
+Gate fall at ss_hot
+-------------------
+The crossed corner ss_hot (ss, 1.14 V, 85 °C) gave a 42 ps gate fall, which the three locked corners had not shown. The discharge device is now 40 µm wide, which gives 36.8 ps there.
