@@ -21,15 +21,17 @@ rinn sinn inn 50
 vclk sclk 0 pulse({vdd} 0 {period/2} {edge} {edge} {period/2-edge} {period})
 rclk sclk clk 50
 
-* normal mode
+* normal mode, DAC parked at code 63
+* At code 0 with the string unpowered every tree node hangs on one PMOS at 0.7 V, and the
+* operating point at ss_cold fails. At code 63 each node is held by its transmission gate.
 vcal cal 0 0
 vbypass bypass 0 0
-vdac0 dac_0 0 0
-vdac1 dac_1 0 0
-vdac2 dac_2 0 0
-vdac3 dac_3 0 0
-vdac4 dac_4 0 0
-vdac5 dac_5 0 0
+vdac0 dac_0 0 {vdd}
+vdac1 dac_1 0 {vdd}
+vdac2 dac_2 0 {vdd}
+vdac3 dac_3 0 {vdd}
+vdac4 dac_4 0 {vdd}
+vdac5 dac_5 0 {vdd}
 
 * tail codes 128
 vp1_0 p1_0 0 0

@@ -110,3 +110,11 @@ With the clock high, the switch gate and the boot capacitor's top plate sit near
 Gate fall at ss_hot
 -------------------
 The crossed corner ss_hot (ss, 1.14 V, 85 °C) gave a 42 ps gate fall, which the three locked corners had not shown. The discharge device is now 40 µm wide, which gives 36.8 ps there.
+
+Flat untrimmed gain, attempt not taken
+--------------------------------------
+A 2240 µm thick-oxide header (8 Ω against 32 Ω), loads of 3 × 3 units of 4 × 2.15 µm, and a bias resistor of five rppd units in series with a 241 µm rsil resistor (3100 ppm/K against the 0.13 µm pair's rising gm·R) brought the nominal untrimmed gain to 0.992, 1.008 and 0.9996 at tt, ss_cold and ff_hot. The same change left "singular matrix" warnings in the plain Newton step on the resistor nodes of the bias, so the ss_cold trim and lever-map runs failed, the four times wider header leaked enough at ff_hot to put the DAC span read through the bypass 0.079% short, and the trimmed gain error at ff_hot came to 0.12%. The change was kept off the main line, and the gain at ss_cold stays open.
+
+Normal-mode operating point with the DAC at code 0
+--------------------------------------------------
+In normal mode the string is unpowered, so every tap sits at 0.7 V, and at code 0 every tree node hangs on a single PMOS whose overdrive at ss_cold is nearly gone. The ss_cold operating point of the whole channel then failed through every stepping method, with the old or the new buffer. At code 63 each node is held by its transmission gate and the operating point converges by dynamic gmin stepping, with the outputs equal to the old DAC's to 0.1 µV. The thru and sfdr benches park the DAC at code 63 in normal mode, and the logic must do the same.
