@@ -12,9 +12,10 @@ class SimulationError(RuntimeError):
     """ngspice reported an error or produced no result."""
 
 
-# A failed operating point falls back to a transient one without an error, so that counts as one too
+# A failed operating point falls back to a transient one without an error, so that counts as one too.
+# A singular matrix in one Newton step is left to the stepping that follows it, which is checked.
 _ERROR = re.compile(r"^(stderr )?(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to find|"
-                    r"no such vector|singular matrix|doAnalyses:|could not find|stepping failed|transient op", re.I)
+                    r"no such vector|doAnalyses:|could not find|stepping failed|transient op", re.I)
 
 
 class _VectorInfo(ctypes.Structure):

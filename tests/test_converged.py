@@ -33,3 +33,13 @@ def test_post_exits_non_zero_on_fallback(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         converged.main()
     assert stop.value.code == 1
+
+
+def test_singular_step_recovered_by_stepping_passes(tmp_path):
+    (tmp_path / "run.log").write_text("Warning: singular matrix:  check nodes xbias.rb_1_6 and xbias.rb_1_7\n"
+                                      "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    converged.check(tmp_path / "run.log")
+    (tmp_path / "run.log").write_text("Warning: singular matrix:  check node xbias.rb_1_6\n"
+                                      "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n")
+    with pytest.raises(measure.MeasurementError, match="stepping failed"):
+        converged.check(tmp_path / "run.log")
