@@ -130,7 +130,7 @@ end
 let polarity = vector(4)
 let polarity[0] = 1
 let polarity[1] = 1
-let polarity[2] = 1
+let polarity[2] = -1
 let polarity[3] = -1
 
 * gain lever, per LSB of p1 + p2, sweeps 19 to 22 around the base sweep 2

@@ -19,14 +19,15 @@ def square_for(hd2):
     return 2 * Fraction(hd2) / AMPLITUDE
 
 
-# Polarities from the lever_map bench. Each dead zone is wider than half of what one floor
-# step moves its estimate at the most sensitive corner, and lies far inside its row.
-# The odd lever at constant gain is positive at tt and ss_cold and negative at ff_hot, so
-# the search follows tt until the cross pair keeps one sign.
+# Polarities from the trim and lever_map benches. Each dead zone is wider than half of what one
+# floor step moves its estimate at the most sensitive corner, and lies far inside its row.
+# The odd lever at constant gain is negative at ff_hot and positive at tt and ss_cold. With -1
+# the search trims ff_hot to 71.7 dB and tt to 59.6 dB, where +1 ran p3 and p4 to a rail at
+# every corner, so the odd polarity follows ff_hot until the cross pair keeps one sign.
 LEVERS = Levers(
     gain_polarity=1,
     offset_polarity=1,
-    odd_polarity=1,
+    odd_polarity=-1,
     even_polarity=-1,
     gain_zone=Fraction(3, 10000),
     offset_zone=Fraction(3),
