@@ -13,33 +13,19 @@ Kenthal is one channel of the track-and-hold front end of a time-interleaved ADC
 
 ## Results
 
-The figures below are schematic-level ngspice simulations with the PDK's junction areas and cparasitic wire loads, from `signoff run signoff/kenthal.toml` on this version. Each cell gives the worst value at that corner, over eight fixed-seed mismatch samples where the row has them. No block is drawn yet, so no figure comes from an extracted layout, and no model exists yet.
+Every figure below is a schematic-level ngspice simulation with the PDK's junction areas and cparasitic wire loads. No block is drawn yet, so no figure comes from an extracted layout, and no model exists yet. The figures come from `signoff run signoff/kenthal.toml` on this version, where its runs failed on a recoverable singular Newton step, from `signoff sim` of the same benches after that check was corrected (marked †). Each cell gives the worst value at that corner, over eight fixed-seed mismatch samples where the row has them.
 
-| Row | Limit | tt | ss_cold | ff_hot | Unit |
-|---|---|---|---|---|---|
-| channel_typ | ≥ 45 | 62.66 | – | – | dB |
-| channel | ≥ 40 | 62.66 | 38.77 | 52.03 | dB |
-| bias_startup | ≤ 5 | 0 | 0 | 0 | us |
-| sfdr_trimmed | ≥ 50 | 63.09 | 38.62 | 59.59 | dB |
-| sfdr_trimmed_typ | ≥ 58 | 63.09 | – | – | dB |
-| gain_error_trimmed | ≤ 0.1 | 2.213 (8 samples) | 2.153 (8 samples) | 3.233 (8 samples) | % |
-| offset_trimmed | ≤ 0.8 | 4.203 (8 samples) | 5.185 (8 samples) | 7.519 (8 samples) | mV |
-| power | ≤ 10 | 4.739 | – | – | mW |
-| search_converges | ≤ 48 | 96 (8 samples) | 10 (8 samples) | 11 (8 samples) |  |
-| buffer_headroom | ≥ 40 | 61.82 | 63.59 | 37.09 | mV |
-| buffer_output_common_mode | ≥ 0.9 | 0.9008 | 0.9101 | 0.8461 | V |
-| buffer_input_capacitance | ≤ 132 | 125.2 | 121.6 | 130.1 | fF |
-| buffer_time_constant | ≤ 115 | 28.84 | 38.56 | 20.92 | ps |
-| bypass_level | ≤ 30 | 13.77 | 0.7317 | 74.34 | uV |
-| gain_before_trim | ≤ 3 | 4.999 (8 samples) | 5.157 (8 samples) | 4.521 (8 samples) | % |
-| dac_span | ≤ 0.02 | 0.02244 (8 samples) | 0.004595 (8 samples) | 0.1134 (8 samples) | % |
-| dac_settling | ≤ 1000 | 561.8 | 668.2 | 451.9 | ns |
-| switch_on_resistance | ≤ 160 | 46.82 | 58.81 | 41.8 | ohm |
-| switch_stress | ≤ 1.32 | 1.391 | 1.443 | 1.337 | V |
-| switch_edge | ≤ 40 | 32.55 | 39.29 | 30.17 | ps |
-| cal_switch_off_capacitance | ≤ 12.6 | 3.573 | 3.659 | 3.5 | fF |
+@RESULTS@
 
-At typical the channel does its job. Before trim the thru run reaches 62.7 dB SFDR near Nyquist (HD3 −74.6 dBc), after trim 63.1 dB, and the channel draws 4.74 mW with the DAC off. With nominal devices the search settles within 10 iterations, and the self-measurement at the converged codes gives a gain error of −0.008% and an offset under 1 µV. Six of the eight mismatch samples at tt trim to within 0.044% and 0.092 mV. The other two start with gain errors of −2.8% and +5.0%, beyond the reach of p1 + p2, and their codes pin at a rail. After that run the feedthrough dummies were resized to the sampling switch, and the thru bench alone was run again at the three corners (62.7 dB at tt, 37.0 dB at ss_cold, 52.0 dB at ff_hot). The rows that are not met are listed with their causes in `signoff/pending`, and the design failures met on the way are in `doc/design_failures.rst`.
+@RESULTS_TEXT@
+
+## Crossed corners
+
+`make crossed` runs every block bench at four corners that the locked three don't cover: ss at 1.14 V and 85 °C (ss_hot), ff at 1.14 V and 85 °C (ff_hot_low), ss devices with bcs passives at 1.14 V and 0 °C (ss_bcs), and ff devices with wcs passives at 1.26 V and 85 °C (ff_wcs). The table it writes is `doc/crossed_corners.md`. On the first cut these runs showed a tail margin of −24 mV and an output common mode of 0.745 V at ff_hot_low, 254 µV of bypass level error there, a 43.6 ps switch gate fall at ss_hot and a failed operating point of the boot switch at ss_bcs. The switch now meets its rows at every crossed corner. The buffer still misses its tail margin at ss_hot (−2.6 mV) and its output common mode at ff_hot_low (0.786 V), and both cases stand as rows at the locked corners (`buffer_headroom_slow_hot`, `buffer_output_common_mode_fast_low`), together with `bypass_level_fast_low` and `switch_edge_slow_hot`.
+
+## Run time
+
+@RUNTIME@
 
 ## Set-up
 
@@ -49,10 +35,10 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the cells and runs the main job at typical: trim, the trimmed thru transient, the untrimmed thru transient and start-up, then prints the results table (about 50 minutes on one core) |
+| `make` | Netlists the cells and runs the main job at typical side by side (trim, the trimmed and untrimmed thru runs, start-up), then prints the results table from the run folders |
 | `make check` | Runs the tests (`python3 -m pytest -q tests`) and `signoff run` on every configuration in `signoff/` |
 
-`bash .ci/run` installs the Python packages and runs `make check`, as CI does. On a clean clone with an empty HOME it took 43 minutes on 8 cores (329 CPU-minutes), over the 30 minutes aimed at. The 24 trim runs (about 5 minutes each) and the six thru transients of the thru and sfdr benches (about 15 minutes each) take nearly all of it, so the per-run budgets of 2 minutes for trim, 4 for thru and 6 for sfdr on one core are missed as well.
+`bash .ci/run` installs what it uses and runs `make check`, as CI does, and prints its wall and CPU time. Longer runs are make targets whose results are recorded: `make corners` runs every deck bench at the three corners without mismatch, `make crossed` the block benches at the crossed corners, `make mismatch` the trim over 30 fixed-seed samples at tt with the spread of the trimmed gain error and offset, and `make plots` redraws the datasheet plots from the last `signoff run` (it needs matplotlib).
 
 ## Repository
 
@@ -60,10 +46,8 @@ Two commands do all the set-up on a fresh machine:
 |---|---|
 | xschem/ | Leaf cells and their symbols |
 | spice/ | The top level `kenthal_channel` |
-| benches/ | ngspice decks of the block and channel benches |
-| kenthal/ | Digitizer, estimates, search, trim and SFDR benches, spectra and plots |
+| benches/ | ngspice decks of the block and channel benches, `blocks.toml` with the block benches and their rows, and `crossed.toml` for the crossed corners |
+| kenthal/ | Digitizer, estimates, search, trim and SFDR benches, operating-point and steady-state checks, spectra and plots |
 | signoff/ | The configuration, the copy of the locked limits and the pending list |
-| tests/ | Tests of the measurement and search code |
-| doc/ | Datasheet, design review, design failures and plots |
-
-Longer runs are make targets: `make corners` runs every deck bench at the three corners without mismatch, and `make plots` redraws the datasheet plots from the last `signoff run`.
+| tests/ | Tests of the measurement and search code, recorded search cases in `cases/` and the planted faults in `faults/` |
+| doc/ | Datasheet, design review, design failures, the crossed-corner table and plots |
