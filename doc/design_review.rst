@@ -149,7 +149,7 @@ RV1: operating point at ss_cold
      - Covered by
    * - In ``thru`` at ss_cold every stepping method failed and ngspice fell back to a transient operating point without an error. The held samples then drifted in gain from 1.053 to 0.978 and in output common mode from 0.873 to 0.908 V over the record, which set the 37.0 dB of ``channel`` there. The ``boot_switch`` bench alone and two ss_cold trim sessions fell back too.
      - high
-     - @RV1FIX@
+     - A PMOS keeper from vdd to the boot capacitor's top plate, gated by its bottom plate, gives the switch gate a DC level in track, and the boot_switch bench starts in track. In normal mode the DAC is parked at code 63, where every tree node is held by a transmission gate, because at code 0 with the string unpowered the ss_cold operating point failed. The thru record starts after sixteen periods of lead-in. At ss_cold the thru run now converges by dynamic gmin stepping and reads 44.2 dB before trim, with the gain and common mode steady to 0.006% and 0.01 mV.
      - Every deck bench runs ``kenthal.converged`` after it, and every ngspice session of the command benches, which fails a run on failed stepping or a transient operating point. The ``thru`` post fails a record whose gain or output common mode moves by more than 0.05% or 1 mV from the first to the last 16 samples (``tests/test_converged.py``, ``tests/test_thru.py``)
 
 RV2: gain and offset spread beyond the levers
@@ -165,7 +165,7 @@ RV2: gain and offset spread beyond the levers
      - Covered by
    * - The loads and Rs were single small rppd resistors with about 1% sigma each. The untrimmed gain reached 5.2% (ss_cold sample 6) against the ±3.2% of p1 + p2, and samples whose codes pinned at a rail lost their offset trim too.
      - high
-     - @RV2FIX@
+     - Loads, Rs, Rx and the bias resistor are built from one rppd unit of 4 × 1.75 µm. A breakdown with one mismatch group on at a time put the gain spread in the bias core (1.1 to 1.5% sigma) and the offset in the input pair (3.4 mV sigma). Not closed: the thick-oxide headers of RV5 raised the nominal gain at ss_cold to 1.051, so the untrimmed gain still reaches 10.3% (ss_cold sample 6) and every ss_cold sample pins its gain codes. A wider header with an rsil share in the bias resistor flattened the nominal gain to within 0.8% but brought singular Newton steps and a 0.079% span error at ff_hot, so it was not taken.
      - ``buffer_dc`` lever-reach figures, ``trim`` bench ``gain_error_before_pct`` over eight samples at every corner (row ``gain_before_trim``)
 
 RV3: odd lever sign over corners
@@ -181,7 +181,7 @@ RV3: odd lever sign over corners
      - Covered by
    * - One LSB of p3 + p4 at constant gain moved h3 by −5 to −6 ppm at tt and by under 1 ppm with the opposite sign at ss_cold, and at ff_hot its range did not reach the untrimmed h3. The search's polarity is a constant, so at ss_cold it drove the code the wrong way.
      - high
-     - @RV3FIX@
+     - Not closed. The lever-map bench now measures each lever at five codes with the cross terms, at every corner. Along the search's odd polarity its weakest step at constant gain reads −3.42, −4.13 and +1.84 ppm/LSB at tt, ss_cold and ff_hot, and the untrimmed h3 swings from about −7200 ppm at ss_cold to +1100 ppm at ff_hot, because the main pair's cubic follows its overdrive while the cross pair's correction stays nearly fixed. The search's odd polarity follows ff_hot, where it settles.
      - ``lever_map`` bench, rows ``odd_lever_sign``, ``even_lever_sign``, ``odd_lever_reach`` and ``even_lever_reach``
 
 RV4: headroom and output common mode at ff_hot
@@ -197,7 +197,7 @@ RV4: headroom and output common mode at ff_hot
      - Covered by
    * - The constant-gm bias raised the tail current 1.5 times at ff_hot, so the tail margin fell to 37 mV and the output common mode to 0.846 V.
      - medium
-     - @RV4FIX@
+     - The load drop is cut to 0.74 of its value with Rs and Rx retuned, and a replica of M1 holds the tail diode's drain at the pair's source voltage. The tail margin is now 49.1 mV and the output common mode 0.909 V at ff_hot. The crossed corners ss_hot and ff_hot_low still miss them, which two rows record.
      - ``buffer_dc`` bench (rows ``buffer_headroom``, ``buffer_output_common_mode``)
 
 RV5: x read through the bypass at ff_hot
@@ -229,7 +229,7 @@ RV6: oxide stress in boot_switch
      - Covered by
    * - Mcas reached 1.39 V at tt and 1.44 V at ss_cold, and Mcb 1.337 V at ff_hot, over the 1.32 V row.
      - medium
-     - @RV6FIX@
+     - The cascode sits in an isolated p-well with its body on its source and is 96 µm wide, the boot capacitor is 0.73 pF, and the bottom-plate switch is released later. The largest stress is 1.303 V at ff_hot and 1.305 V at the crossed corner ff_wcs.
      - ``boot_switch`` bench (row ``switch_stress``), also at the crossed corners by ``make crossed``
 
 RV7: odd and even toggling together
@@ -261,7 +261,7 @@ RV8: run time
      - Covered by
    * - CI took 43 minutes on 8 cores (329 CPU-minutes). A thru transient took about 23 minutes, an sfdr run 30 to 38 and a tt trim 10 to 13, where each 64-point path sweep cost 2 to 6 minutes with gmin stepping where the DAC trees switched, and the search ran all 96 iterations.
      - high
-     - @RV8FIX@
+     - Path sweeps step the DAC code in Gray order, the DAC trees hold 393 devices in place of 531, the search stops once its whole state repeats, and the thru run uses a 50 ps step limit, which moved the SFDR by 0.04 dB against 5 ps. A trim now takes about 1 CPU-minute and the whole ``signoff run`` of ``signoff/kenthal.toml`` 105 CPU-minutes (14 minutes on 8 cores). A thru run still takes 9 to 11 CPU-minutes against its 8-minute budget, because most of its time is the evaluation of idle DAC and tail-switch devices.
      - CPU time printed by every ``trim`` run, the CI total printed by ``.ci/run`` and recorded in the README
 
 RV9: schematics written by a script

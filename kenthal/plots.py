@@ -47,7 +47,7 @@ def trajectory(log, title, output):
         axes.step(np.arange(1, len(codes) + 1), codes[:, index], where="post", label=name)
     axes.set_xlabel("iteration")
     axes.set_ylabel("code")
-    axes.set_ylim(0, 255)
+    axes.set_ylim(-5, 260)
     axes.set_title(title)
     axes.legend(ncol=4, fontsize=8)
     axes.grid(alpha=0.3)

@@ -13,11 +13,44 @@ Kenthal is one channel of the track-and-hold front end of a time-interleaved ADC
 
 ## Results
 
-Every figure below is a schematic-level ngspice simulation with the PDK's junction areas and cparasitic wire loads. No block is drawn yet, so no figure comes from an extracted layout, and no model exists yet. The figures come from `signoff run signoff/kenthal.toml` on this version, where its runs failed on a recoverable singular Newton step, from `signoff sim` of the same benches after that check was corrected (marked †). Each cell gives the worst value at that corner, over eight fixed-seed mismatch samples where the row has them.
+Every figure below is a schematic-level ngspice simulation with the PDK's junction areas and cparasitic wire loads. No block is drawn yet, so no figure comes from an extracted layout, and no model exists yet. The figures come from `signoff run signoff/kenthal.toml` in the CI run of this version (`bash .ci/run` on a clean clone, which ended SIGNOFF OPEN). Each cell gives the worst value at that corner, over eight fixed-seed mismatch samples where the row has them, and a row with `at` names the supply or temperature it ran at.
 
-@RESULTS@
+| Row | Limit | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|
+| channel_typ | ≥ 45 | 57.13 | – | – | dB |
+| channel | ≥ 40 | 57.13 | 44.2 | 60.27 | dB |
+| bias_startup | ≤ 5 | 0 | 0 | 0 | us |
+| sfdr_trimmed | ≥ 50 | 59.61 | 40.83 | 71.66 | dB |
+| sfdr_trimmed_typ | ≥ 58 | 59.61 | – | – | dB |
+| gain_error_trimmed | ≤ 0.1 | 0.3116 (8 samples) | 8.971 (8 samples) | 0.1041 (8 samples) | % |
+| offset_trimmed | ≤ 0.8 | 0.2987 (8 samples) | 3.52 (8 samples) | 0.1567 (8 samples) | mV |
+| power | ≤ 10 | 5.297 | – | – | mW |
+| search_converges | ≤ 48 | 17 (8 samples) | 10 (8 samples) | 18 (8 samples) |  |
+| buffer_headroom | ≥ 40 | 73.2 | 64.23 | 49.08 | mV |
+| buffer_output_common_mode | ≥ 0.9 | 0.9443 | 0.9231 | 0.9094 | V |
+| buffer_input_capacitance | ≤ 132 | 120.9 | 118.7 | 125.6 | fF |
+| buffer_time_constant | ≤ 115 | 30.24 | 44.19 | 21.94 | ps |
+| bypass_level | ≤ 30 | 0.06746 | 0.001083 | 3.594 | uV |
+| hold_released_in_bypass | ≤ 1 | 0.0001443 | 3.567e-06 | 0.008853 | mV |
+| dac_settling | ≤ 1000 | 485.9 | 600.4 | 426.4 | ns |
+| switch_on_resistance | ≤ 160 | 67.98 | 93.26 | 57.53 | ohm |
+| switch_stress | ≤ 1.32 | 1.261 | 1.285 | 1.303 | V |
+| switch_edge | ≤ 40 | 27.89 | 32.69 | 26.62 | ps |
+| cal_switch_off_capacitance | ≤ 12.6 | 3.573 | 3.659 | 3.5 | fF |
+| odd_lever_sign | ≥ 1 | -3.423 | -4.134 | 1.845 | ppm/LSB |
+| even_lever_sign | ≥ 1 | 4.687 | 1.684 | 6.89 | ppm/LSB |
+| odd_lever_reach | ≤ 0.75 | 1.795 (8 samples) | – | – |  |
+| even_lever_reach | ≤ 0.75 | 3.819 (8 samples) | – | – |  |
+| gain_before_trim | ≤ 3 | 3.158 (8 samples) | 10.27 (8 samples) | 4.105 (8 samples) | % |
+| dac_span | ≤ 0.02 | 0.005654 (8 samples) | 0.005987 (8 samples) | 0.01973 (8 samples) | % |
+| buffer_headroom_slow_hot | ≥ 40 | – | -2.622 at temp=85 | – | mV |
+| buffer_output_common_mode_fast_low | ≥ 0.9 | – | – | 0.7864 at vdd=1.14 | V |
+| bypass_level_fast_low | ≤ 30 | – | – | 4.92 at vdd=1.14 | uV |
+| switch_edge_slow_hot | ≤ 40 | – | 36.79 at temp=85 | – | ps |
 
-@RESULTS_TEXT@
+The channel meets its main rows at every locked corner before trim (57.1, 44.2 and 60.3 dB at tt, ss_cold and ff_hot), draws 5.3 mW at tt, and after trim reaches 59.6 dB at tt and 71.7 dB at ff_hot. At tt and ff_hot seven of eight mismatch samples trim their gain error under 0.1% and every sample its offset under 0.8 mV, and every search settles within 18 iterations. ss_cold is where the design still falls short. Its nominal untrimmed gain is 1.051, beyond p1 + p2, so every ss_cold sample pins its gain codes, and its untrimmed h3 near −7200 ppm (HD3 −41 dBc) is far beyond the odd lever, so the trimmed SFDR there is 40.8 dB. The odd lever at constant gain also changes sign between the corners. The rows that are not met stand in `signoff/pending` with their causes, the review's cases with their fixes in `doc/design_review.rst`, and the design failures met on the way in `doc/design_failures.rst`. The model, the logic and its flow are not built yet, so their rows are pending too.
+
+The same run planted the fault `tests/faults/boot_cap_bottom_plate.patch` (the boot capacitor's bottom plate on vss), which the `switch_on_resistance` row caught.
 
 ## Crossed corners
 
@@ -25,7 +58,21 @@ Every figure below is a schematic-level ngspice simulation with the PDK's juncti
 
 ## Run time
 
-@RUNTIME@
+The CI run on a clean clone with an empty HOME took 13 minutes on 8 cores and 98 CPU-minutes (`bash .ci/run` on this version), against 43 minutes and 329 CPU-minutes for the first cut. The costs below are CPU time on one core, measured at tt from the run logs of `signoff sim` and `signoff run` on this version while other runs shared the machine.
+
+| Run | CPU | Runs in CI |
+|---|---|---|
+| Path sweep, 64 DAC codes through the whole calibration path | 15 to 21 s | 3 per trim |
+| Buffer sweep, 64 hold levels | about 0.8 s | 1 per search iteration, 8 to 19 a trim |
+| `trim` | 0.9 to 1.2 min | 24, and 3 inside `sfdr` |
+| `thru` (161 ns, 50 ps step) | 9 to 11 min | 3, and 3 inside `sfdr` |
+| `sfdr` (trim and thru) | 10 to 12 min | 3 |
+| `lever_map` (27 buffer sweeps) | 1.3 min | 3, and 8 samples at tt |
+| Block decks | 2 s to 0.8 min | 6 benches at 3 corners, 4 crossed rows, 3 fault runs |
+
+The trim meets its 2-minute budget. The thru run misses its 8-minute budget and the sfdr run is at its 11-minute budget, because most of a transient's time is the evaluation of the idle DAC and tail-switch devices (393 and about 200 of the channel's 700 MOS devices). `make`, which runs its four benches side by side, was not run on this version.
+
+`make mismatch` ran the trim over 30 fixed-seed samples at tt on this version (schematic). The trimmed gain error has a mean of −0.13% and a sigma of 0.36%, with six samples over 0.1% (worst −1.86%, sample 27), and the trimmed offset a mean of −0.19 mV and a sigma of 0.77 mV, with two samples over 0.8 mV (worst −3.25 mV, sample 25). Sample 23 does not settle within 48 iterations. In every one of these samples the odd loop holds p3 and p4 at 255, which lowers the gain by about 1.6%, and p1 or p2 pins at 255 to make it up.
 
 ## Set-up
 

@@ -48,7 +48,7 @@ Every figure is a schematic-level ngspice simulation with the PDK's junction are
 
 ## Curves
 
-The plots are made by `make plots` from the run folders of `signoff run signoff/kenthal.toml` and come from schematic-level simulations at tt.
+The plots are made by `make plots` from the run folders of `signoff run signoff/kenthal.toml` in the CI run of this version, and come from schematic-level simulations at tt. The search plots end where the search state repeats, and the rest of the 96 iterations repeats that state.
 
 ![Spectrum of 64 held samples at reset codes](thru_spectrum_tt.png)
 
