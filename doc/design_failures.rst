@@ -61,7 +61,7 @@ The search ran all 96 iterations although its sweeps are deterministic, so after
 
 Thru record out of its periodic steady state
 --------------------------------------------
-With four periods of lead-in the tt record's tone amplitude rose by 0.074% from the first to the last 16 samples. A 265 ns run showed sample k and sample k + 64 apart by 476 µV at k = 4 and by under about 100 µV from k = 16 on. The record now starts after sixteen periods, and the SFDR at tt moved from 62.6 to 63.5 dB with it. The thru post fails a record whose gain or output common mode still moves by more than 0.05% or 1 mV.
+With four periods of lead-in the tt record's tone amplitude rose by 0.074% from the first to the last 16 samples. A 265 ns run showed sample k and sample k + 64 apart by 476 µV at k = 4 and by under about 100 µV from k = 16 on. The record now starts after sixteen periods, and the SFDR at tt of the first-cut buffer moved from 62.6 to 63.5 dB with it. The thru post fails a record whose gain or output common mode still moves by more than 0.05% or 1 mV.
 
 Single-device DAC trees
 -----------------------
