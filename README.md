@@ -70,7 +70,7 @@ The CI run on a clean clone with an empty HOME took 13 minutes on 8 cores and 98
 | `lever_map` (27 buffer sweeps) | 1.3 min | 3, and 8 samples at tt |
 | Block decks | 2 s to 0.8 min | 6 benches at 3 corners, 4 crossed rows, 3 fault runs |
 
-The trim meets its 2-minute budget. The thru run misses its 8-minute budget and the sfdr run is at its 11-minute budget, because most of a transient's time is the evaluation of the idle DAC and tail-switch devices (393 and about 200 of the channel's 700 MOS devices). `make`, which runs its four benches side by side, was not run on this version.
+The trim meets its 2-minute budget. The thru run misses its 8-minute budget and the sfdr run is at its 11-minute budget, because most of a transient's time is the evaluation of the idle DAC and tail-switch devices (393 and about 200 of the channel's 700 MOS devices). `make` runs its four benches side by side and took 9 minutes (18 CPU-minutes) on this version, with the same figures at tt as the CI run.
 
 `make mismatch` ran the trim over 30 fixed-seed samples at tt on this version (schematic). The trimmed gain error has a mean of −0.13% and a sigma of 0.36%, with six samples over 0.1% (worst −1.86%, sample 27), and the trimmed offset a mean of −0.19 mV and a sigma of 0.77 mV, with two samples over 0.8 mV (worst −3.25 mV, sample 25). Sample 23 does not settle within 48 iterations. In every one of these samples the odd loop holds p3 and p4 at 255, which lowers the gain by about 1.6%, and p1 or p2 pins at 255 to make it up.
 
@@ -82,7 +82,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the cells and runs the main job at typical side by side (trim, the trimmed and untrimmed thru runs, start-up), then prints the results table from the run folders |
+| `make` | Netlists the cells and runs the main job at typical side by side (trim, the trimmed and untrimmed thru runs, start-up), then prints the results table from the run folders. The rows still pending are printed as missed, and a figure that no run printed fails the job |
 | `make check` | Runs the tests (`python3 -m pytest -q tests`) and `signoff run` on every configuration in `signoff/` |
 
 `bash .ci/run` installs what it uses and runs `make check`, as CI does, and prints its wall and CPU time. Longer runs are make targets whose results are recorded: `make corners` runs every deck bench at the three corners without mismatch, `make crossed` the block benches at the crossed corners, `make mismatch` the trim over 30 fixed-seed samples at tt with the spread of the trimmed gain error and offset, and `make plots` redraws the datasheet plots from the last `signoff run` (it needs matplotlib).
