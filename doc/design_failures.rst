@@ -118,3 +118,7 @@ A 2240 µm thick-oxide header (8 Ω against 32 Ω), loads of 3 × 3 units of 4 �
 Normal-mode operating point with the DAC at code 0
 --------------------------------------------------
 In normal mode the string is unpowered, so every tap sits at 0.7 V, and at code 0 every tree node hangs on a single PMOS whose overdrive at ss_cold is nearly gone. The ss_cold operating point of the whole channel then failed through every stepping method, with the old or the new buffer. At code 63 each node is held by its transmission gate and the operating point converges by dynamic gmin stepping, with the outputs equal to the old DAC's to 0.1 µV. The thru and sfdr benches park the DAC at code 63 in normal mode, and the logic must do the same.
+
+Singular Newton steps in the unit-resistor chains
+-------------------------------------------------
+With the loads, Rs, Rx and the bias resistor built as chains of rppd units, the plain Newton step at the start of an operating point or a DC sweep sometimes reports "singular matrix" on the chain's inner nodes, and dynamic gmin stepping then converges. The ngspice sessions of the command benches and the deck check counted that warning as an error, so 6 of 24 trims, 3 of 8 lever-map samples and two bypass runs of the full run failed although their operating points had converged. A singular step is now left to the stepping that follows it: a failed stepping, a transient operating point or any ngspice error still fails the run (``tests/test_converged.py``). The warning itself is not yet understood and moves with small changes of the chains.
