@@ -121,4 +121,4 @@ In normal mode the string is unpowered, so every tap sits at 0.7 V, and at code 
 
 Singular Newton steps in the unit-resistor chains
 -------------------------------------------------
-With the loads, Rs, Rx and the bias resistor built as chains of rppd units, the plain Newton step at the start of an operating point or a DC sweep sometimes reports "singular matrix" on the chain's inner nodes, and dynamic gmin stepping then converges. The ngspice sessions of the command benches and the deck check counted that warning as an error, so 6 of 24 trims, 3 of 8 lever-map samples and two bypass runs of the full run failed although their operating points had converged. A singular step is now left to the stepping that follows it: a failed stepping, a transient operating point or any ngspice error still fails the run (``tests/test_converged.py``). The warning itself is not yet understood and moves with small changes of the chains.
+With the loads, Rs, Rx and the bias resistor built as chains of rppd units, the plain Newton step at the start of an operating point or a DC sweep sometimes reports "singular matrix" on the chain's inner nodes, and dynamic gmin stepping then converges. The ngspice sessions of the command benches and the deck check counted that warning as an error, so 6 of 24 trims, 3 of 8 lever-map samples and two bypass runs of the full run failed although their operating points had converged. A singular matrix now fails a run only when no completed gmin or source stepping follows it in the same analysis, and a failed stepping, a transient operating point or any ngspice error still fails it (``tests/test_ngspice.py``, ``tests/test_converged.py``). The warning itself is not yet understood and moves with small changes of the chains.

@@ -9,7 +9,8 @@ from . import measure, ngspice
 
 def fallback_lines(text):
     """Lines that show a failed operating point or any other ngspice error."""
-    return [line for line in text.splitlines() if ngspice._ERROR.search(line)]
+    lines = text.splitlines()
+    return [lines[index] for index in ngspice.error_lines(lines)]
 
 
 def check(log_path):

@@ -12,10 +12,26 @@ class SimulationError(RuntimeError):
     """ngspice reported an error or produced no result."""
 
 
-# A failed operating point falls back to a transient one without an error, so that counts as one too.
-# A singular matrix in one Newton step is left to the stepping that follows it, which is checked.
+# A failed operating point falls back to a transient one without an error, so that counts as one too
 _ERROR = re.compile(r"^(stderr )?(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to find|"
                     r"no such vector|doAnalyses:|could not find|stepping failed|transient op", re.I)
+_SINGULAR = re.compile(r"singular matrix", re.I)
+_RECOVERED = re.compile(r"gmin stepping completed|source stepping completed", re.I)
+
+
+def error_lines(lines):
+    """Indices of the lines that show an error, a failed operating point or an unrecovered singular matrix.
+
+    A singular matrix in one Newton step counts only when no completed stepping follows it, because
+    the stepping that ngspice starts next solves the same point again.
+    """
+    found = []
+    for index, line in enumerate(lines):
+        if _ERROR.search(line):
+            found.append(index)
+        elif _SINGULAR.search(line) and not any(_RECOVERED.search(later) for later in lines[index + 1:]):
+            found.append(index)
+    return found
 
 
 class _VectorInfo(ctypes.Structure):
@@ -62,10 +78,9 @@ class Session:
         start = len(self.lines)
         self.library.ngSpice_Command(text.encode())
         said = self.lines[start:]
-        for index, line in enumerate(said):
-            if _ERROR.search(line):
-                detail = " ".join(said[index:index + 2])
-                raise SimulationError(f"'{text[:60]}': {detail}")
+        for index in error_lines(said)[:1]:
+            detail = " ".join(said[index:index + 2])
+            raise SimulationError(f"'{text[:60]}': {detail}")
         return said
 
     def load(self, deck_path):

@@ -41,5 +41,8 @@ def test_singular_step_recovered_by_stepping_passes(tmp_path):
     converged.check(tmp_path / "run.log")
     (tmp_path / "run.log").write_text("Warning: singular matrix:  check node xbias.rb_1_6\n"
                                       "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n")
-    with pytest.raises(measure.MeasurementError, match="stepping failed"):
+    with pytest.raises(measure.MeasurementError, match="singular matrix"):
+        converged.check(tmp_path / "run.log")
+    (tmp_path / "run.log").write_text("Warning: singular matrix:  check node xbias.rb_1_6\nron_max_ohm = 58.8\n")
+    with pytest.raises(measure.MeasurementError, match="singular matrix"):
         converged.check(tmp_path / "run.log")

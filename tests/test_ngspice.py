@@ -22,3 +22,11 @@ def test_fallback_lines_are_errors():
     assert ngspice._ERROR.search("stderr Warning: Dynamic gmin stepping failed")
     assert ngspice._ERROR.search("Note: Transient op started")
     assert not ngspice._ERROR.search("stderr Note: Dynamic gmin stepping completed")
+
+
+def test_singular_matrix_counts_unless_stepping_recovers():
+    recovered = ["stderr Warning: singular matrix:  check node xbias.rb_1_6",
+                 "stderr Note: Starting dynamic gmin stepping", "stderr Note: Dynamic gmin stepping completed"]
+    assert ngspice.error_lines(recovered) == []
+    assert ngspice.error_lines(recovered[:2]) == [0]
+    assert ngspice.error_lines(recovered + ["stderr Warning: singular matrix:  check node xdut.rs_1_1"]) == [3]
