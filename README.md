@@ -58,7 +58,7 @@ The same run planted the fault `tests/faults/boot_cap_bottom_plate.patch` (the b
 
 ## Run time
 
-The CI run on a clean clone with an empty HOME took 13 minutes on 8 cores and 98 CPU-minutes (`bash .ci/run` on this version), against 43 minutes and 329 CPU-minutes for the first cut. The costs below are CPU time on one core, measured at tt from the run logs of `signoff sim` and `signoff run` on this version while other runs shared the machine.
+The CI run on a clean clone with an empty HOME took 13 minutes on 8 cores and 102 CPU-minutes (`bash .ci/run` on this version), against 43 minutes and 329 CPU-minutes for the first cut. The costs below are CPU time on one core, measured at tt from the run logs of `signoff sim` and `signoff run` on this version while other runs shared the machine.
 
 | Run | CPU | Runs in CI |
 |---|---|---|
