@@ -29,8 +29,8 @@ xrm2 rm2d rm2g rm2s 0 sg13_lv_nmos w=70u l=0.13u ng=10
 ert1d rt1d 0 xdut.s1 0 1
 ert2d rt2d 0 xdut.s2 0 1
 ertmg rtmg 0 xdut.vbmon 0 1
-xrt1 rt1d rtmg 0 0 sg13_lv_nmos w=1020u l=2u ng=102
-xrt2 rt2d rtmg 0 0 sg13_lv_nmos w=1020u l=2u ng=102
+xrt1 rt1d rtmg 0 0 sg13_lv_nmos w=940u l=2u ng=94
+xrt2 rt2d rtmg 0 0 sg13_lv_nmos w=940u l=2u ng=94
 ert3d rt3d 0 xdut.s3 0 1
 ert4d rt4d 0 xdut.s4 0 1
 ertxg rtxg 0 xdut.vbxon 0 1

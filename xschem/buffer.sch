@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 520 20 0 0 {name=l17 lab=outp}
 C {devices/lab_pin.sym} 480 50 0 0 {name=l18 lab=inn}
 C {devices/lab_pin.sym} 520 80 0 0 {name=l19 lab=s2}
 C {devices/lab_pin.sym} 520 50 0 0 {name=l20 lab=vss}
-T {Rs 3 series x 4 parallel units (0.75 unit) sets gain 1.000 at tt with the cross pair on} 150 120 0 0 0.2 0.2 {}
+T {Rs 3 series x 4 parallel units (0.75 unit) sets gain 0.98 at tt with the cross pair on} 150 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 100 0 0 {name=RS1 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2000 70 0 0 {name=lrsa1 lab=s1}
 C {devices/lab_pin.sym} 2000 130 0 0 {name=lrsb1 lab=rs_1_1}
@@ -246,8 +246,9 @@ C {sg13g2_pr/rppd.sym} 2640 600 0 0 {name=RX24 w=4.0e-6 l=1.75e-6 model=rppd bod
 C {devices/lab_pin.sym} 2640 570 0 0 {name=lrxa24 lab=rx_4_5}
 C {devices/lab_pin.sym} 2640 630 0 0 {name=lrxb24 lab=s4}
 T {Tails: p1 under M1, p2 under M2, p3 under M3, p4 under M4, all disabled by offb low.} 0 300 0 0 0.2 0.2 {}
+T {Main tails take 2 x 2 um units over 940 um fixed (the former mid-code current), so p1 + p2 reach about 8% of gain each way.} 0 350 0 0 0.2 0.2 {}
 T {Cross tails take 0.15 x 2 um units over 1530 fixed units, 0.16 mA at tt. The small step keeps one odd step's gain change near 0.2 of one gain step.} 0 325 0 0 0.2 0.2 {}
-C {tail_array.sym} 200 700 0 0 {name=XT1}
+C {tail_array.sym} 200 700 0 0 {name=XT1 unit_width=2.0 length=2.0 fixed_units=470 fixed_fingers=94}
 C {devices/lab_pin.sym} 50 440 0 0 {name=l33 lab=s1}
 C {devices/lab_pin.sym} 50 480 0 0 {name=l34 lab=vbmon}
 C {devices/lab_pin.sym} 50 520 0 0 {name=l35 lab=offb}
@@ -261,7 +262,7 @@ C {devices/lab_pin.sym} 50 800 0 0 {name=l42 lab=p1_6}
 C {devices/lab_pin.sym} 50 840 0 0 {name=l43 lab=p1_7}
 C {devices/lab_pin.sym} 50 880 0 0 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} 50 920 0 0 {name=l45 lab=vss}
-C {tail_array.sym} 600 700 0 0 {name=XT2}
+C {tail_array.sym} 600 700 0 0 {name=XT2 unit_width=2.0 length=2.0 fixed_units=470 fixed_fingers=94}
 C {devices/lab_pin.sym} 450 440 0 0 {name=l46 lab=s2}
 C {devices/lab_pin.sym} 450 480 0 0 {name=l47 lab=vbmon}
 C {devices/lab_pin.sym} 450 520 0 0 {name=l48 lab=offb}
