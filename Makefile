@@ -7,11 +7,12 @@ PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 SIGNOFF_SIM := signoff sim $(CONFIG)
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(or $(PYTHON_EXE),python3)
 
 BLOCK_BENCHES := boot_switch cal_switch buffer_dc test_dac bypass startup
 CROSSED := ss_hot,ff_hot_low,ss_bcs,ff_wcs
 
-.PHONY: all netlist typical test check corners crossed mismatch plots clean
+.PHONY: all netlist layout typical test check corners crossed mismatch plots clean
 
 all: typical
 
@@ -26,6 +27,15 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 build/xschem/test_dac.spice: xschem/dac_switch.sch
 build/xschem/buffer.spice: xschem/tail_array.sch
 
+# the buffer drawn from the kit's PCells; the kit is named here, so nothing in HOME is read
+layout: build/gds/buffer.gds
+
+build/gds/buffer.gds: layout/buffer.py
+	$(KLAYOUT) layout/buffer.py
+
+doc/buffer_layout.png: layout/buffer.py
+	$(KLAYOUT) layout/buffer.py --picture $@
+
 # main job at typical: trim, the trimmed and untrimmed thru runs, and start-up, side by side
 # A row that is still pending makes signoff sim exit non-zero, so the figures are checked by the results step.
 typical: netlist
@@ -37,7 +47,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, the locked limits aside
-check: netlist test
+check: netlist layout test
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status

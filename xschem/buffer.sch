@@ -304,31 +304,6 @@ C {devices/lab_pin.sym} 1250 800 0 0 {name=l81 lab=p4_6}
 C {devices/lab_pin.sym} 1250 840 0 0 {name=l82 lab=p4_7}
 C {devices/lab_pin.sym} 1250 880 0 0 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 1250 920 0 0 {name=l84 lab=vss}
-T {Wire loads before layout} 0 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 100 1120 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 100 1090 0 0 {name=l85 lab=outp}
-C {devices/lab_pin.sym} 100 1150 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 220 1120 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 220 1090 0 0 {name=l87 lab=outn}
-C {devices/lab_pin.sym} 220 1150 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 340 1120 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 340 1090 0 0 {name=l89 lab=s1}
-C {devices/lab_pin.sym} 340 1150 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 460 1120 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 460 1090 0 0 {name=l91 lab=s2}
-C {devices/lab_pin.sym} 460 1150 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 580 1120 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 580 1090 0 0 {name=l93 lab=s3}
-C {devices/lab_pin.sym} 580 1150 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 1120 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 700 1090 0 0 {name=l95 lab=s4}
-C {devices/lab_pin.sym} 700 1150 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 820 1120 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 820 1090 0 0 {name=l97 lab=hp}
-C {devices/lab_pin.sym} 820 1150 0 0 {name=l98 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 940 1120 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 940 1090 0 0 {name=l99 lab=hn}
-C {devices/lab_pin.sym} 940 1150 0 0 {name=l100 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 900 0 0 {name=MSM l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 870 0 0 {name=lsw00 lab=vbm}
 C {devices/lab_pin.sym} -420 900 0 0 {name=lsw01 lab=offb}
