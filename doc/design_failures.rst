@@ -89,7 +89,7 @@ At ff_hot the disabled pair (about 180 nA) and the core-device headers (about 10
 
 Thick-oxide headers at ss_cold
 ------------------------------
-The thick-oxide headers' resistance rises at ss_cold, where their overdrive is smallest, and it adds to the loads, so the untrimmed gain rose to 1.051 at ss_cold, beyond the reach of p1 + p2. This is open.
+The thick-oxide headers' resistance rises at ss_cold, where their overdrive is smallest, and it adds to the loads, so the untrimmed gain rose to 1.051 at ss_cold, beyond the reach of p1 + p2 at the time. The gain lever was widened (below).
 
 Cross-pair cancellation over corners
 ------------------------------------
@@ -114,6 +114,28 @@ The crossed corner ss_hot (ss, 1.14 V, 85 °C) gave a 42 ps gate fall, which the
 Flat untrimmed gain, attempt not taken
 --------------------------------------
 A 2240 µm thick-oxide header (8 Ω against 32 Ω), loads of 3 × 3 units of 4 × 2.15 µm, and a bias resistor of five rppd units in series with a 241 µm rsil resistor (3100 ppm/K against the 0.13 µm pair's rising gm·R) brought the nominal untrimmed gain to 0.992, 1.008 and 0.9996 at tt, ss_cold and ff_hot. The same change left "singular matrix" warnings in the plain Newton step on the resistor nodes of the bias, so the ss_cold trim and lever-map runs failed, the four times wider header leaked enough at ff_hot to put the DAC span read through the bypass 0.079% short, and the trimmed gain error at ff_hot came to 0.12%. The change was kept off the main line, and the gain at ss_cold stays open.
+
+Common header, attempt not taken
+--------------------------------
+With both loads on one header node, the header carries only the constant sum of the tail currents, so its resistance leaves the differential gain. The ``buffer_dc`` runs (schematic) then read a gain of 0.799, 0.788 and 0.839 at tt, ss_cold and ff_hot, so the two headers had added 25%, 33% and 22% to the loads. Scaled to unity at tt, the corners would read 0.986 and 1.050, which moves the 5% that the gain lever cannot reach from ss_cold to ff_hot. The separate headers were kept.
+
+Gain lever widened
+------------------
+The main tails' switched units were 1 × 2 µm over 1020 µm fixed, so p1 + p2 reached about ±3.5% of gain and the ss_cold gain of 1.052 lay beyond it. The units are now 2 × 2 µm over 940 µm fixed, which keeps the mid-code current and the untrimmed h3 at tt, and p1 + p2 reach +7.7% and −9.3% at tt (+8.2% and −9.5% at ss_cold). One gain step is now 0.069% and one offset step 0.11 mV. The nominal trims of ``signoff sim signoff/kenthal.toml trim --samples 0`` set the gain to 0.013%, 0.026% and 0.061% at tt, ss_cold and ff_hot, where ss_cold had pinned p1 and p2 before. The corner spread of the untrimmed gain itself (1.004, 1.052 and 1.033) is unchanged, and the crossed corners move it further (1.16 at ss and 85 C).
+
+Cross pair at the main pair's density, attempt not taken
+--------------------------------------------------------
+The cross pair was moved to the main pair's length (0.13 µm), current density and bias (its tails on vbmon), so that both pairs would share one overdrive at every corner. Three widths were run with Rx scaled to keep the cross pair's degeneration (``buffer_dc``, schematic, h3 at tt, ss_cold and ff_hot):
+
+======== ======== ========= ========
+Width    tt       ss_cold   ff_hot
+======== ======== ========= ========
+7 µm     −10130   −21030    −3965
+14 µm    +2409    −8450     +6047
+21 µm    +16310   +5435     +17440
+======== ======== ========= ========
+
+Each 7 µm step adds about +12500, +12600 and +10000 ppm, nearly the same at every corner, while the main pair's own share moves from about −22600 ppm at tt to −33600 at ss_cold and −16000 at ff_hot. With ideal tail currents the 14 µm case read +6170, +1080 and +6980 ppm, so the tails' output conductance near the edge of saturation makes about half of the spread and the main pair itself the rest. No width brings the spread below that of the 19 µm pair in weak inversion (+455 to −7080 ppm), and the 14 µm case moves ff_hot from +1274 to +6047 ppm, so the change was not taken. The odd lever's authority is the deeper limit. Changing the cross tails' current at a fixed width moves h3 by 2 to 4 ppm per LSB, against thousands of ppm of corner spread. A lever that switches cross-pair segments (width and current together) would scale the cross pair's cubic term directly.
 
 Normal-mode operating point with the DAC at code 0
 --------------------------------------------------

@@ -165,7 +165,7 @@ RV2: gain and offset spread beyond the levers
      - Covered by
    * - The loads and Rs were single small rppd resistors with about 1% sigma each. The untrimmed gain reached 5.2% (ss_cold sample 6) against the ±3.2% of p1 + p2, and samples whose codes pinned at a rail lost their offset trim too.
      - high
-     - Loads, Rs, Rx and the bias resistor are built from one rppd unit of 4 × 1.75 µm. A breakdown with one mismatch group on at a time put the gain spread in the bias core (1.1 to 1.5% sigma) and the offset in the input pair (3.4 mV sigma). Not closed: the thick-oxide headers of RV5 raised the nominal gain at ss_cold to 1.051, so the untrimmed gain still reaches 10.3% (ss_cold sample 6) and every ss_cold sample pins its gain codes. A wider header with an rsil share in the bias resistor flattened the nominal gain to within 0.8% but brought singular Newton steps and a 0.079% span error at ff_hot, so it was not taken.
+     - Loads, Rs, Rx and the bias resistor are built from one rppd unit of 4 × 1.75 µm. A breakdown with one mismatch group on at a time put the gain spread in the bias core (1.1 to 1.5% sigma) and the offset in the input pair (3.4 mV sigma). Not closed: the thick-oxide headers of RV5 raised the nominal gain at ss_cold to 1.051, so the untrimmed gain still reaches 10.3% (ss_cold sample 6) and every ss_cold sample pins its gain codes. A wider header with an rsil share in the bias resistor flattened the nominal gain to within 0.8% but brought singular Newton steps and a 0.079% span error at ff_hot, so it was not taken. One header common to both loads took the header out of the differential gain but left the same 5% at ff_hot instead of ss_cold (not taken). The main tails now switch 2 × 2 µm units, so p1 + p2 reach about +7.7% and −9.3% of gain, and the nominal trim sets the gain to 0.026% at ss_cold. Three attempts are in ``doc/design_failures.rst``.
      - ``buffer_dc`` lever-reach figures, ``trim`` bench ``gain_error_before_pct`` over eight samples at every corner (row ``gain_before_trim``)
 
 RV3: odd lever sign over corners
@@ -181,7 +181,7 @@ RV3: odd lever sign over corners
      - Covered by
    * - One LSB of p3 + p4 at constant gain moved h3 by −5 to −6 ppm at tt and by under 1 ppm with the opposite sign at ss_cold, and at ff_hot its range did not reach the untrimmed h3. The search's polarity is a constant, so at ss_cold it drove the code the wrong way.
      - high
-     - Not closed. The lever-map bench now measures each lever at five codes with the cross terms, at every corner. Along the search's odd polarity its weakest step at constant gain reads −3.42, −4.13 and +1.84 ppm/LSB at tt, ss_cold and ff_hot, and the untrimmed h3 swings from about −7200 ppm at ss_cold to +1100 ppm at ff_hot, because the main pair's cubic follows its overdrive while the cross pair's correction stays nearly fixed. The search's odd polarity follows ff_hot, where it settles.
+     - Not closed. The lever-map bench now measures each lever at five codes with the cross terms, at every corner. Along the search's odd polarity its weakest step at constant gain reads −3.42, −4.13 and +1.84 ppm/LSB at tt, ss_cold and ff_hot, and the untrimmed h3 swings from about −7200 ppm at ss_cold to +1100 ppm at ff_hot, because the main pair's cubic follows its overdrive while the cross pair's correction stays nearly fixed. The search's odd polarity follows ff_hot, where it settles. A cross pair at the main pair's length, density and bias (7, 14 and 21 µm) did not track either, because the main pair's cubic moves by about ±35% over the corners while the cross pair's stays nearly fixed, and the tails' output conductance adds about half of the spread. The cross tails' current moves h3 by only 2 to 4 ppm per LSB, so the odd lever needs switched cross-pair segments, which are not built.
      - ``lever_map`` bench, rows ``odd_lever_sign``, ``even_lever_sign``, ``odd_lever_reach`` and ``even_lever_reach``
 
 RV4: headroom and output common mode at ff_hot
