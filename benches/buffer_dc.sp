@@ -34,8 +34,8 @@ xrt2 rt2d rtmg 0 0 sg13_lv_nmos w=940u l=2u ng=94
 ert3d rt3d 0 xdut.s3 0 1
 ert4d rt4d 0 xdut.s4 0 1
 ertxg rtxg 0 xdut.vbxon 0 1
-xrt3 rt3d rtxg 0 0 sg13_lv_nmos w=229.5u l=2u ng=153
-xrt4 rt4d rtxg 0 0 sg13_lv_nmos w=229.5u l=2u ng=153
+xrt3 rt3d rtxg 0 0 sg13_lv_nmos w=210u l=2u ng=140
+xrt4 rt4d rtxg 0 0 sg13_lv_nmos w=210u l=2u ng=140
 
 * next stage sampling capacitors
 xclp outp 0 cap_cmim w=11.55e-6 l=11.55e-6

@@ -123,6 +123,10 @@ Gain lever widened
 ------------------
 The main tails' switched units were 1 × 2 µm over 1020 µm fixed, so p1 + p2 reached about ±3.5% of gain and the ss_cold gain of 1.052 lay beyond it. The units are now 2 × 2 µm over 940 µm fixed, which keeps the mid-code current and the untrimmed h3 at tt, and p1 + p2 reach +7.7% and −9.3% at tt (+8.2% and −9.5% at ss_cold). One gain step is now 0.069% and one offset step 0.11 mV. The nominal trims of ``signoff sim signoff/kenthal.toml trim --samples 0`` set the gain to 0.013%, 0.026% and 0.061% at tt, ss_cold and ff_hot, where ss_cold had pinned p1 and p2 before. The corner spread of the untrimmed gain itself (1.004, 1.052 and 1.033) is unchanged, and the crossed corners move it further (1.16 at ss and 85 C).
 
+Cross tail units widened
+------------------------
+The cross tails' switched units were 0.15 × 2 µm, so one LSB of p3 + p4 moved h3 by 2.4, 3.9 and −2.4 ppm at tt, ss_cold and ff_hot (``buffer_dc``, schematic). With 0.3 × 2 µm units over 210 µm fixed, at the same mid-code current, the odd lever reads 3.8, 8.4 and −3.2 ppm per LSB and the even lever (p4 − p3) moves h2 by −8.1, −4.2 and −10.3 ppm per LSB, against −5.4 ppm at tt before. One odd step still changes the gain by only 0.15 of one gain step, because the gain step was doubled as well. The sign change between tt and ff_hot and the reach at ss_cold are not solved by this.
+
 Cross pair at the main pair's density, attempt not taken
 --------------------------------------------------------
 The cross pair was moved to the main pair's length (0.13 µm), current density and bias (its tails on vbmon), so that both pairs would share one overdrive at every corner. Three widths were run with Rx scaled to keep the cross pair's degeneration (``buffer_dc``, schematic, h3 at tt, ss_cold and ff_hot):

@@ -247,7 +247,7 @@ C {devices/lab_pin.sym} 2640 570 0 0 {name=lrxa24 lab=rx_4_5}
 C {devices/lab_pin.sym} 2640 630 0 0 {name=lrxb24 lab=s4}
 T {Tails: p1 under M1, p2 under M2, p3 under M3, p4 under M4, all disabled by offb low.} 0 300 0 0 0.2 0.2 {}
 T {Main tails take 2 x 2 um units over 940 um fixed (the former mid-code current), so p1 + p2 reach about 8% of gain each way.} 0 350 0 0 0.2 0.2 {}
-T {Cross tails take 0.15 x 2 um units over 1530 fixed units, 0.16 mA at tt. The small step keeps one odd step's gain change near 0.2 of one gain step.} 0 325 0 0 0.2 0.2 {}
+T {Cross tails take 0.3 x 2 um units over 210 um fixed, 0.16 mA at tt. One odd step changes the gain by about 0.15 of one gain step.} 0 325 0 0 0.2 0.2 {}
 C {tail_array.sym} 200 700 0 0 {name=XT1 unit_width=2.0 length=2.0 fixed_units=470 fixed_fingers=94}
 C {devices/lab_pin.sym} 50 440 0 0 {name=l33 lab=s1}
 C {devices/lab_pin.sym} 50 480 0 0 {name=l34 lab=vbmon}
@@ -276,7 +276,7 @@ C {devices/lab_pin.sym} 450 800 0 0 {name=l55 lab=p2_6}
 C {devices/lab_pin.sym} 450 840 0 0 {name=l56 lab=p2_7}
 C {devices/lab_pin.sym} 450 880 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 450 920 0 0 {name=l58 lab=vss}
-C {tail_array.sym} 1000 700 0 0 {name=XT3 unit_width=0.15 length=2.0 fixed_units=1530 fixed_fingers=153}
+C {tail_array.sym} 1000 700 0 0 {name=XT3 unit_width=0.3 length=2.0 fixed_units=700 fixed_fingers=140}
 C {devices/lab_pin.sym} 850 440 0 0 {name=l59 lab=s3}
 C {devices/lab_pin.sym} 850 480 0 0 {name=l60 lab=vbxon}
 C {devices/lab_pin.sym} 850 520 0 0 {name=l61 lab=offb}
@@ -290,7 +290,7 @@ C {devices/lab_pin.sym} 850 800 0 0 {name=l68 lab=p3_6}
 C {devices/lab_pin.sym} 850 840 0 0 {name=l69 lab=p3_7}
 C {devices/lab_pin.sym} 850 880 0 0 {name=l70 lab=vdd}
 C {devices/lab_pin.sym} 850 920 0 0 {name=l71 lab=vss}
-C {tail_array.sym} 1400 700 0 0 {name=XT4 unit_width=0.15 length=2.0 fixed_units=1530 fixed_fingers=153}
+C {tail_array.sym} 1400 700 0 0 {name=XT4 unit_width=0.3 length=2.0 fixed_units=700 fixed_fingers=140}
 C {devices/lab_pin.sym} 1250 440 0 0 {name=l72 lab=s4}
 C {devices/lab_pin.sym} 1250 480 0 0 {name=l73 lab=vbxon}
 C {devices/lab_pin.sym} 1250 520 0 0 {name=l74 lab=offb}
