@@ -7,14 +7,15 @@ import sys
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
 
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+import pya
+import sg13g2_pycell_lib
 
 OUTPUT = "build/gds/buffer.gds"
 LAYER_COLOURS = os.path.join(KIT, "tech", "sg13g2.lyp")
 
 # Headers: drain net, width, length, fingers (thick oxide)
 HEADERS = [("hp", 560, 0.45, 28), ("hn", 560, 0.45, 28)]
+HEADER_FINGERS = 28
 
 # Loads: supply and output net of each side
 LOAD_SIDES = [("hp", "outp"), ("hn", "outn")]
@@ -44,7 +45,7 @@ ENABLE_P = [(net, "offb", "vdd", 1, 0.13, 1) for net in ("s1", "s2", "s3", "s4")
 MAIN_TAILS = (("s1", "p1"), ("s2", "p2"), "vbmon")
 MAIN_TAIL = dict(unit_width=2.0, length=2.0, fixed_units=470, fixed_fingers=94)
 CROSS_TAILS = (("s3", "p3"), ("s4", "p4"), "vbxon")
-CROSS_TAIL = dict(unit_width=0.15, length=2.0, fixed_units=1530, fixed_fingers=153)
+CROSS_TAIL = dict(unit_width=0.3, length=2.0, fixed_units=700, fixed_fingers=140)
 BITS = 8
 
 # Gate switch of each tail unit
@@ -98,7 +99,7 @@ def boxes(cell, name):
 
 
 def microns(value):
-    return f"{value:.4g}u"
+    return f"{value:.6g}u"
 
 
 def pcell(name, **values):
@@ -361,10 +362,14 @@ def degeneration_row():
 
 
 def header_row():
+    """Headers in pieces of at most HEADER_FINGERS, each between well ties."""
     entries = [(tap("ntap1"), dict(s="vdd"))]
     for drain, width, length, fingers in HEADERS:
-        entries.append((mos("pmosHV", width, length, fingers), dict(s="vdd", d=drain, g="off")))
-        entries.append((tap("ntap1"), dict(s="vdd")))
+        pieces = math.ceil(fingers / HEADER_FINGERS)
+        for piece in range(pieces):
+            count = fingers * (piece + 1) // pieces - fingers * piece // pieces
+            entries.append((mos("pmosHV", width * count / fingers, length, count), dict(s="vdd", d=drain, g="off")))
+            entries.append((tap("ntap1"), dict(s="vdd")))
     return Row(line(entries))
 
 
