@@ -402,9 +402,8 @@ class TailArray:
         fixed = mos("nmos", unit_width * size["fixed_units"] / size["fixed_fingers"], length, 1)
         slot = max(unit.bbox.width(), fixed.bbox.width()) + 300
         self.slot = (slot + 19) // 20 * 20
-        self.rows = []
 
-        # spread the binary units point-symmetrically, each bit at every 2^(8 - bit)th slot pair
+        # spread each bit point-symmetrically, bit b on every 2^(8 - b)th pair of slots
         units = 2 ** BITS
         rows = math.ceil(units / FINGERS_PER_ROW / 2) * 2
         columns = units // rows
@@ -428,7 +427,7 @@ class TailArray:
         self.switch_rows()
 
     def finger_row(self, fingers, end):
-        """Fingers on every other slot between end dummies, with a substrate tie in every TIE_GROUP."""
+        """Fingers on every other slot between end dummies, a substrate tie at most TIE_GROUP fingers apart."""
         tied = dict.fromkeys("sdg", "vss")
         ptap = tap("ptap1")
         groups = math.ceil(len(fingers) / TIE_GROUP)
@@ -450,14 +449,14 @@ class TailArray:
         """Per bit an inverter, a pass pair from vb to the unit gate and two pull-downs."""
         left = self.unit_rows[0].extent[0]
         ptap, ntap = tap("ptap1"), tap("ntap1")
-        enable_n = mos("nmos", INVERTER[1], SWITCH_LENGTH, 1)
-        enable_p = mos("pmos", INVERTER[0], SWITCH_LENGTH, 1)
+        inverter_n = mos("nmos", INVERTER[1], SWITCH_LENGTH, 1)
+        inverter_p = mos("pmos", INVERTER[0], SWITCH_LENGTH, 1)
         pulldown = mos("nmos", PULLDOWN, SWITCH_LENGTH, 1)
         passing = mos("nmos", PASS[0], SWITCH_LENGTH, PASS[1])
-        entries = [(ptap, dict(s="vss")), (enable_n, dict(s="vss", d="enb", g="en"))]
+        entries = [(ptap, dict(s="vss")), (inverter_n, dict(s="vss", d="enb", g="en"))]
         for bit in range(BITS):
             entries += [(ptap, dict(s="vss"), nm(GAP)),
-                        (enable_n, dict(s="vss", d=f"bb{bit}", g=f"b{bit}")),
+                        (inverter_n, dict(s="vss", d=f"bb{bit}", g=f"b{bit}")),
                         (pulldown, dict(s="vss", d=f"g{bit}", g=f"bb{bit}")),
                         (pulldown, dict(s="vss", d=f"g{bit}", g="enb")),
                         (passing, dict(s=f"g{bit}", d=f"m{bit}", g=f"b{bit}")),
@@ -473,11 +472,11 @@ class TailArray:
             self.risers[f"g{bit}"] = [self.gap(items, first + 2)]
 
         # the inverters' pmos halves under their nmos halves, each beside a well tie
-        p_items = [[ntap, items[0][1], dict(s="vdd")], [enable_p, items[1][1], dict(s="vdd", d="enb", g="en")]]
+        p_items = [[ntap, items[0][1], dict(s="vdd")], [inverter_p, items[1][1], dict(s="vdd", d="enb", g="en")]]
         for bit in range(BITS):
             first = 3 + 6 * bit
             p_items.append([ntap, items[first - 1][1], dict(s="vdd")])
-            p_items.append([enable_p, items[first][1], dict(s="vdd", d=f"bb{bit}", g=f"b{bit}")])
+            p_items.append([inverter_p, items[first][1], dict(s="vdd", d=f"bb{bit}", g=f"b{bit}")])
         self.p_row = Row(p_items)
         assert self.n_row.extent[1] < -self.slot, "the switches of one array take more than half the row"
 
@@ -528,7 +527,6 @@ def guard_ring(cell, area):
             x = side.left + offset if horizontal else side.center().x
             y = side.center().y if horizontal else side.bottom + offset
             box(cell, "Cont", x - 80, y - 80, x + 80, y + 80)
-    return outer
 
 
 def main():
@@ -559,27 +557,27 @@ def main():
     outside = []
     y = 0
 
-    # tail arrays, the right instance mirrored and one track higher
+    # tail arrays, the right one mirrored and lowered
     for tail, tails in ((cross_tail, CROSS_TAILS), (main_tail, MAIN_TAILS)):
         (drain, code), _, bias = tails
         names = dict(d=drain, vb=bias, en="offb", vdd="vdd", vss="vss", **{f"b{bit}": f"{code}_{bit}" for bit in range(BITS)})
         cell = tail.draw({net: [x for x in spines[name] if x < 0] for net, name in names.items()})
         right_names = dict(names, d=tails[1][0], **{f"b{bit}": f"{tails[1][1]}_{bit}" for bit in range(BITS)})
-        for mirror, mapping, shift in ((False, names, nm(SHIFT)), (True, right_names, 0)):
+        for mirror, mapping, shift in ((False, names, 0), (True, right_names, -nm(SHIFT))):
             place = pya.Trans(0, y + shift) * (pya.Trans.M90 if mirror else pya.Trans())
             top.insert(pya.CellInstArray(cell.cell_index(), place))
             for net, track_y, left, right in tail.tracks:
                 if net in mapping:
                     ends = (-right, -left) if mirror else (left, right)
                     outside.append((mapping[net], y + shift + track_y, *ends))
-        y += tail.height + nm(SHIFT) + nm(ROW_GAP)
+        y += tail.height + nm(ROW_GAP)
 
     # rows of the buffer itself
     for row in rows:
         y = row.draw(plan, y) + nm(ROW_GAP)
 
     # spines, labels on every one, and the guard ring tied to every vss track
-    plan.finish(outside, labels=[name for name in spines])
+    plan.finish(outside, labels=list(spines))
     area = pya.Box(-ring, -1500, ring, y + 1000)
     guard_ring(top, area)
     for net, track_y, left, right in plan.tracks + outside:
