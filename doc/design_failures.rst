@@ -141,6 +141,10 @@ Width    tt       ss_cold   ff_hot
 
 Each 7 µm step adds about +12500, +12600 and +10000 ppm, nearly the same at every corner, while the main pair's own share moves from about −22600 ppm at tt to −33600 at ss_cold and −16000 at ff_hot. With ideal tail currents the 14 µm case read +6170, +1080 and +6980 ppm, so the tails' output conductance near the edge of saturation makes about half of the spread and the main pair itself the rest. No width brings the spread below that of the 19 µm pair in weak inversion (+455 to −7080 ppm), and the 14 µm case moves ff_hot from +1274 to +6047 ppm, so the change was not taken. The odd lever's authority is the deeper limit. Changing the cross tails' current at a fixed width moves h3 by 2 to 4 ppm per LSB, against thousands of ppm of corner spread. A lever that switches cross-pair segments (width and current together) would scale the cross pair's cubic term directly.
 
+Cross pair past its cubic peak, attempt not taken
+-------------------------------------------------
+A degenerated pair's cubic term grows with its current as I/(1 + L)⁴, where L = gm·Rx/2, so it peaks at L = 1/3. The 19 µm cross pair sits near L = 0.47, on the flat top, which is why its odd lever is weak and changes sign between the corners. With 3.4 times the cross current and Rx at 0.63 of its value (L near 1 at every corner), the odd lever read −1.09, −0.45 and −1.32 ppm per LSB at tt, ss_cold and ff_hot and kept one sign at both crossed corners as well, flat over the code range. The cross pair's cubic fell with it, so h3 went to −10950, −14970 and −8430 ppm. A 38 / 0.13 µm cross pair in the same place overshot to +20700, +24400 and +14800 ppm and lost the sign at ss_cold again. Neither brings the corner spread of h3 below the present design's, because the main pair's own cubic moves by about ±35% over the corners, and the extra current cost 0.9 mW and the ff_hot output common mode (0.83 V). Not taken.
+
 Normal-mode operating point with the DAC at code 0
 --------------------------------------------------
 In normal mode the string is unpowered, so every tap sits at 0.7 V, and at code 0 every tree node hangs on a single PMOS whose overdrive at ss_cold is nearly gone. The ss_cold operating point of the whole channel then failed through every stepping method, with the old or the new buffer. At code 63 each node is held by its transmission gate and the operating point converges by dynamic gmin stepping, with the outputs equal to the old DAC's to 0.1 µV. The thru and sfdr benches park the DAC at code 63 in normal mode, and the logic must do the same.
