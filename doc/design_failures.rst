@@ -119,6 +119,10 @@ Common header, attempt not taken
 --------------------------------
 With both loads on one header node, the header carries only the constant sum of the tail currents, so its resistance leaves the differential gain. The ``buffer_dc`` runs (schematic) then read a gain of 0.799, 0.788 and 0.839 at tt, ss_cold and ff_hot, so the two headers had added 25%, 33% and 22% to the loads. Scaled to unity at tt, the corners would read 0.986 and 1.050, which moves the 5% that the gain lever cannot reach from ss_cold to ff_hot. The separate headers were kept.
 
+Temperature-flat bias resistor, attempt not taken
+-------------------------------------------------
+rppd is nearly flat with temperature (131.0 Ω at 0 C, 131.2 Ω at 85 C for one unit), while the untrimmed gain at tt rises from 1.004 to 1.059 between 27 and 85 C because the pair's gm·R does not hold. Five of the bias resistor's 18 units were replaced by an rsil resistor of 1 × 90 µm (3100 ppm/K), about 28% of RB. With the two headers as they are, ``buffer_dc`` read a gain of 1.015, 1.073 and 1.029 at tt, ss_cold and ff_hot and 1.041 at tt and 85 C. The hot current fell by 5%, which raised the tail margin at ss, 1.14 V and 85 C from −4.4 to +11.4 mV, but ss_cold moved further from unity, so the spread grew. With one common header and loads at 1.25 units as well, the gain read 0.974, 0.968 and 1.001 (the flattest of all attempts), but the larger load drop put the output common mode at 0.893 V at tt and 0.878 V at ss_cold, under the 0.90 V row, and a wider header to win the drop back would leak into the bypass level again (RV5). Neither was taken.
+
 Gain lever widened
 ------------------
 The main tails' switched units were 1 × 2 µm over 1020 µm fixed, so p1 + p2 reached about ±3.5% of gain and the ss_cold gain of 1.052 lay beyond it. The units are now 2 × 2 µm over 940 µm fixed, which keeps the mid-code current and the untrimmed h3 at tt, and p1 + p2 reach +7.7% and −9.3% at tt (+8.2% and −9.5% at ss_cold). One gain step is now 0.069% and one offset step 0.11 mV. The nominal trims of ``signoff sim signoff/kenthal.toml trim --samples 0`` set the gain to 0.013%, 0.026% and 0.061% at tt, ss_cold and ff_hot, where ss_cold had pinned p1 and p2 before. The corner spread of the untrimmed gain itself (1.004, 1.052 and 1.033) is unchanged, and the crossed corners move it further (1.16 at ss and 85 C).
