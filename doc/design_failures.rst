@@ -119,6 +119,10 @@ Common header, attempt not taken
 --------------------------------
 With both loads on one header node, the header carries only the constant sum of the tail currents, so its resistance leaves the differential gain. The ``buffer_dc`` runs (schematic) then read a gain of 0.799, 0.788 and 0.839 at tt, ss_cold and ff_hot, so the two headers had added 25%, 33% and 22% to the loads. Scaled to unity at tt, the corners would read 0.986 and 1.050, which moves the 5% that the gain lever cannot reach from ss_cold to ff_hot. The separate headers were kept.
 
+Temperature-flat bias resistor, attempt not taken
+-------------------------------------------------
+rppd is nearly flat with temperature (131.0 Ω at 0 C, 131.2 Ω at 85 C for one unit), while the untrimmed gain at tt rises from 1.004 to 1.059 between 27 and 85 C because the pair's gm·R does not hold. Five of the bias resistor's 18 units were replaced by an rsil resistor of 1 × 90 µm (3100 ppm/K), about 28% of RB. With the two headers as they are, ``buffer_dc`` read a gain of 1.015, 1.073 and 1.029 at tt, ss_cold and ff_hot and 1.041 at tt and 85 C. The hot current fell by 5%, which raised the tail margin at ss, 1.14 V and 85 C from −4.4 to +11.4 mV, but ss_cold moved further from unity, so the spread grew. With one common header and loads at 1.25 units as well, the gain read 0.974, 0.968 and 1.001 (the flattest of all attempts), but the larger load drop put the output common mode at 0.893 V at tt and 0.878 V at ss_cold, under the 0.90 V row, and a wider header to win the drop back would leak into the bypass level again (RV5). Neither was taken.
+
 Gain lever widened
 ------------------
 The main tails' switched units were 1 × 2 µm over 1020 µm fixed, so p1 + p2 reached about ±3.5% of gain and the ss_cold gain of 1.052 lay beyond it. The units are now 2 × 2 µm over 940 µm fixed, which keeps the mid-code current and the untrimmed h3 at tt, and p1 + p2 reach +7.7% and −9.3% at tt (+8.2% and −9.5% at ss_cold). One gain step is now 0.069% and one offset step 0.11 mV. The nominal trims of ``signoff sim signoff/kenthal.toml trim --samples 0`` set the gain to 0.013%, 0.026% and 0.061% at tt, ss_cold and ff_hot, where ss_cold had pinned p1 and p2 before. The corner spread of the untrimmed gain itself (1.004, 1.052 and 1.033) is unchanged, and the crossed corners move it further (1.16 at ss and 85 C).
@@ -140,6 +144,10 @@ Width    tt       ss_cold   ff_hot
 ======== ======== ========= ========
 
 Each 7 µm step adds about +12500, +12600 and +10000 ppm, nearly the same at every corner, while the main pair's own share moves from about −22600 ppm at tt to −33600 at ss_cold and −16000 at ff_hot. With ideal tail currents the 14 µm case read +6170, +1080 and +6980 ppm, so the tails' output conductance near the edge of saturation makes about half of the spread and the main pair itself the rest. No width brings the spread below that of the 19 µm pair in weak inversion (+455 to −7080 ppm), and the 14 µm case moves ff_hot from +1274 to +6047 ppm, so the change was not taken. The odd lever's authority is the deeper limit. Changing the cross tails' current at a fixed width moves h3 by 2 to 4 ppm per LSB, against thousands of ppm of corner spread. A lever that switches cross-pair segments (width and current together) would scale the cross pair's cubic term directly.
+
+Cross pair past its cubic peak, attempt not taken
+-------------------------------------------------
+A degenerated pair's cubic term grows with its current as I/(1 + L)⁴, where L = gm·Rx/2, so it peaks at L = 1/3. The 19 µm cross pair sits near L = 0.47, on the flat top, which is why its odd lever is weak and changes sign between the corners. With 3.4 times the cross current and Rx at 0.63 of its value (L near 1 at every corner), the odd lever read −1.09, −0.45 and −1.32 ppm per LSB at tt, ss_cold and ff_hot and kept one sign at both crossed corners as well, flat over the code range. The cross pair's cubic fell with it, so h3 went to −10950, −14970 and −8430 ppm. A 38 / 0.13 µm cross pair in the same place overshot to +20700, +24400 and +14800 ppm and lost the sign at ss_cold again. Neither brings the corner spread of h3 below the present design's, because the main pair's own cubic moves by about ±35% over the corners, and the extra current cost 0.9 mW and the ff_hot output common mode (0.83 V). Not taken.
 
 Normal-mode operating point with the DAC at code 0
 --------------------------------------------------
