@@ -133,6 +133,9 @@ def mos(kind, width, length, fingers):
     name = f"{kind}_{width:g}_{length:g}_{fingers}".replace(".", "p")
     if name in parts:
         return parts[name]
+    finger = width / fingers
+    if finger < 0.3 and abs(finger * 100 - round(finger * 100)) > 1e-6:
+        sys.exit(f"{name}: the PCell draws no contacts on a {finger:g} um finger, which is no multiple of 10 nm")
     device = pcell(kind, w=microns(width), l=microns(length), ng=str(fingers))
     part = Part(name, [], well=kind != "nmos", thick=kind == "pmosHV")
     part.cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
