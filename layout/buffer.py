@@ -229,7 +229,8 @@ class Plan:
             if xs[1] - xs[0] < 400:
                 xs[0], xs[1] = xs[0] - 200, xs[1] + 200
         lanes, ends = {}, []
-        for net, xs in sorted(spans.items(), key=lambda one: (one[0] not in self.first, one[1][0], one[0])):
+        rank = {net: index for index, net in enumerate(self.first)}
+        for net, xs in sorted(spans.items(), key=lambda one: (rank.get(one[0], len(rank)), one[1][0], one[0])):
             lane = next((index for index, end in enumerate(ends) if end + 700 < xs[0]), len(ends))
             if lane == len(ends):
                 ends.append(0)
@@ -540,9 +541,8 @@ def main():
     rows = [enable_row(), degeneration_row()] + pairs + [load_row(), header_row()]
 
     # spines: the left side's net and the right side's, innermost first
-    hp, hn = LOAD_SIDES[0][0], LOAD_SIDES[1][0]
-    columns = [("s1", "s2"), ("vss", "vss"), ("s3", "s4"), ("vdd", "vdd"), ("outp", "outn"), ("vbmon", "vbmon"),
-               (hp, hn), ("vbxon", "vbxon"), ("inp", "inn"), ("offb", "offb"), ("off", "off"), ("vbm", "vbx")]
+    columns = [("s1", "s2"), ("vss", "vss"), ("s3", "s4"), ("vdd", "vdd"), ("vbmon", "vbmon"), ("vbxon", "vbxon"),
+               ("offb", "offb"), ("off", "off"), ("vbm", "vbx")]
     for tails in (MAIN_TAILS, CROSS_TAILS):
         columns += [(f"{tails[0][1]}_{bit}", f"{tails[1][1]}_{bit}") for bit in range(BITS)]
     half = max(max(-row.extent[0], row.extent[1]) for row in rows + [main_tail, cross_tail]) + 2000
@@ -551,10 +551,18 @@ def main():
         x = half + index * nm(SPINE)
         spines.setdefault(left, []).append(-x)
         spines.setdefault(right, []).append(x)
+
+    # Inputs, outputs and header nodes take risers over the middle of the rows, not the spines.
+    # A spine at the edge of the tail arrays put 60 fF of wiring on each input.
+    centre = [("inp", "inn"), ("outp", "outn"), (LOAD_SIDES[0][0], LOAD_SIDES[1][0])]
+    for index, (left, right) in enumerate(centre):
+        x = (2 * index + 1) * nm(SPINE)
+        spines.setdefault(left, []).append(-x)
+        spines.setdefault(right, []).append(x)
     ring = half + len(columns) * nm(SPINE) + 1500
     spines["vss"] += [-ring - 500, ring + 500]
 
-    plan = Plan(top, nm(TRACK), 0)
+    plan = Plan(top, nm(TRACK), first=["inp", "vss"])
     plan.reach = spines
     plan.risers = {net: [x for x in xs if abs(x) < ring] for net, xs in spines.items()}
     outside = []
