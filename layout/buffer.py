@@ -541,8 +541,10 @@ def main():
     rows = [enable_row(), degeneration_row()] + pairs + [load_row(), header_row()]
 
     # spines: the left side's net and the right side's, innermost first
-    columns = [("s1", "s2"), ("vss", "vss"), ("s3", "s4"), ("vdd", "vdd"), ("vbmon", "vbmon"), ("vbxon", "vbxon"),
-               ("offb", "offb"), ("off", "off"), ("vbm", "vbx")]
+    (main_left, _), (main_right, _), main_bias = MAIN_TAILS
+    (cross_left, _), (cross_right, _), cross_bias = CROSS_TAILS
+    columns = [(main_left, main_right), ("vss", "vss"), (cross_left, cross_right), ("vdd", "vdd"),
+               (main_bias, main_bias), (cross_bias, cross_bias), ("offb", "offb"), ("off", "off"), ("vbm", "vbx")]
     for tails in (MAIN_TAILS, CROSS_TAILS):
         columns += [(f"{tails[0][1]}_{bit}", f"{tails[1][1]}_{bit}") for bit in range(BITS)]
     half = max(max(-row.extent[0], row.extent[1]) for row in rows + [main_tail, cross_tail]) + 2000
@@ -553,7 +555,7 @@ def main():
         spines.setdefault(right, []).append(x)
 
     # Inputs, outputs and header nodes take risers over the middle of the rows, not the spines.
-    # A spine at the edge of the tail arrays put 60 fF of wiring on each input.
+    # A spine beside the tail arrays would add about 50 fF of wiring to each input.
     centre = [("inp", "inn"), ("outp", "outn"), (LOAD_SIDES[0][0], LOAD_SIDES[1][0])]
     for index, (left, right) in enumerate(centre):
         x = (2 * index + 1) * nm(SPINE)
@@ -571,7 +573,8 @@ def main():
     # tail arrays, the right one mirrored and lowered
     for tail, tails in ((cross_tail, CROSS_TAILS), (main_tail, MAIN_TAILS)):
         (drain, code), _, bias = tails
-        names = dict(d=drain, vb=bias, en="offb", vdd="vdd", vss="vss", **{f"b{bit}": f"{code}_{bit}" for bit in range(BITS)})
+        names = dict(d=drain, vb=bias, en="offb", vdd="vdd", vss="vss",
+                     **{f"b{bit}": f"{code}_{bit}" for bit in range(BITS)})
         cell = tail.draw({net: [x for x in spines[name] if x < 0] for net, name in names.items()})
         right_names = dict(names, d=tails[1][0], **{f"b{bit}": f"{tails[1][1]}_{bit}" for bit in range(BITS)})
         for mirror, mapping, shift in ((False, names, 0), (True, right_names, -nm(SHIFT))):
