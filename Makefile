@@ -12,7 +12,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(or $(PYTHON_E
 BLOCK_BENCHES := boot_switch cal_switch buffer_dc test_dac bypass startup
 CROSSED := ss_hot,ff_hot_low,ss_bcs,ff_wcs
 
-.PHONY: all netlist layout typical test check corners crossed mismatch plots clean
+.PHONY: all netlist layout extract typical test check corners crossed mismatch plots clean
 
 all: typical
 
@@ -33,12 +33,20 @@ layout: build/gds/buffer.gds
 build/gds/buffer.gds: layout/buffer.py
 	$(KLAYOUT) layout/buffer.py
 
+# Magic's extraction of the drawn buffer, with its parallel fingers merged into multiplied devices
+# The merge is exact and cuts the buffer's devices from about 2000 to 260, which sets the channel runs' time.
+extract: build/extracted/buffer_merged.spice
+
+build/extracted/buffer_merged.spice: build/gds/buffer.gds build/xschem/buffer.spice kenthal/reduce.py
+	signoff extract signoff/buffer.toml buffer
+	$(PYTHON) -m kenthal.reduce build/extracted/buffer.spice $@
+
 doc/buffer_layout.png: layout/buffer.py
 	$(KLAYOUT) layout/buffer.py --picture $@
 
 # main job at typical: trim, the trimmed and untrimmed thru runs, and start-up, side by side
 # A row that is still pending makes signoff sim exit non-zero, so the figures are checked by the results step.
-typical: netlist
+typical: netlist extract
 	@mkdir -p build
 	-$(SIGNOFF_SIM) trim sfdr thru startup --corner tt --samples 0 --out build/typical | tee build/typical.txt
 	$(PYTHON) -m kenthal.results build/typical/spec | tee build/typical_results.md
@@ -47,13 +55,13 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, the locked limits aside
-check: netlist layout test
+check: netlist layout extract test
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
 # every deck bench at the three corners without mismatch, outside CI
-corners: netlist
+corners: netlist extract
 	-$(SIGNOFF_SIM) $(BLOCK_BENCHES) thru --corner tt,ss_cold,ff_hot --samples 0 --out build/corners | tee build/corners.txt
 
 # block benches at the crossed corners of benches/crossed.toml, outside CI; misses are recorded too
@@ -64,7 +72,7 @@ crossed: netlist
 	  cat build/crossed/spec/table.md; } > doc/crossed_corners.md
 
 # 30 fixed-seed mismatch samples at tt through trim and confirmation, outside CI
-mismatch: netlist
+mismatch: netlist extract
 	-signoff sim $(CONFIG) trim --corner tt --samples 30 --out build/mismatch | tee build/mismatch.txt
 	$(PYTHON) -m kenthal.spread build/mismatch/spec/trim | tee build/mismatch_spread.txt
 
