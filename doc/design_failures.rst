@@ -149,6 +149,10 @@ Cross pair past its cubic peak, attempt not taken
 -------------------------------------------------
 A degenerated pair's cubic term grows with its current as I/(1 + L)⁴, where L = gm·Rx/2, so it peaks at L = 1/3. The 19 µm cross pair sits near L = 0.47, on the flat top, which is why its odd lever is weak and changes sign between the corners. With 3.4 times the cross current and Rx at 0.63 of its value (L near 1 at every corner), the odd lever read −1.09, −0.45 and −1.32 ppm per LSB at tt, ss_cold and ff_hot and kept one sign at both crossed corners as well, flat over the code range. The cross pair's cubic fell with it, so h3 went to −10950, −14970 and −8430 ppm. A 38 / 0.13 µm cross pair in the same place overshot to +20700, +24400 and +14800 ppm and lost the sign at ss_cold again. Neither brings the corner spread of h3 below the present design's, because the main pair's own cubic moves by about ±35% over the corners, and the extra current cost 0.9 mW and the ff_hot output common mode (0.83 V). Not taken.
 
+Source-node wiring of the first drawn buffer
+--------------------------------------------
+The first layout ran the drain tracks of every tail row (the pair's source nodes s1 to s4) in Metal2 over the full row width, between vss tracks, so each source node carried 650 to 930 fF of wiring against the schematic's 10 fF. The buffer's static transfer was unchanged (``buffer_dc`` read the same gain and h3 to nine digits), but the ``thru`` run at tt fell from 57.1 to 47.4 dB (HD3 −47.4 dBc) and the record drifted by 0.018% in gain. The same extraction with the source nodes' wiring scaled to 0.6 and 0.3 of its value read 52.2 and 55.2 dB, and with it removed 56.6 dB, while removing only the coupling of the source nodes to the tail bias nets or to each other changed nothing (47.5 and 48.2 dB). The source follower's gate current through its Cgs then depends on how far the loaded source lags the gate, which makes the buffer a nonlinear load on the hold node while it tracks. The source-node wiring must stay under about 0.3 of the first layout's.
+
 Normal-mode operating point with the DAC at code 0
 --------------------------------------------------
 In normal mode the string is unpowered, so every tap sits at 0.7 V, and at code 0 every tree node hangs on a single PMOS whose overdrive at ss_cold is nearly gone. The ss_cold operating point of the whole channel then failed through every stepping method, with the old or the new buffer. At code 63 each node is held by its transmission gate and the operating point converges by dynamic gmin stepping, with the outputs equal to the old DAC's to 0.1 µV. The thru and sfdr benches park the DAC at code 63 in normal mode, and the logic must do the same.

@@ -76,7 +76,7 @@ First review
      - ``buffer_dc`` read margins and currents from devices by their schematic names, which the flat, renumbered extracted buffer does not have, so every row of the bench would fail on the drawn buffer.
      - high
      - Inner nets are labelled, margins come from their node voltages with Vdsat from replica devices in the bench, and tail currents from supply-current differences. Nothing reads a buffer device by name.
-     - ``buffer_dc`` and ``lever_map`` benches on the schematic. Not yet run on an extracted buffer, because the buffer is not drawn
+     - ``buffer_dc`` and ``lever_map`` benches on the extracted buffer (``signoff/buffer.toml`` and ``signoff/kenthal.toml``). Both read the same figures on Magic's flat extraction and on its merged form to nine digits at tt
    * - DR13
      - A 64-point sweep of the whole calibration path cost 2 to 6 minutes, so a trim with a lever map and a confirmation would take 8 to 12 minutes and 24 trims would pass the CI budget.
      - high
