@@ -59,6 +59,8 @@ TRACK = 0.5
 SPINE = 0.6
 GAP = 0.6
 ROW_GAP = 0.6
+INPUT_SPACE = 2.0
+CROSS_STEP = 1.5
 FINGERS_PER_ROW = 32
 
 # The right tail array sits three tracks below the left one, which puts a vss track of the left
@@ -67,8 +69,8 @@ SHIFT = 3 * TRACK
 TIE_GROUP = 6
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-          "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "pSD": (14, 0), "NWell": (31, 0),
-          "ThickGateOx": (44, 0), "Metal3.text": (30, 25)}
+          "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+          "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0), "Metal3.text": (30, 25)}
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -242,8 +244,8 @@ class Plan:
         box(self.cell, "Metal2", left - 200, y - 100, right + 200, y + 100)
         self.tracks.append((net, y, left - 200, right + 200))
 
-    def via1(self, x, y):
-        box(self.cell, "Metal1", x - 105, y - 145, x + 105, y + 145)
+    def via1(self, x, y, width=210):
+        box(self.cell, "Metal1", x - width // 2, y - 145, x + width // 2, y + 145)
         box(self.cell, "Via1", x - 95, y - 95, x + 95, y + 95)
 
     def finish(self, tracks=None, labels=()):
@@ -264,10 +266,19 @@ class Plan:
 
 
 class Row:
-    """Devices over a channel of source and drain tracks and under a channel of gate tracks."""
+    """Devices over a channel of source and drain tracks and under a channel of gate tracks.
 
-    def __init__(self, items):
+    A flipped row is mirrored about its own axis, with the gate tracks below and the source
+    and drain tracks above, so that two rows can face each other across their gate tracks.
+    Strapped nets take a Metal2 strap along their gate contacts in place of a track.
+    """
+
+    def __init__(self, items, flipped=False, space=ROW_GAP, strapped=()):
         self.items = items
+        self.flipped = flipped
+        self.space = nm(space)
+        self.strapped = strapped
+        self.straps = {}
 
     @property
     def extent(self):
@@ -276,31 +287,55 @@ class Row:
 
     def draw(self, plan, y):
         stubs = {False: [], True: []}
+        points = {}
         for part, x, nets in self.items:
             for role, tx, ty, up in part.terminals:
-                stubs[up].append((nets[role], x + tx, ty))
+                if nets[role] in self.strapped:
+                    points.setdefault(nets[role], []).append((x + tx, ty))
+                else:
+                    stubs[up].append((nets[role], x + tx, ty))
         low_spans, low_lanes, low_count = plan.segments(stubs[False])
         high_spans, high_lanes, high_count = plan.segments(stubs[True])
 
-        # place the devices above the source and drain tracks
+        # place the devices between the two channels
         bottom = min(part.bbox.bottom for part, _, _ in self.items)
         top = max(part.bbox.top for part, _, _ in self.items)
-        low = [y + plan.below + 100 + (low_count - 1 - lane) * plan.pitch for lane in range(low_count)]
-        base = (low[0] if low else y + plan.below) + 400 - bottom
-        high = [base + top + 400 + lane * plan.pitch for lane in range(high_count)]
+        first, second = (high_count, low_count) if self.flipped else (low_count, high_count)
+        near = [y + plan.below + 100 + (first - 1 - lane) * plan.pitch for lane in range(first)]
+        if self.flipped:
+            base = (near[0] if near else y + plan.below) + 400 + top
+            far = [base - bottom + 400 + lane * plan.pitch for lane in range(second)]
+            high, low = near, far
+        else:
+            base = (near[0] if near else y + plan.below) + 400 - bottom
+            far = [base + top + 400 + lane * plan.pitch for lane in range(second)]
+            low, high = near, far
+        sign = -1 if self.flipped else 1
         for part, x, _ in self.items:
-            plan.cell.insert(pya.CellInstArray(part.cell.cell_index(), pya.Trans(x, base)))
+            plan.cell.insert(pya.CellInstArray(part.cell.cell_index(), pya.Trans(0, self.flipped, x, base)))
         self.wells(plan.cell, base)
 
         # wire every terminal straight to its track
         for up, spans, lanes, ys in ((False, low_spans, low_lanes, low), (True, high_spans, high_lanes, high)):
             for net, x, ty in stubs[up]:
                 track = ys[lanes[net]]
-                box(plan.cell, "Metal1", x - 80, min(track, base + ty), x + 80, max(track, base + ty))
+                box(plan.cell, "Metal1", x - 80, min(track, base + sign * ty), x + 80, max(track, base + sign * ty))
                 plan.via1(x, track)
             for net, (left, right) in spans.items():
                 plan.track(net, ys[lanes[net]], left, right)
-        return (high[-1] + 100) if high else base + top
+
+        # Strap gates on Metal2 straight over their contacts. Each via pad is widened to the
+        # Metal1 minimum area, because it is an island of its own.
+        for net, found in points.items():
+            (level,) = {base + sign * ty for _, ty in found}
+            xs = [x for x, _ in found]
+            for x in xs:
+                plan.via1(x, level, width=320)
+            box(plan.cell, "Metal2", min(xs) - 200, level - 100, max(xs) + 200, level + 100)
+            self.straps[net] = (level, min(xs), max(xs))
+        if far:
+            return far[-1] + 100
+        return base - bottom if self.flipped else base + top
 
     def wells(self, cell, base):
         """One NWell, and thick oxide where needed, over each run of well parts."""
@@ -317,29 +352,71 @@ class Row:
                 for name in ("NWell", "ThickGateOx"):
                     shape = part.cell.bbox_per_layer(layer(name))
                     if not shape.empty():
-                        area += shape.moved(x, base)
+                        area += shape.transformed(pya.Trans(0, self.flipped, x, base))
             if any(part.thick for part, _ in run):
                 area = area.enlarged(400, 400)
                 box(cell, "ThickGateOx", area.left, area.bottom, area.right, area.top)
             box(cell, "NWell", area.left, area.bottom, area.right, area.top)
 
 
+def lifted(part, top):
+    """The part raised until its top is at the given height."""
+    lift = top - part.bbox.top
+    name = f"{part.cell.name}_lifted"
+    if not lift or name in parts:
+        return parts.get(name, part)
+    result = Part(name, [(role, x, y + lift, up) for role, x, y, up in part.terminals], part.well, part.thick)
+    result.cell.insert(pya.CellInstArray(part.cell.cell_index(), pya.Trans(0, lift)))
+    parts[name] = result
+    return result
+
+
+def dummy(width, length):
+    """One finger whose gate is tied to its source strip on Metal1, so that it needs no gate track."""
+    name = f"dummy_{width:g}_{length:g}".replace(".", "p")
+    if name in parts:
+        return parts[name]
+    finger = mos("nmos", width, length, 1)
+    part = Part(name, [terminal for terminal in finger.terminals if terminal[0] != "g"])
+    part.cell.insert(pya.CellInstArray(finger.cell.cell_index(), pya.Trans()))
+    strip, pad = boxes(finger.cell, "Metal1")[:2]
+    box(part.cell, "Metal1", strip.left, strip.top, strip.right, pad.top)
+    box(part.cell, "Metal1", strip.left, pad.bottom, pad.right, pad.top)
+    parts[name] = part
+    return part
+
+
 def pair_rows():
-    """Main and cross pairs as two 2 x 2 crosses with dummy fingers at both ends."""
-    rows = [[], []]
-    for pair, (width, length, fingers) in ((MAIN_PAIR, MAIN_SIZE), (CROSS_PAIR, CROSS_SIZE)):
-        finger = width / fingers
-        large, small = (fingers + 1) // 2, fingers // 2
-        dummy = mos("nmos", finger, length, 1)
-        tied = dict.fromkeys("sdg", "vss")
-        for row, order in zip(rows, ((0, 1), (1, 0))):
-            row.append((dummy, tied, nm(GAP)))
-            for count, side in zip((large, small), order):
-                drain, gate, source = pair[side]
-                row.append((mos("nmos", finger * count, length, count), dict(d=drain, g=gate, s=source)))
-            row.append((dummy, tied))
+    """Main and cross pairs as two 2 x 2 crosses, each input's devices on one half of a row.
+
+    The upper row is flipped, so that the gate straps of both rows face each other across one
+    channel and neither input crosses a row. A dummy finger ends each row.
+    """
     ptap = tap("ptap1")
-    return [Row(line([(ptap, dict(s="vss"))] + row + [(ptap, dict(s="vss"), nm(GAP))])) for row in rows]
+    end = dummy(CROSS_SIZE[0] / CROSS_SIZE[2], CROSS_SIZE[1])
+    orders = []
+    for index in range(2):
+        halves = [[], []]
+        for pair, (width, length, fingers) in ((MAIN_PAIR, MAIN_SIZE), (CROSS_PAIR, CROSS_SIZE)):
+            for side, (drain, gate, source) in enumerate(pair):
+                count = (fingers + 1) // 2 if side == index else fingers // 2
+                halves[side].append((mos("nmos", width / fingers * count, length, count), dict(d=drain, g=gate, s=source)))
+
+        # cross pair outside, main pair in the middle with a double gap between its halves
+        (main, cross), right = halves[index], halves[1 - index]
+        orders.append([(end, {}), cross, main, (*right[0], nm(GAP))] + right[1:] + [(end, {})])
+
+    # raise every device to one top, which puts all gate contacts on one line
+    top = max(entry[0].bbox.top for order in orders for entry in order)
+    rows = []
+    for index, order in enumerate(orders):
+        entries = [(ptap, dict(s="vss"))]
+        for part, nets, *extra in order:
+            entries.append((lifted(part, top), {"s": "vss", "d": "vss", **nets}, *extra))
+        entries.append((ptap, dict(s="vss")))
+        rows.append(Row(line(entries), flipped=index == 1, space=INPUT_SPACE if index == 0 else ROW_GAP,
+                        strapped=("inp", "inn")))
+    return rows
 
 
 def load_row():
@@ -533,6 +610,36 @@ def guard_ring(cell, area):
             box(cell, "Cont", x - 80, y - 80, x + 80, y + 80)
 
 
+def cross_inputs(cell, lower, upper):
+    """Join the gate straps of each input in the two pair rows.
+
+    The inputs swap sides between the rows. The one that is on the right of the lower row
+    rises straight up the middle on Metal3, and the other steps over it on Metal4, with its
+    risers CROSS_STEP either side of the middle.
+    """
+    (straight, (low, _, _)), = [(net, strap) for net, strap in lower.straps.items() if strap[1] > 0]
+    (stepped, _), = [(net, strap) for net, strap in lower.straps.items() if strap[1] < 0]
+    high = upper.straps[straight][0]
+    middle = (low + high) // 2
+
+    # straight input
+    box(cell, "Metal2", -200, low - 100, lower.straps[straight][1], low + 100)
+    box(cell, "Metal2", upper.straps[straight][2], high - 100, 200, high + 100)
+    box(cell, "Metal3", -100, low - 200, 100, high + 200)
+    for y in (low, high):
+        box(cell, "Via2", -95, y - 95, 95, y + 95)
+    cell.shapes(layer("Metal3.text")).insert(pya.Text(straight, pya.Trans(0, middle)))
+
+    # stepped input
+    step = nm(CROSS_STEP)
+    box(cell, "Metal4", -step - 200, middle - 100, step + 200, middle + 100)
+    for x, y in ((-step, low), (step, high)):
+        box(cell, "Metal3", x - 100, min(y, middle) - 200, x + 100, max(y, middle) + 200)
+        box(cell, "Via2", x - 95, y - 95, x + 95, y + 95)
+        box(cell, "Via3", x - 95, middle - 95, x + 95, middle + 95)
+    cell.shapes(layer("Metal3.text")).insert(pya.Text(stepped, pya.Trans(-step, (low + middle) // 2)))
+
+
 def main():
     top = layout.create_cell("buffer")
     main_tail = TailArray("tail_array_main", MAIN_TAIL)
@@ -554,17 +661,20 @@ def main():
         spines.setdefault(left, []).append(-x)
         spines.setdefault(right, []).append(x)
 
-    # Inputs, outputs and header nodes take risers over the middle of the rows, not the spines.
-    # A spine beside the tail arrays would add about 50 fF of wiring to each input.
-    centre = [("inp", "inn"), ("outp", "outn"), (LOAD_SIDES[0][0], LOAD_SIDES[1][0])]
-    for index, (left, right) in enumerate(centre):
-        x = (2 * index + 1) * nm(SPINE)
-        spines.setdefault(left, []).append(-x)
-        spines.setdefault(right, []).append(x)
+    # Header nodes take risers over the middle of the rows, and the inputs never leave the
+    # channel between the pair rows. A spine beside the tail arrays would add about 50 fF
+    # of wiring to each input.
+    for net, x in zip((LOAD_SIDES[0][0], LOAD_SIDES[1][0]), (-5 * nm(SPINE), 5 * nm(SPINE))):
+        spines.setdefault(net, []).append(x)
+
+    # outputs rise just outside the pair rows, clear of the inputs
+    edge = max(max(-row.extent[0], row.extent[1]) for row in pairs) + nm(2 * GAP)
+    spines.setdefault("outp", []).append(-edge)
+    spines.setdefault("outn", []).append(edge)
     ring = half + len(columns) * nm(SPINE) + 1500
     spines["vss"] += [-ring - 500, ring + 500]
 
-    plan = Plan(top, nm(TRACK), first=["inp", "vss"])
+    plan = Plan(top, nm(TRACK), first=["vss"])
     plan.reach = spines
     plan.risers = {net: [x for x in xs if abs(x) < ring] for net, xs in spines.items()}
     outside = []
@@ -588,8 +698,9 @@ def main():
 
     # rows of the buffer itself
     for row in rows:
-        y = row.draw(plan, y) + nm(ROW_GAP)
+        y = row.draw(plan, y) + row.space
 
+    cross_inputs(top, *pairs)
     # spines, labels on every one, and the guard ring tied to every vss track
     plan.finish(outside, labels=list(spines))
     area = pya.Box(-ring, -1500, ring, y + 1000)
