@@ -27,14 +27,16 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 build/xschem/test_dac.spice: xschem/dac_switch.sch
 build/xschem/buffer.spice: xschem/tail_array.sch
 
-# the buffer drawn from the kit's PCells; the kit is named here, so nothing in HOME is read
-layout: build/gds/buffer.gds
+# the buffer and the bias drawn from the kit's PCells; the kit is named here, so nothing in HOME is read
+LAYOUTS := buffer bias
 
-build/gds/buffer.gds: layout/buffer.py
-	$(KLAYOUT) layout/buffer.py
+layout: $(LAYOUTS:%=build/gds/%.gds)
 
-doc/buffer_layout.png: layout/buffer.py
-	$(KLAYOUT) layout/buffer.py --picture $@
+build/gds/%.gds: layout/%.py
+	$(KLAYOUT) $<
+
+doc/%_layout.png: layout/%.py
+	$(KLAYOUT) $< --picture $@
 
 # main job at typical: trim, the trimmed and untrimmed thru runs, and start-up, side by side
 # A row that is still pending makes signoff sim exit non-zero, so the figures are checked by the results step.
