@@ -400,7 +400,8 @@ def pair_rows():
         for pair, (width, length, fingers) in ((MAIN_PAIR, MAIN_SIZE), (CROSS_PAIR, CROSS_SIZE)):
             for side, (drain, gate, source) in enumerate(pair):
                 count = (fingers + 1) // 2 if side == index else fingers // 2
-                halves[side].append((mos("nmos", width / fingers * count, length, count), dict(d=drain, g=gate, s=source)))
+                device = mos("nmos", width / fingers * count, length, count)
+                halves[side].append((device, dict(d=drain, g=gate, s=source)))
 
         # cross pair outside, main pair in the middle with a double gap between its halves
         (main, cross), right = halves[index], halves[1 - index]
