@@ -40,7 +40,7 @@ build/gds/%.gds: layout/%.py
 extract: build/extracted/buffer_merged.spice
 
 build/extracted/buffer_merged.spice: build/gds/buffer.gds build/xschem/buffer.spice kenthal/reduce.py
-	signoff extract signoff/buffer.toml buffer
+	signoff extract layout/extract.toml buffer
 	$(PYTHON) -m kenthal.reduce build/extracted/buffer.spice $@
 
 doc/%_layout.png: layout/%.py

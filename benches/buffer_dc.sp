@@ -21,11 +21,11 @@ voffb offb 0 {vdd}
 erm1d rm1d 0 outn 0 1
 erm1g rm1g 0 inp 0 1
 erm1s rm1s 0 xdut.s1 0 1
-xrm1 rm1d rm1g rm1s 0 sg13_lv_nmos w=70u l=0.13u ng=10
+xrm1 rm1d rm1g rm1s 0 sg13_lv_nmos w=67u l=0.13u ng=10
 erm2d rm2d 0 outp 0 1
 erm2g rm2g 0 inn 0 1
 erm2s rm2s 0 xdut.s2 0 1
-xrm2 rm2d rm2g rm2s 0 sg13_lv_nmos w=70u l=0.13u ng=10
+xrm2 rm2d rm2g rm2s 0 sg13_lv_nmos w=67u l=0.13u ng=10
 ert1d rt1d 0 xdut.s1 0 1
 ert2d rt2d 0 xdut.s2 0 1
 ertmg rtmg 0 xdut.vbmon 0 1

@@ -32,7 +32,7 @@ UNIT_LENGTH = 1.75
 
 # Pairs: drain, gate and source of each side, then width, length, fingers
 MAIN_PAIR = [("outn", "inp", "s1"), ("outp", "inn", "s2")]
-MAIN_SIZE = (70, 0.13, 10)
+MAIN_SIZE = (67, 0.13, 10)
 CROSS_PAIR = [("outp", "inp", "s3"), ("outn", "inn", "s4")]
 CROSS_SIZE = (19, 0.26, 4)
 

@@ -112,14 +112,14 @@ C {devices/lab_pin.sym} 2460 -270 0 0 {name=lrl2b8 lab=rl2__3_2}
 C {sg13g2_pr/rppd.sym} 2460 -200 0 0 {name=RL2_9 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2460 -230 0 0 {name=lrl2a9 lab=rl2__3_2}
 C {devices/lab_pin.sym} 2460 -170 0 0 {name=lrl2b9 lab=outn}
-T {Main pair 70 / 0.13 um: M1 stays saturated at ff_hot. A wider pair lowers 1/gm's share} 0 -85 0 0 0.2 0.2 {}
-T {of the degeneration, but input capacitance sets the upper limit.} 0 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 50 0 0 {name=M1 l=0.13u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Main pair 67 / 0.13 um: M1 stays saturated at ff_hot. A wider pair lowers 1/gm's share} 0 -85 0 0 0.2 0.2 {}
+T {of the degeneration, but input capacitance with the drawn wiring (7 fF more at ff_hot) sets the upper limit.} 0 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 50 0 0 {name=M1 l=0.13u w=67u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 20 0 0 {name=l13 lab=outn}
 C {devices/lab_pin.sym} 80 50 0 0 {name=l14 lab=inp}
 C {devices/lab_pin.sym} 120 80 0 0 {name=l15 lab=s1}
 C {devices/lab_pin.sym} 120 50 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 50 0 0 {name=M2 l=0.13u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 50 0 0 {name=M2 l=0.13u w=67u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 20 0 0 {name=l17 lab=outp}
 C {devices/lab_pin.sym} 480 50 0 0 {name=l18 lab=inn}
 C {devices/lab_pin.sym} 520 80 0 0 {name=l19 lab=s2}
