@@ -1,5 +1,6 @@
 # Buffer layout
 
+import collections
 import math
 import os
 import sys
@@ -41,7 +42,7 @@ ENABLE_N = [("vbm", "offb", "vbmon", 10, 0.13, 4), ("vbmon", "off", "vss", 1, 0.
             ("vbx", "offb", "vbxon", 4, 0.13, 2), ("vbxon", "off", "vss", 1, 0.13, 1)]
 ENABLE_P = [(net, "offb", "vdd", 1, 0.13, 1) for net in ("s1", "s2", "s3", "s4")]
 
-# Tail arrays: drain and code of the left and right instance, and their shared bias
+# Tail arrays: drain and code of the left and right array, and their shared bias
 MAIN_TAILS = (("s1", "p1"), ("s2", "p2"), "vbmon")
 MAIN_TAIL = dict(unit_width=2.0, length=2.0, fixed_units=470, fixed_fingers=94)
 CROSS_TAILS = (("s3", "p3"), ("s4", "p4"), "vbxon")
@@ -54,23 +55,38 @@ INVERTER = (0.3, 0.15)
 PASS = (2, 2)
 PULLDOWN = 0.15
 
+# Worst tail current (ff_hot, every unit on) in mA, and the kit's DC limits in mA/um and mA a cut
+TAIL_CURRENT = 2.3
+METAL_LIMIT = 2.0
+VIA_LIMIT = 0.4
+
 # Drawing grid, in um
 TRACK = 0.5
 SPINE = 0.6
 GAP = 0.6
+DEVICE_GAP = 0.3
 ROW_GAP = 0.6
 INPUT_SPACE = 2.0
 CROSS_STEP = 1.5
-FINGERS_PER_ROW = 32
-
-# The right tail array sits three tracks below the left one, which puts a vss track of the left
-# array between the two drain tracks of every row and keeps the coupling of s1 to s2 small.
-SHIFT = 3 * TRACK
+FINGERS_PER_ROW = 64
 TIE_GROUP = 6
+
+# The source nodes' wiring capacitance makes the source followers a nonlinear load on the hold
+# node while they track. Their risers run on Metal5 just outside the output risers, at these
+# offsets and as wide as the whole tail current needs, and their tracks keep SOURCE_CLEARANCE
+# from their neighbours.
+SOURCES = ("s1", "s2", "s3", "s4")
+SOURCE_RISERS = (1.8, 5.8)
+SOURCE_RISER = 1.4
+SOURCE_CLEARANCE = 0.8
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
           "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-          "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0), "Metal3.text": (30, 25)}
+          "Via4": (66, 0), "Metal5": (67, 0), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+          "Metal3.text": (30, 25), "Metal5.text": (67, 25)}
+STACK = [("Via2", "Metal3"), ("Via3", "Metal4"), ("Via4", "Metal5")]
+
+Track = collections.namedtuple("Track", "net y left right width current")
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -114,21 +130,55 @@ def pcell(name, **values):
     return devices[key]
 
 
+def riser_width(net):
+    return nm(SOURCE_RISER) if net in SOURCES else 200
+
+
+def riser_metal(net):
+    return "Metal5" if net in SOURCES else "Metal3"
+
+
+def track_width(current):
+    """Metal2 or Metal3 width in nm for a current in mA, at least the minimum width."""
+    return max(200, math.ceil(current / METAL_LIMIT * 100) * 10)
+
+
 class Part:
-    """A placed kit device with the terminals that the channels reach."""
+    """A placed kit device with the terminals that the channels reach.
+
+    An outline, where given, is the footprint that rows reserve in place of the bounding box,
+    and width is the channel width of a tail device.
+    """
 
     def __init__(self, name, terminals, well=False, thick=False):
         self.cell = layout.cell(name) or layout.create_cell(name)
         self.terminals = terminals
         self.well = well
         self.thick = thick
+        self.outline = None
+        self.width = 0
+        self.tie = False
 
     @property
     def bbox(self):
-        return self.cell.bbox()
+        return self.outline or self.cell.bbox()
 
 
 parts = {}
+
+
+def contact_gates(part, device):
+    """Contact every gate of the device above its active area, and return the contacts."""
+    contact = device.bbox_per_layer(layer("Activ")).top + 350
+    found = []
+    for gate in boxes(device, "GatPoly"):
+        x = gate.center().x
+        box(part.cell, "GatPoly", gate.left, gate.top - 10, gate.right, contact + 150)
+        box(part.cell, "GatPoly", x - 150, contact - 150, x + 150, contact + 150)
+        box(part.cell, "Cont", x - 80, contact - 80, x + 80, contact + 80)
+        box(part.cell, "Metal1", x - 80, contact - 130, x + 80, contact + 130)
+        found.append((x, contact))
+    return found
 
 
 def mos(kind, width, length, fingers):
@@ -145,27 +195,80 @@ def mos(kind, width, length, fingers):
     # source and drain strips alternate from the left
     for index, strip in enumerate(boxes(device, "Metal1")):
         part.terminals.append(("sd"[index % 2], strip.center().x, strip.bottom, False))
-
-    # contact every gate above the active area
-    contact = device.bbox_per_layer(layer("Activ")).top + 350
-    for gate in boxes(device, "GatPoly"):
-        x = gate.center().x
-        box(part.cell, "GatPoly", gate.left, gate.top - 10, gate.right, contact + 150)
-        box(part.cell, "GatPoly", x - 150, contact - 150, x + 150, contact + 150)
-        box(part.cell, "Cont", x - 80, contact - 80, x + 80, contact + 80)
-        box(part.cell, "Metal1", x - 80, contact - 130, x + 80, contact + 130)
-        part.terminals.append(("g", x, contact, True))
+    part.terminals += [("g", x, y, True) for x, y in contact_gates(part, device)]
     parts[name] = part
     return part
 
 
-def tap(kind):
-    if kind in parts:
-        return parts[kind]
-    device = pcell(kind, w="1u", l="1u")
-    part = Part(f"tap_{kind}", [("s", 500, min(one.bottom for one in boxes(device, "Metal1")), False)], well=kind == "ntap1")
+def finger(width, length, fingers, tied=False):
+    """Tail fingers that share their drains, which leave below while sources and gates leave above.
+
+    The gates are g and h from the left. A tied dummy takes every terminal above.
+    """
+    name = f"finger_{width:g}_{length:g}_{fingers}{'_tied' if tied else ''}".replace(".", "p")
+    if name in parts:
+        return parts[name]
+    device = pcell("nmos", w=microns(width), l=microns(length), ng=str(fingers))
+    part = Part(name, [])
+    part.width = width
     part.cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
-    parts[kind] = part
+    for index, strip in enumerate(boxes(device, "Metal1")):
+        role = "sd"[index % 2]
+        if role == "d" and not tied:
+            part.terminals.append((role, strip.center().x, strip.bottom, False))
+        else:
+            part.terminals.append((role, strip.center().x, strip.top, True))
+    part.terminals += [("gh"[index], x, y, True) for index, (x, y) in enumerate(contact_gates(part, device))]
+    parts[name] = part
+    return part
+
+
+def half(pair, single, second):
+    """One finger alone in the footprint of a two-finger cell, its drain where the cell's drain is."""
+    name = f"{single.cell.name}_{'second' if second else 'first'}"
+    if name in parts:
+        return parts[name]
+    drain = next(x for role, x, _, _ in pair.terminals if role == "d")
+    own = next(x for role, x, _, _ in single.terminals if role == "d")
+    place = pya.Trans(drain + own, 0) * pya.Trans.M90 if second else pya.Trans(drain - own, 0)
+    terminals = []
+    for role, x, y, up in single.terminals:
+        terminals.append(("h" if second and role == "g" else role, place.trans(pya.Point(x, y)).x, y, up))
+    part = Part(name, terminals)
+    part.cell.insert(pya.CellInstArray(single.cell.cell_index(), place))
+    part.outline = pair.bbox
+    part.width = single.width
+    parts[name] = part
+    return part
+
+
+def mirrored(part):
+    """The part mirrored about x = 0."""
+    name = f"{part.cell.name}_mirrored"
+    if name in parts:
+        return parts[name]
+    result = Part(name, [(role, -x, y, up) for role, x, y, up in part.terminals], part.well, part.thick)
+    result.cell.insert(pya.CellInstArray(part.cell.cell_index(), pya.Trans.M90))
+    if part.outline:
+        result.outline = part.outline.transformed(pya.Trans.M90)
+    result.width = part.width
+    result.tie = part.tie
+    parts[name] = result
+    return result
+
+
+def tap(kind, up=False):
+    """A substrate or well tie, reached from below, or from above where up is set."""
+    name = f"tap_{kind}{'_up' if up else ''}"
+    if name in parts:
+        return parts[name]
+    device = pcell(kind, w="1u", l="1u")
+    metal = boxes(device, "Metal1")
+    level = max(one.top for one in metal) if up else min(one.bottom for one in metal)
+    part = Part(name, [("s", 500, level, up)], well=kind == "ntap1")
+    part.tie = True
+    part.cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
+    parts[name] = part
     return part
 
 
@@ -208,14 +311,35 @@ def line(entries, left=None):
     return items
 
 
-class Plan:
-    """Tracks (Metal2, horizontal) and risers (Metal3, vertical) of one cell."""
+def via_array(cell, name, area):
+    """As many cuts as fit in the area, spaced for a cut with three close neighbours."""
+    pitch = 480
+    columns = max(0, (area.width() - 190) // pitch + 1)
+    rows = max(0, (area.height() - 190) // pitch + 1)
+    left = area.center().x - ((columns - 1) * pitch + 190) // 2
+    bottom = area.center().y - ((rows - 1) * pitch + 190) // 2
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + column * pitch, bottom + row * pitch
+            box(cell, name, x, y, x + 190, y + 190)
+    return columns * rows
 
-    def __init__(self, cell, pitch, below=0, first=()):
+
+class Plan:
+    """Tracks (Metal2, horizontal) and risers (Metal3, or Metal5 for the source nodes, vertical) of one cell.
+
+    A net in wide has a track of that width in nm, a net in clear keeps that gap in nm to its
+    neighbours, each taking as many lanes as it needs, and a net in currents carries that many
+    mA through each of its tracks.
+    """
+
+    def __init__(self, cell, pitch, first=(), wide=None, clear=None, currents=None):
         self.cell = cell
         self.pitch = pitch
-        self.below = below
         self.first = first
+        self.wide = wide or {}
+        self.clear = clear or {}
+        self.currents = currents or {}
         self.tracks = []
         self.reach = {}
         self.risers = {}
@@ -226,42 +350,82 @@ class Plan:
             xs = spans.setdefault(net, [x, x])
             xs[0], xs[1] = min(xs[0], x), max(xs[1], x)
         for net, xs in spans.items():
+            half = max(0, riser_width(net) // 2 - 200)
             for x in self.reach.get(net, []):
-                xs[0], xs[1] = min(xs[0], x), max(xs[1], x)
+                xs[0], xs[1] = min(xs[0], x - half), max(xs[1], x + half)
             if xs[1] - xs[0] < 400:
                 xs[0], xs[1] = xs[0] - 200, xs[1] + 200
         lanes, ends = {}, []
         rank = {net: index for index, net in enumerate(self.first)}
         for net, xs in sorted(spans.items(), key=lambda one: (rank.get(one[0], len(rank)), one[1][0], one[0])):
-            lane = next((index for index, end in enumerate(ends) if end + 700 < xs[0]), len(ends))
-            if lane == len(ends):
-                ends.append(0)
-            ends[lane] = xs[1]
-            lanes[net] = lane
+            room = self.clear.get(net, 300) + self.wide.get(net, 200) // 2 + 100
+            count = max(1, math.ceil(2 * room / self.pitch) - 1)
+            lane = next(index for index in range(len(ends) + 1)
+                        if all(ends[index + step] + 700 < xs[0] for step in range(count) if index + step < len(ends)))
+            ends += [0] * max(0, lane + count - len(ends))
+            for step in range(count):
+                ends[lane + step] = xs[1]
+            lanes[net] = (lane, count)
         return spans, lanes, len(ends)
 
-    def track(self, net, y, left, right):
-        box(self.cell, "Metal2", left - 200, y - 100, right + 200, y + 100)
-        self.tracks.append((net, y, left - 200, right + 200))
+    def wire(self, stubs, segments, ys, widths=None, currents=None):
+        """Stubs from the terminals, given at their levels, to their tracks, and the tracks.
+
+        A net's track lies midway between its lanes.
+        """
+        spans, lanes, _ = segments
+
+        def level(net):
+            lane, count = lanes[net]
+            return (ys[lane] + ys[lane + count - 1]) // 2
+
+        for net, x, y in stubs:
+            box(self.cell, "Metal1", x - 80, min(level(net), y), x + 80, max(level(net), y))
+            self.via1(x, level(net))
+        for net, (left, right) in spans.items():
+            width = (widths or self.wide).get(net, 200)
+            self.track(net, level(net), left, right, width, (currents or {}).get(net))
+
+    def track(self, net, y, left, right, width=200, current=None):
+        box(self.cell, "Metal2", left - 200, y - width // 2, right + 200, y + width - width // 2)
+        current = self.currents.get(net, 0.0) if current is None else current
+        self.tracks.append(Track(net, y, left - 200, right + 200, width, current))
 
     def via1(self, x, y, width=210):
         box(self.cell, "Metal1", x - width // 2, y - 145, x + width // 2, y + 145)
         box(self.cell, "Via1", x - 95, y - 95, x + 95, y + 95)
 
     def finish(self, tracks=None, labels=()):
-        """Draw the risers and a via wherever one meets a track of its net."""
+        """Draw the risers and vias wherever one crosses a track of its net."""
         tracks = self.tracks + (tracks or [])
         for net, xs in sorted(self.risers.items()):
+            width = riser_width(net)
             for x in xs:
-                ys = sorted(y for name, y, left, right in tracks if name == net and left <= x - 145 and x + 145 <= right)
-                if not ys:
+                left, right = x - width // 2, x + width - width // 2
+                crossed = [one for one in tracks if one.net == net and one.left <= min(left, x - 145)
+                           and max(right, x + 145) <= one.right]
+                if not crossed:
                     continue
-                low, high = ys[0] - 200, max(ys[-1] + 200, ys[0] + 600)
-                box(self.cell, "Metal3", x - 100, low, x + 100, high)
-                for y in ys:
-                    box(self.cell, "Via2", x - 95, y - 95, x + 95, y + 95)
+                low = min(one.y - one.width // 2 for one in crossed) - 100
+                high = max(max(one.y + one.width // 2 for one in crossed) + 100, low + 800)
+                metal = riser_metal(net)
+                box(self.cell, metal, left, low, right, high)
+                for one in crossed:
+                    if width == 200:
+                        box(self.cell, "Via2", x - 95, one.y - 95, x + 95, one.y + 95)
+                        continue
+
+                    # a stack of cut arrays up to the riser, on pads the size of the crossing
+                    pad = pya.Box(left, one.y - one.width // 2, right, one.y + one.width - one.width // 2)
+                    for via, above in STACK:
+                        cuts = via_array(self.cell, via, pad.enlarged(-50, -5))
+                        assert cuts * VIA_LIMIT >= one.current, f"{net}: {cuts} {via} cuts for {one.current:.2f} mA"
+                        if above == metal:
+                            break
+                        box(self.cell, above, pad.left, pad.bottom, pad.right, pad.top)
                 if net in labels:
-                    self.cell.shapes(layer("Metal3.text")).insert(pya.Text(net, pya.Trans(x, (low + high) // 2)))
+                    text = pya.Text(net, pya.Trans(x, (low + high) // 2))
+                    self.cell.shapes(layer(f"{metal}.text")).insert(text)
                     labels = [one for one in labels if one != net]
 
 
@@ -274,7 +438,7 @@ class Row:
     """
 
     def __init__(self, items, flipped=False, space=ROW_GAP, strapped=()):
-        self.items = items
+        self.items = sorted(items, key=lambda item: item[1] + item[0].bbox.left)
         self.flipped = flipped
         self.space = nm(space)
         self.strapped = strapped
@@ -285,7 +449,13 @@ class Row:
         return (min(x + part.bbox.left for part, x, _ in self.items),
                 max(x + part.bbox.right for part, x, _ in self.items))
 
-    def draw(self, plan, y):
+    @property
+    def heights(self):
+        return (min(part.bbox.bottom for part, _, _ in self.items),
+                max(part.bbox.top for part, _, _ in self.items))
+
+    def terminals(self):
+        """Stubs by the side they leave (gates above), and the strapped nets' contacts."""
         stubs = {False: [], True: []}
         points = {}
         for part, x, nets in self.items:
@@ -294,35 +464,36 @@ class Row:
                     points.setdefault(nets[role], []).append((x + tx, ty))
                 else:
                     stubs[up].append((nets[role], x + tx, ty))
-        low_spans, low_lanes, low_count = plan.segments(stubs[False])
-        high_spans, high_lanes, high_count = plan.segments(stubs[True])
+        return stubs, points
+
+    def place(self, cell, base, flipped):
+        for part, x, _ in self.items:
+            cell.insert(pya.CellInstArray(part.cell.cell_index(), pya.Trans(0, flipped, x, base)))
+        self.wells(cell, base, flipped)
+
+    def draw(self, plan, y):
+        stubs, points = self.terminals()
+        low = plan.segments(stubs[False])
+        high = plan.segments(stubs[True])
 
         # place the devices between the two channels
-        bottom = min(part.bbox.bottom for part, _, _ in self.items)
-        top = max(part.bbox.top for part, _, _ in self.items)
-        first, second = (high_count, low_count) if self.flipped else (low_count, high_count)
-        near = [y + plan.below + 100 + (first - 1 - lane) * plan.pitch for lane in range(first)]
+        bottom, top = self.heights
+        first, second = (high[2], low[2]) if self.flipped else (low[2], high[2])
+        near = [y + 100 + (first - 1 - lane) * plan.pitch for lane in range(first)]
         if self.flipped:
-            base = (near[0] if near else y + plan.below) + 400 + top
+            base = (near[0] if near else y) + 400 + top
             far = [base - bottom + 400 + lane * plan.pitch for lane in range(second)]
-            high, low = near, far
+            high_ys, low_ys = near, far
         else:
-            base = (near[0] if near else y + plan.below) + 400 - bottom
+            base = (near[0] if near else y) + 400 - bottom
             far = [base + top + 400 + lane * plan.pitch for lane in range(second)]
-            low, high = near, far
+            low_ys, high_ys = near, far
         sign = -1 if self.flipped else 1
-        for part, x, _ in self.items:
-            plan.cell.insert(pya.CellInstArray(part.cell.cell_index(), pya.Trans(0, self.flipped, x, base)))
-        self.wells(plan.cell, base)
+        self.place(plan.cell, base, self.flipped)
 
         # wire every terminal straight to its track
-        for up, spans, lanes, ys in ((False, low_spans, low_lanes, low), (True, high_spans, high_lanes, high)):
-            for net, x, ty in stubs[up]:
-                track = ys[lanes[net]]
-                box(plan.cell, "Metal1", x - 80, min(track, base + sign * ty), x + 80, max(track, base + sign * ty))
-                plan.via1(x, track)
-            for net, (left, right) in spans.items():
-                plan.track(net, ys[lanes[net]], left, right)
+        for up, segments, ys in ((False, low, low_ys), (True, high, high_ys)):
+            plan.wire([(net, x, base + sign * ty) for net, x, ty in stubs[up]], segments, ys)
 
         # Strap gates on Metal2 straight over their contacts. Each via pad is widened to the
         # Metal1 minimum area, because it is an island of its own.
@@ -337,7 +508,7 @@ class Row:
             return far[-1] + 100
         return base - bottom if self.flipped else base + top
 
-    def wells(self, cell, base):
+    def wells(self, cell, base, flipped):
         """One NWell, and thick oxide where needed, over each run of well parts."""
         runs, run = [], []
         for part, x, _ in self.items + [(None, 0, None)]:
@@ -352,7 +523,7 @@ class Row:
                 for name in ("NWell", "ThickGateOx"):
                     shape = part.cell.bbox_per_layer(layer(name))
                     if not shape.empty():
-                        area += shape.transformed(pya.Trans(0, self.flipped, x, base))
+                        area += shape.transformed(pya.Trans(0, flipped, x, base))
             if any(part.thick for part, _ in run):
                 area = area.enlarged(400, 400)
                 box(cell, "ThickGateOx", area.left, area.bottom, area.right, area.top)
@@ -376,10 +547,10 @@ def dummy(width, length):
     name = f"dummy_{width:g}_{length:g}".replace(".", "p")
     if name in parts:
         return parts[name]
-    finger = mos("nmos", width, length, 1)
-    part = Part(name, [terminal for terminal in finger.terminals if terminal[0] != "g"])
-    part.cell.insert(pya.CellInstArray(finger.cell.cell_index(), pya.Trans()))
-    strip, pad = boxes(finger.cell, "Metal1")[:2]
+    single = mos("nmos", width, length, 1)
+    part = Part(name, [terminal for terminal in single.terminals if terminal[0] != "g"])
+    part.cell.insert(pya.CellInstArray(single.cell.cell_index(), pya.Trans()))
+    strip, pad = boxes(single.cell, "Metal1")[:2]
     box(part.cell, "Metal1", strip.left, strip.top, strip.right, pad.top)
     box(part.cell, "Metal1", strip.left, pad.bottom, pad.right, pad.top)
     parts[name] = part
@@ -470,22 +641,28 @@ def trailing_zeros(value):
     return (value & -value).bit_length() - 1
 
 
-class TailArray:
-    """One tail array drawn on the even finger slots, so that its mirror image takes the odd ones.
+TIED = dict(s="vss", d="vss", g="vss", h="vss")
 
-    The right instance is this cell mirrored about x = 0 and lowered by three tracks, so the two
-    arrays interleave finger by finger and their tracks lane by lane.
+
+class TailArray:
+    """The left and right tail arrays of a pair in one cell, each row of one array only.
+
+    Two fingers share each drain. The rows of a pair face each other across a drain channel
+    that holds their one drain track and nothing else, while sources, ties and gates leave on
+    the far sides. Pairs of the two arrays alternate in common-centroid order, and every right
+    row is the mirror image of a left row.
     """
 
-    def __init__(self, name, size):
+    def __init__(self, name, size, tails):
         self.name = name
+        self.names = [dict(d=drain, vb=tails[2], en="offb", **{f"b{bit}": f"{code}_{bit}" for bit in range(BITS)})
+                      for drain, code in tails[:2]]
+        self.ports = {"vss", "vdd"}.union(*(names.values() for names in self.names))
         length, unit_width = size["length"], size["unit_width"]
-        unit = mos("nmos", unit_width, length, 1)
-        fixed = mos("nmos", unit_width * size["fixed_units"] / size["fixed_fingers"], length, 1)
-        slot = max(unit.bbox.width(), fixed.bbox.width()) + 300
-        self.slot = (slot + 19) // 20 * 20
+        fixed_width = unit_width * size["fixed_units"] / size["fixed_fingers"]
+        self.density = TAIL_CURRENT / (unit_width * (2 ** BITS - 1 + size["fixed_units"]))
 
-        # spread each bit point-symmetrically, bit b on every 2^(8 - b)th pair of slots
+        # spread each bit point-symmetrically, bit b on every 2^(8 - b)th pair of fingers
         units = 2 ** BITS
         rows = math.ceil(units / FINGERS_PER_ROW / 2) * 2
         columns = units // rows
@@ -495,41 +672,83 @@ class TailArray:
             bit = BITS - 1 - trailing_zeros(index + 1)
             grid[row][column] = bit
             grid[rows - 1 - row][columns - 1 - column] = bit if index + 1 < units // 2 else None
-        tied = dict.fromkeys("sdg", "vss")
-        self.unit_rows = [self.finger_row([(unit, tied if bit is None else dict(s="vss", d="d", g=f"g{bit}"))
-                                           for bit in cells], unit) for cells in grid]
+        pair, single = finger(2 * unit_width, length, 2), finger(unit_width, length, 1)
+        end = finger(unit_width, length, 1, tied=True)
+        self.unit_rows = [self.finger_row(self.cells(bits, pair, single), end) for bits in grid]
 
-        # fixed fingers fill their own rows, with dummies in the last slots
+        # fixed fingers two to a cell on four rows, dummy cells last
+        pair, single = finger(2 * fixed_width, length, 2), finger(fixed_width, length, 1)
         count = size["fixed_fingers"]
-        rows = math.ceil(count / FINGERS_PER_ROW)
-        columns = math.ceil(count / rows)
-        fingers = [(fixed, dict(s="vss", d="d", g="vb")) for _ in range(count)]
-        fingers += [(fixed, tied)] * (rows * columns - count)
-        self.fixed_rows = [self.finger_row(fingers[row * columns:(row + 1) * columns], fixed) for row in range(rows)]
+        cells = [(pair, dict(s="vss", d="d", g="vb", h="vb"))] * (count // 2)
+        if count % 2:
+            cells.append((half(pair, single, False), dict(s="vss", d="d", g="vb")))
+        rows = 4
+        columns = math.ceil(len(cells) / rows)
+        cells += [(finger(2 * fixed_width, length, 2, tied=True), TIED)] * (rows * columns - len(cells))
+        end = finger(fixed_width, length, 1, tied=True)
+        self.fixed_rows = [self.finger_row(cells[row * columns:(row + 1) * columns], end) for row in range(rows)]
+
+        # Pairs of rows from the bottom, left (0) and right (1): fixed, units, units, fixed, with
+        # the left array's pairs outside the right array's in each half, so every bit and the
+        # fixed device of both arrays share one centroid.
+        assert len(self.unit_rows) == len(self.fixed_rows) == 4
+        fixed = [self.fixed_rows[:2], self.fixed_rows[2:]]
+        units = [self.unit_rows[:2], self.unit_rows[2:]]
+        self.stack = [(fixed[0], 0), (fixed[0], 1), (units[0], 0), (units[0], 1),
+                      (units[1], 1), (units[1], 0), (fixed[1], 1), (fixed[1], 0)]
         self.switch_rows()
 
-    def finger_row(self, fingers, end):
-        """Fingers on every other slot between end dummies, a substrate tie at most TIE_GROUP fingers apart."""
-        tied = dict.fromkeys("sdg", "vss")
-        ptap = tap("ptap1")
-        groups = math.ceil(len(fingers) / TIE_GROUP)
-        entries = [(end, tied)]
+    def named(self, nets, side):
+        """Nets of one array by their names in the cell, the inner ones tagged with the side."""
+        names = self.names[side]
+        return {role: names.get(net, net if net in ("vss", "vdd") else "lr"[side] + net) for role, net in nets.items()}
+
+    def row(self, items, side):
+        """A row of the left array's items, or of their mirror images for the right array."""
+        if side == 0:
+            return Row([[part, x, self.named(nets, 0)] for part, x, nets in items])
+        return Row([[mirrored(part), -x, self.named(nets, 1)] for part, x, nets in items])
+
+    @staticmethod
+    def cells(bits, pair, single):
+        """Neighbouring fingers of a grid row as two-finger cells, a missing finger left out."""
+        found = []
+        for first, second in zip(bits[::2], bits[1::2]):
+            if second is None:
+                found.append((half(pair, single, False), dict(s="vss", d="d", g=f"g{first}")))
+            elif first is None:
+                found.append((half(pair, single, True), dict(s="vss", d="d", h=f"g{second}")))
+            else:
+                found.append((pair, dict(s="vss", d="d", g=f"g{first}", h=f"g{second}")))
+        return found
+
+    @staticmethod
+    def finger_row(cells, end):
+        """Cells between end dummies and ties, a substrate tie at most TIE_GROUP fingers apart.
+
+        The groups between ties are symmetric, so a row centred on x = 0 mirrors its grid row.
+        """
+        tie = tap("ptap1", up=True)
+        groups = math.ceil(2 * len(cells) / TIE_GROUP)
+        bounds = [round(group * len(cells) / groups) for group in range(groups + 1)]
+        entries = [(tie, dict(s="vss")), (end, TIED)]
         for group in range(groups):
             if group:
-                entries.append((ptap, dict(s="vss")))
-            entries += fingers[group * len(fingers) // groups:(group + 1) * len(fingers) // groups]
-        entries.append((end, tied))
-        slots = len(entries)
-        items = []
-        for index, (part, nets) in enumerate(entries):
-            centre = -(2 * slots - 1) * self.slot // 2 + 2 * index * self.slot
-            items.append([part, centre - part.bbox.center().x, nets])
-        items.insert(0, [ptap, items[0][1] + end.bbox.left - nm(GAP) - ptap.bbox.right, dict(s="vss")])
-        return Row(items)
+                entries.append((tie, dict(s="vss")))
+            entries += cells[bounds[group]:bounds[group + 1]]
+        entries += [(end, TIED), (tie, dict(s="vss"))]
+        items, x, previous = [], 0, None
+        for part, nets in entries:
+            if previous:
+                x += nm(GAP) if part.tie or previous.tie else nm(DEVICE_GAP)
+            items.append([part, x - part.bbox.left, nets])
+            x += part.bbox.width()
+            previous = part
+        return [[part, left - x // 2, nets] for part, left, nets in items]
 
     def switch_rows(self):
         """Per bit an inverter, a pass pair from vb to the unit gate and two pull-downs."""
-        left = self.unit_rows[0].extent[0]
+        left = min(x + part.bbox.left for part, x, _ in self.unit_rows[0])
         ptap, ntap = tap("ptap1"), tap("ntap1")
         inverter_n = mos("nmos", INVERTER[1], SWITCH_LENGTH, 1)
         inverter_p = mos("pmos", INVERTER[0], SWITCH_LENGTH, 1)
@@ -543,15 +762,16 @@ class TailArray:
                         (pulldown, dict(s="vss", d=f"g{bit}", g="enb")),
                         (passing, dict(s=f"g{bit}", d=f"m{bit}", g=f"b{bit}")),
                         (passing, dict(s=f"m{bit}", d="vb", g="en"))]
-        self.n_row = Row(line(entries, left=left))
+        items = line(entries, left=left)
+        assert max(x + part.bbox.right for part, x, _ in items) < -nm(2 * GAP), \
+            "the switches of one array take more than half the row"
 
         # risers in the gaps beside the enable inverter and each unit's first and third device
-        items = self.n_row.items
-        self.risers = {"enb": [self.gap(items, 1)]}
+        risers = {"enb": [self.gap(items, 1)]}
         for bit in range(BITS):
             first = 3 + 6 * bit
-            self.risers[f"bb{bit}"] = [self.gap(items, first)]
-            self.risers[f"g{bit}"] = [self.gap(items, first + 2)]
+            risers[f"bb{bit}"] = [self.gap(items, first)]
+            risers[f"g{bit}"] = [self.gap(items, first + 2)]
 
         # the inverters' pmos halves under their nmos halves, each beside a well tie
         p_items = [[ntap, items[0][1], dict(s="vdd")], [inverter_p, items[1][1], dict(s="vdd", d="enb", g="en")]]
@@ -559,8 +779,17 @@ class TailArray:
             first = 3 + 6 * bit
             p_items.append([ntap, items[first - 1][1], dict(s="vdd")])
             p_items.append([inverter_p, items[first][1], dict(s="vdd", d=f"bb{bit}", g=f"b{bit}")])
-        self.p_row = Row(p_items)
-        assert self.n_row.extent[1] < -self.slot, "the switches of one array take more than half the row"
+        self.n_row = Row(self.both(items))
+        self.p_row = Row(self.both(p_items))
+        self.risers = {}
+        for net, xs in risers.items():
+            self.risers[self.named(dict(x=net), 0)["x"]] = xs
+            self.risers[self.named(dict(x=net), 1)["x"]] = [-x for x in xs]
+
+    def both(self, items):
+        """The left array's items and their mirror images for the right array."""
+        return ([[part, x, self.named(nets, 0)] for part, x, nets in items]
+                + [[mirrored(part), -x, self.named(nets, 1)] for part, x, nets in items])
 
     @staticmethod
     def gap(items, index):
@@ -570,17 +799,58 @@ class TailArray:
 
     @property
     def extent(self):
-        rows = [self.p_row, self.n_row] + self.unit_rows + self.fixed_rows
+        rows = [self.p_row, self.n_row] + [self.row(items, 0) for items in self.unit_rows + self.fixed_rows]
         return min(row.extent[0] for row in rows), max(row.extent[1] for row in rows)
+
+    def pair(self, plan, y, lower, upper):
+        """The lower row flipped and the upper one above it, their drains in one channel between them."""
+        below, _ = lower.terminals()
+        above, _ = upper.terminals()
+
+        # sources, ties and gates of the lower row, under it
+        segments = plan.segments(below[True])
+        ys = [y + 100 + (segments[2] - 1 - lane) * plan.pitch for lane in range(segments[2])]
+        bottom, top = lower.heights
+        base = (ys[0] if ys else y) + 400 + top
+        lower.place(plan.cell, base, True)
+        plan.wire([(net, x, base - ty) for net, x, ty in below[True]], segments, ys)
+
+        # drain channel, each track as wide as its current needs
+        currents = collections.Counter()
+        for row in (lower, upper):
+            for part, _, nets in row.items:
+                if nets.get("d", "vss") != "vss":
+                    currents[nets["d"]] += part.width * self.density
+        widths = {net: track_width(current) for net, current in currents.items()}
+        segments = plan.segments(below[False] + above[False])
+        spans, lanes, count = segments
+        lane_widths = [max(widths[net] for net in spans if lanes[net][0] == lane) for lane in range(count)]
+        ys = [base - bottom + 300 + lane_widths[0] // 2]
+        for lane in range(1, count):
+            ys.append(ys[-1] + (lane_widths[lane - 1] + lane_widths[lane]) // 2 + 300)
+        upper_base = ys[-1] + lane_widths[-1] // 2 + 300 - upper.heights[0]
+        upper.place(plan.cell, upper_base, False)
+        drains = [(net, x, base - ty) for net, x, ty in below[False]]
+        drains += [(net, x, upper_base + ty) for net, x, ty in above[False]]
+        plan.wire(drains, segments, ys, widths=widths, currents=currents)
+
+        # sources, ties and gates of the upper row, over it
+        segments = plan.segments(above[True])
+        top = upper.heights[1]
+        ys = [upper_base + top + 400 + lane * plan.pitch for lane in range(segments[2])]
+        plan.wire([(net, x, upper_base + ty) for net, x, ty in above[True]], segments, ys)
+        return ys[-1] + 100 if ys else upper_base + top
 
     def draw(self, reach):
         self.cell = layout.create_cell(self.name)
-        plan = Plan(self.cell, 2 * nm(TRACK), nm(SHIFT), first=["d"])
+        plan = Plan(self.cell, nm(TRACK), first=["vss"])
         plan.reach = dict(reach, **self.risers)
         plan.risers = self.risers
         y = 0
-        for row in [self.p_row, self.n_row] + self.unit_rows + self.fixed_rows:
+        for row in (self.p_row, self.n_row):
             y = row.draw(plan, y) + nm(ROW_GAP)
+        for (lower, upper), side in self.stack:
+            y = self.pair(plan, y, self.row(lower, side), self.row(upper, side)) + nm(ROW_GAP)
         plan.finish()
         self.height = y
         self.tracks = plan.tracks
@@ -643,16 +913,15 @@ def cross_inputs(cell, lower, upper):
 
 def main():
     top = layout.create_cell("buffer")
-    main_tail = TailArray("tail_array_main", MAIN_TAIL)
-    cross_tail = TailArray("tail_array_cross", CROSS_TAIL)
+    main_tail = TailArray("tail_array_main", MAIN_TAIL, MAIN_TAILS)
+    cross_tail = TailArray("tail_array_cross", CROSS_TAIL, CROSS_TAILS)
     pairs = pair_rows()
     rows = [enable_row(), degeneration_row()] + pairs + [load_row(), header_row()]
 
     # spines: the left side's net and the right side's, innermost first
-    (main_left, _), (main_right, _), main_bias = MAIN_TAILS
-    (cross_left, _), (cross_right, _), cross_bias = CROSS_TAILS
-    columns = [(main_left, main_right), ("vss", "vss"), (cross_left, cross_right), ("vdd", "vdd"),
-               (main_bias, main_bias), (cross_bias, cross_bias), ("offb", "offb"), ("off", "off"), ("vbm", "vbx")]
+    main_bias, cross_bias = MAIN_TAILS[2], CROSS_TAILS[2]
+    columns = [("vss", "vss"), ("vdd", "vdd"), (main_bias, main_bias), (cross_bias, cross_bias),
+               ("offb", "offb"), ("off", "off"), ("vbm", "vbx")]
     for tails in (MAIN_TAILS, CROSS_TAILS):
         columns += [(f"{tails[0][1]}_{bit}", f"{tails[1][1]}_{bit}") for bit in range(BITS)]
     half = max(max(-row.extent[0], row.extent[1]) for row in rows + [main_tail, cross_tail]) + 2000
@@ -668,33 +937,28 @@ def main():
     for net, x in zip((LOAD_SIDES[0][0], LOAD_SIDES[1][0]), (-5 * nm(SPINE), 5 * nm(SPINE))):
         spines.setdefault(net, []).append(x)
 
-    # outputs rise just outside the pair rows, clear of the inputs
+    # outputs rise just outside the pair rows, clear of the inputs, and the source nodes beyond them
     edge = max(max(-row.extent[0], row.extent[1]) for row in pairs) + nm(2 * GAP)
     spines.setdefault("outp", []).append(-edge)
     spines.setdefault("outn", []).append(edge)
+    for tails, offset in zip((MAIN_TAILS, CROSS_TAILS), SOURCE_RISERS):
+        (left, _), (right, _), _ = tails
+        spines[left], spines[right] = [-edge - nm(offset)], [edge + nm(offset)]
     ring = half + len(columns) * nm(SPINE) + 1500
     spines["vss"] += [-ring - 500, ring + 500]
 
-    plan = Plan(top, nm(TRACK), first=["vss"])
+    plan = Plan(top, nm(TRACK), first=["vss"], wide={net: track_width(TAIL_CURRENT) for net in SOURCES},
+                clear={net: nm(SOURCE_CLEARANCE) for net in SOURCES}, currents={net: TAIL_CURRENT for net in SOURCES})
     plan.reach = spines
     plan.risers = {net: [x for x in xs if abs(x) < ring] for net, xs in spines.items()}
     outside = []
     y = 0
 
-    # tail arrays, the right one mirrored and lowered
-    for tail, tails in ((cross_tail, CROSS_TAILS), (main_tail, MAIN_TAILS)):
-        (drain, code), _, bias = tails
-        names = dict(d=drain, vb=bias, en="offb", vdd="vdd", vss="vss",
-                     **{f"b{bit}": f"{code}_{bit}" for bit in range(BITS)})
-        cell = tail.draw({net: [x for x in spines[name] if x < 0] for net, name in names.items()})
-        right_names = dict(names, d=tails[1][0], **{f"b{bit}": f"{tails[1][1]}_{bit}" for bit in range(BITS)})
-        for mirror, mapping, shift in ((False, names, 0), (True, right_names, -nm(SHIFT))):
-            place = pya.Trans(0, y + shift) * (pya.Trans.M90 if mirror else pya.Trans())
-            top.insert(pya.CellInstArray(cell.cell_index(), place))
-            for net, track_y, left, right in tail.tracks:
-                if net in mapping:
-                    ends = (-right, -left) if mirror else (left, right)
-                    outside.append((mapping[net], y + shift + track_y, *ends))
+    # tail arrays
+    for tail in (cross_tail, main_tail):
+        cell = tail.draw({net: spines[net] for net in tail.ports})
+        top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(0, y)))
+        outside += [one._replace(y=one.y + y) for one in tail.tracks if one.net in tail.ports]
         y += tail.height + nm(ROW_GAP)
 
     # rows of the buffer itself
@@ -706,11 +970,16 @@ def main():
     plan.finish(outside, labels=list(spines))
     area = pya.Box(-ring, -1500, ring, y + 1000)
     guard_ring(top, area)
-    for net, track_y, left, right in plan.tracks + outside:
-        if net == "vss":
+    for one in plan.tracks + outside:
+        if one.net == "vss":
             for x in (-ring - 500, ring + 500):
-                if left <= x - 145 and x + 145 <= right:
-                    plan.via1(x, track_y)
+                if one.left <= x - 145 and x + 145 <= one.right:
+                    plan.via1(x, one.y)
+
+    # drop parts that were built but never placed
+    for cell in layout.top_cells():
+        if cell.cell_index() != top.cell_index():
+            layout.delete_cell_rec(cell.cell_index())
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
