@@ -12,10 +12,6 @@ vdd vdd 0 {vdd}
 voff off 0 0
 voffb offb 0 {vdd}
 
-* A 1 Tohm shunt on every node keeps the first Newton step of each sweep off a singular matrix
-* in the extracted resistor chains, where gmin stepping failed on one mismatch sample.
-.option rshunt=1e12
-
 * next stage sampling capacitors
 xclp outp 0 cap_cmim w=11.55e-6 l=11.55e-6
 xcln outn 0 cap_cmim w=11.55e-6 l=11.55e-6

@@ -153,6 +153,10 @@ Source-node wiring of the first drawn buffer
 --------------------------------------------
 The first layout ran the drain tracks of every tail row (the pair's source nodes s1 to s4) in Metal2 over the full row width, between vss tracks, so each source node carried 650 to 930 fF of wiring against the schematic's 10 fF. The buffer's static transfer was unchanged (``buffer_dc`` read the same gain and h3 to nine digits), but the ``thru`` run at tt fell from 57.1 to 47.4 dB (HD3 −47.4 dBc) and the record drifted by 0.018% in gain. The same extraction with the source nodes' wiring scaled to 0.6 and 0.3 of its value read 52.2 and 55.2 dB, and with it removed 56.6 dB, while removing only the coupling of the source nodes to the tail bias nets or to each other changed nothing (47.5 and 48.2 dB). The source follower's gate current through its Cgs then depends on how far the loaded source lags the gate, which makes the buffer a nonlinear load on the hold node while it tracks. The source-node wiring must stay under about 0.3 of the first layout's. In the present layout the two fingers of each tail cell share one drain, two rows of one array face each other across a single drain track of at most 0.39 µm, and the source nodes rise on Metal5. They now carry 170, 175, 132 and 123 fF (s1 to s4). The cost is that p1 and p2 (and p3 and p4) are interleaved row pair by row pair in common-centroid order rather than finger by finger, because two arrays' fingers in one row need two drain tracks side by side. Each bit of both arrays keeps one centroid.
 
+Operating points of the extracted buffer
+----------------------------------------
+With the drawn buffer, one tt mismatch sample of the lever map failed dynamic and true gmin stepping on its first sweep (a singular matrix on an inner node of an rppd chain), and the ss_cold channel at the trimmed codes 40, 40, 0, 0 failed every stepping method and fell back to a transient operating point. ``.option rshunt=1e12`` (a 1 TΩ shunt on every node) let both converge by dynamic gmin stepping alone, so it is in the [spice] options of every configuration. At 1 TΩ the shunt leaks 0.85 pA from a hold node, which droops it by about 1.3 µV in a 1 ns hold, equally on both sides.
+
 Normal-mode operating point with the DAC at code 0
 --------------------------------------------------
 In normal mode the string is unpowered, so every tap sits at 0.7 V, and at code 0 every tree node hangs on a single PMOS whose overdrive at ss_cold is nearly gone. The ss_cold operating point of the whole channel then failed through every stepping method, with the old or the new buffer. At code 63 each node is held by its transmission gate and the operating point converges by dynamic gmin stepping, with the outputs equal to the old DAC's to 0.1 µV. The thru and sfdr benches park the DAC at code 63 in normal mode, and the logic must do the same.
