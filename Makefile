@@ -11,7 +11,7 @@ SIGNOFF_SIM := signoff sim $(CONFIG)
 BLOCK_BENCHES := boot_switch cal_switch buffer_dc test_dac bypass startup
 CROSSED := ss_hot,ff_hot_low,ss_bcs,ff_wcs
 
-.PHONY: all netlist typical test check corners crossed mismatch plots clean
+.PHONY: all netlist typical test check corners crossed mismatch plots clean logic flow record
 
 all: typical
 
@@ -60,6 +60,20 @@ mismatch: netlist
 
 clean:
 	rm -rf build
+
+# calibration logic: the replay bench with its reset test, and the stock flow
+logic:
+	$(PYTHON) -m kenthal.logic
+
+flow:
+	$(PYTHON) flow/run_flow.py
+
+# search cases from transistor sweeps into build/record, outside CI, for example CORNER=ff_hot SAMPLES=0
+CORNER ?= tt
+SAMPLES ?= 0
+record: netlist
+	@mkdir -p build/record
+	signoff sim benches/record.toml record --corner $(CORNER) --samples $(SAMPLES) --out build/record_run
 
 # datasheet plots from the runs of signoff run
 plots:

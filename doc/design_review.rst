@@ -61,7 +61,7 @@ First review
      - Offset stopped at step 1 while an even step moved p4 − p3 by 8, leaving 0.81 mV.
      - medium
      - No estimate stops on its own, steps floor at 1 LSB, a zero estimate holds, ``done`` needs four quiet iterations.
-     - ``tests/test_search.py``, coupled-lever cases
+     - ``tests/test_search.py``, coupled-lever cases, and the ``logic`` bench on the ff_hot case, where offset trims again after an even step at its floor (row ``logic_bench``)
    * - DR10
      - A bootstrapped gate reaches 2.26 V to bulk at ff_hot and the plain discharge device sees 1.5 V.
      - medium
@@ -91,12 +91,12 @@ First review
      - The logic bench has no corners or samples, so it cannot compare the logic with the Python search on every sample.
      - medium
      - The ``trim`` bench runs both searches on the same readings and prints how many iterations differ.
-     - Not built yet: the logic is on the pending list
+     - The ``logic`` bench compares the logic with the reference after every iteration on five recorded cases (row ``logic_bench``). The comparison inside ``trim`` waits for the model, on which the logic is to run, and is on the pending list
    * - DR16
      - When ``bypass`` falls the hold nodes recharge from vss through the string, which takes an estimated 1.2 to 1.4 µs at codes 20 to 24, so a 1 µs wait leaves y up to 4.6 LSB short.
      - high
      - All 64 x are read with ``bypass`` high and then all 64 y, and each wait comes from a bench of the logic's own sequence on the real loads.
-     - Not built yet: the sequence bench and the logic are on the pending list
+     - The logic reads in this order with a wait of ``SETTLE_CYCLES`` (100 cycles, 1 µs), and the ``logic`` bench checks the order and the wait before every reading (row ``logic_bench``). The sequence bench that is to set the wait is not built yet and is on the pending list
 
 Second review
 -------------
@@ -119,7 +119,7 @@ Second review
      - The DAC needs about 240 ns to settle to half a 14-bit LSB after a code step, and the logic has no wait.
      - high
      - The logic waits at least 1 µs after each change of ``dac``, ``cal`` or ``bypass`` before it accepts a reading.
-     - Not built yet: the rule is in the logic's pending entry. The ``test_dac`` bench gives the settling time (row ``dac_settling``)
+     - ``logic`` bench, the wait before every reading (row ``logic_bench``), and the planted fault ``settle_one_short``. The ``test_dac`` bench gives the settling time (row ``dac_settling``)
    * - R2-3
      - At the floor step the gain and offset estimates are never exactly zero, so p1 or p2 moves by 2 LSB at every iteration and never stays within 1 LSB.
      - high
@@ -129,7 +129,7 @@ Second review
      - Nothing says when calibration hands the channel back, so ``freeze`` might leave ``cal`` and ``bypass`` high.
      - high
      - ``freeze`` and ``override`` drive ``cal`` and ``bypass`` low and hold the selected codes.
-     - Not built yet: the rule is in the logic's pending entry
+     - ``logic`` bench, ``freeze`` and ``override`` alone and together in every phase of an iteration (row ``logic_bench``)
 
 Review of the first cut
 -----------------------

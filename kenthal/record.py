@@ -32,8 +32,8 @@ def record(folder, report=print):
     levers = {name: str(value) if isinstance(value, Fraction) else value
               for name, value in dataclasses.asdict(LEVERS).items()}
     return {
-        "generator": "python3 -m kenthal.record, on the sample that SIGNOFF_HEADER names",
-        "sample": os.environ.get("SIGNOFF_SAMPLE_NAME", ""),
+        "generator": "python3 -m kenthal.record through signoff sim benches/record.toml, on the sample that SIGNOFF_HEADER names",
+        "sample": _sample_name(),
         "levers": levers,
         "x": [int(code) for code in x],
         "sweeps": sweeps,
@@ -42,11 +42,23 @@ def record(folder, report=print):
     }
 
 
+def _sample_name():
+    """The sample's name, from the run folder that signoff makes for each corner and sample."""
+    if os.environ.get("SIGNOFF_SAMPLE_NAME"):
+        return os.environ["SIGNOFF_SAMPLE_NAME"]
+    return Path(os.environ.get("SIGNOFF_DIR", "")).name.replace("_sample_", " sample ")
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     found = record(folder, report=lambda text: print(text, flush=True))
-    Path(sys.argv[1]).write_text(json.dumps(found, indent=1) + "\n")
-    print(f"{len(found['sweeps'])} sweeps written to {sys.argv[1]}, iterations {found['iterations']}")
+
+    # name the file after the sample when given a folder
+    target = Path(sys.argv[1])
+    if target.is_dir():
+        target = target / f"search_{found['sample'].replace(' ', '_')}.json"
+    target.write_text(json.dumps(found, indent=1) + "\n")
+    print(f"{len(found['sweeps'])} sweeps written to {target}, iterations {found['iterations']}, codes {found['codes']}")
 
 
 if __name__ == "__main__":
