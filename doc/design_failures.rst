@@ -148,3 +148,19 @@ In normal mode the string is unpowered, so every tap sits at 0.7 V, and at code 
 Singular Newton steps in the unit-resistor chains
 -------------------------------------------------
 With the loads, Rs, Rx and the bias resistor built as chains of rppd units, the plain Newton step at the start of an operating point or a DC sweep sometimes reports "singular matrix" on the chain's inner nodes, and dynamic gmin stepping then converges. The ngspice sessions of the command benches and the deck check counted that warning as an error, so 6 of 24 trims, 3 of 8 lever-map samples and two bypass runs of the full run failed although their operating points had converged. A singular matrix now fails a run only when no completed gmin or source stepping follows it in the same analysis, and a failed stepping, a transient operating point or any ngspice error still fails it (``tests/test_ngspice.py``, ``tests/test_converged.py``). The warning itself is not yet understood and moves with small changes of the chains.
+
+Calibration logic at full width
+-------------------------------
+The first engine of ``kenthal_cal`` held its accumulator, its operand selector and its adder at the full 141 bits that the odd dead-zone test needs (b·\|odd\| reaches 2^139 for full-scale codes), and every register was loaded through an enable. After the stock flow's synthesis it had 9,700 cells, and placement and the clock tree took it to 11,600, with 880 hold buffers on the direct register-to-register paths of the x store. The flow's area mapping also turned the carry tree of the adder into a ripple chain of about 15 ns at the slow corner. The engine now takes every operation as two 71-bit words, the registers wider than one word rotate by a word every cycle as the x store does, and each multiplication step takes two multiplier bits. The four saved code sets behind ``done`` were replaced by the place of each of the last three codes against the newest one, which saved about 1,000 cells.
+
+Reset recovery through a buffer chain
+-------------------------------------
+The synchronised reset first went to all 2,000 registers of the logic. The flow buffered it as a chain of buf_1 cells, whose recovery check was the longest path after global routing. Registers that are always written before they are read (the x store, the engine's registers and the held readings) now take the raw reset, which is not timed, and the synchronised reset reaches only the control registers.
+
+A late digitizer hid a short wait
+---------------------------------
+The first bench digitizer answered a request after one to four cycles, so a reading could never land on the first cycle of a request, and the planted fault that takes each reading one cycle early passed with no failure. The digitizer now runs freely and marks a random half of its cycles valid, and the same fault gives 6,616 failures on the ss_cold case.
+
+Magnitude taken from the wrong result
+-------------------------------------
+In the two-word engine the operation that forms −b·\|v\| takes the sign of v from the result of the operation before it, because the sign of a two-word source arrives only with its high word. Before the odd and even tests that operation was the zone scale rather than the estimate, so the odd test read its zone against a wrong sign, and tt sample 8 moved p3 to 96 where the reference moved it to 80 in iteration 3. The program now loads the estimate into P once more before each test.

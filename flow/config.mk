@@ -17,12 +17,15 @@ export SYNTH_OPERATIONS_ARGS = -flatten
 export REMOVE_ABC_BUFFERS = 1
 
 # Floorplan and placement
-export CORE_UTILIZATION = 60
-export PLACE_DENSITY = 0.70
+# A site of padding each side of a cell gives Metal2 room for pin access
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.60
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Timing at the slow and fast Liberty corners
 export CORNERS = slow fast
-export HOLD_SLACK_MARGIN = 0.0
+export HOLD_SLACK_MARGIN = 0.02
 export SETUP_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
 

@@ -125,13 +125,14 @@ module kenthal_cal #(
   localparam logic [6:0] F_ENTRY = 7'd21;
 
   // Program
-  // Fields: last, operation, source, destination (the estimate's index for OP_SGN), multiplier width.
-  function automatic logic [22:0] encode(input logic [3:0] op, input logic [4:0] source, input logic [4:0] target,
+  // Fields: last, operation, source, destination (the estimate's index for OP_SGN), and the index of
+  // the top two-bit digit of a multiplier of the given width.
+  function automatic logic [19:0] encode(input logic [3:0] op, input logic [4:0] source, input logic [4:0] target,
                                          input integer width, input logic last);
-    encode = {last, op, source, target, 8'(width)};
+    encode = {last, op, source, target, 5'(width > 0 ? (width - 1) / 2 : 0)};
   endfunction
 
-  function automatic logic [22:0] program_word(input logic [6:0] address);
+  function automatic logic [19:0] program_word(input logic [6:0] address);
     case (address)
       // x reading: x, x^2, x^3, x^4 and x^6 into their sums
       7'd0:   program_word = encode(OP_LDQ, S_XH, NONE, 0, 0);
@@ -298,6 +299,7 @@ module kenthal_cal #(
   logic primed;
   logic in_multiply;
   logic [4:0] digit_index;
+  logic [2:0] booth;
   logic [63:0] q;
   logic carry_saved;
   logic [1:0] shift_saved;
@@ -323,14 +325,15 @@ module kenthal_cal #(
   logic [WORD-1:0] t_head, t_back;
 
   // Decode of the instruction register, which is loaded with pc
-  logic [22:0] word;
+  logic [19:0] word;
+  logic [19:0] next_word;
   logic last;
   logic [3:0] op;
   logic [4:0] source_select;
   logic [4:0] target;
-  logic [7:0] width;
+  logic [4:0] top_digit;
 
-  assign {last, op, source_select, target, width} = word;
+  assign {last, op, source_select, target, top_digit} = word;
 
   // Source word
   // Every operation takes the low word on phase 0 and the high word on phase 1. A one-word
@@ -375,16 +378,24 @@ module kenthal_cal #(
   wire is_multiply = (op == OP_MUL) | (op == OP_MULN) | (op == OP_MULA);
   wire is_stepped = is_multiply | (op == OP_SHL);
   wire first_step = is_multiply & ~in_multiply;
-  wire [4:0] last_digit = 5'((width - 8'd1) >> 1);
-  wire [4:0] digit = in_multiply ? digit_index : last_digit;
-  wire [5:0] digit_bit = {digit, 1'b0};
-  wire [2:0] booth = {q[digit_bit + 6'd1], q[digit_bit], digit == 5'd0 ? 1'b0 : q[digit_bit - 6'd1]};
+  wire [4:0] digit = in_multiply ? digit_index : top_digit;
   wire digit_one = booth[1] ^ booth[0];
   wire digit_two = (booth == 3'b011) | (booth == 3'b100);
   wire digit_negative = booth[2] & ~(booth[1] & booth[0]);
   wire source_negative = first_step ? noted_negative : magnitude_negative;
   wire negative_product = (op == OP_MULN) | ((op == OP_MULA) & ~source_negative);
   wire step_done = ~is_stepped | (digit == 5'd0);
+
+  // The Booth bits of each step are taken from Q at the end of the step before, so that the
+  // selection of the multiplier's bits stays off the path through the adder.
+  function automatic logic [2:0] booth_bits(input logic [63:0] multiplier, input logic [4:0] index);
+    logic [5:0] low;
+    low = {index, 1'b0};
+    booth_bits = {multiplier[low + 6'd1], multiplier[low], index == 5'd0 ? 1'b0 : multiplier[low - 6'd1]};
+  endfunction
+
+  assign next_word = program_word(pc + 7'd1);
+  wire [2:0] next_booth = step_done ? booth_bits(q, next_word[4:0]) : booth_bits(q, digit - 5'd1);
   wire writes_p = (op != OP_LDQ) & (op != OP_SGN);
 
   logic [WORD-1:0] base;
@@ -434,6 +445,7 @@ module kenthal_cal #(
   wire start_final = (state == FINAL) & ~busy & ~final_started;
   wire start = accept | start_final;
   wire [6:0] entry = start_final ? F_ENTRY : (y_phase ? Y_ENTRY : X_ENTRY);
+  wire [19:0] entry_word = program_word(entry);
 
   // Engine
   always_ff @(posedge clk or negedge reset_n)
@@ -445,6 +457,7 @@ module kenthal_cal #(
       primed <= 1'b0;
       in_multiply <= 1'b0;
       digit_index <= '0;
+      booth <= '0;
       carry_saved <= 1'b0;
       shift_saved <= '0;
       source_saved <= 1'b0;
@@ -469,7 +482,8 @@ module kenthal_cal #(
         primed <= 1'b0;
         in_multiply <= 1'b0;
         pc <= entry;
-        word <= program_word(entry);
+        word <= entry_word;
+        booth <= booth_bits(q, entry_word[4:0]);
       end else if (active && !phase) begin
         primed <= 1'b1;
         if (op == OP_SGN) begin
@@ -478,6 +492,7 @@ module kenthal_cal #(
         end
       end else if (active) begin
         primed <= 1'b0;
+        booth <= next_booth;
         if (writes_p) noted_negative <= p_word[WORD-1];
         if (op == OP_MULA && first_step) magnitude_negative <= noted_negative;
         if (step_done) begin
@@ -485,7 +500,7 @@ module kenthal_cal #(
           if (last) busy <= 1'b0;
           else begin
             pc <= pc + 7'd1;
-            word <= program_word(pc + 7'd1);
+            word <= next_word;
           end
         end else begin
           in_multiply <= 1'b1;

@@ -116,7 +116,8 @@ module kenthal_cal_tb #(
 
   // Digitizer
   // It runs freely and marks half of its cycles valid at random, so a reading can be taken on the
-  // first cycle of a request. Its code is noise while valid is low.
+  // first cycle of a request. Its code is noise unless a request meets a valid cycle. It is driven
+  // between clock edges, where the logic's request, DAC code and tail codes have settled.
   integer unsigned noise = 32'h1234_5678;
   integer sweep = -1;
 
@@ -134,18 +135,19 @@ module kenthal_cal_tb #(
         sweep = s;
   end
 
-  always @(posedge clk) begin
+  always @(negedge clk) begin
     noise = next_noise(noise);
     sample_valid <= noise[20];
     sample_code <= noise[13:0];
-    if (noise[20]) begin
+    if (noise[20] && sample_request === 1'b1) begin
       if (bypass) sample_code <= 14'(x_code[dac]);
       else if (sweep >= 0) sample_code <= 14'(sweep_y[sweep][dac]);
-      else if (sample_request) fail($sformatf("no recorded sweep at codes %0d,%0d,%0d,%0d", p1, p2, p3, p4));
+      else fail($sformatf("no recorded sweep at codes %0d,%0d,%0d,%0d", p1, p2, p3, p4));
     end
   end
 
   // Sequence checks, sampled between clock edges
+  // The checks of the outputs run in the cycles after any of them has changed.
   integer last_change = 0;
   integer readings = 0;
   integer iteration = 1;
@@ -155,11 +157,26 @@ module kenthal_cal_tb #(
   logic last_bypass;
   logic in_reset = 1'b1;
   logic finished = 1'b0;
+  logic outputs_changed = 1'b1;
 
   typedef enum {OPEN, FROZEN, OVERRIDDEN, PAUSED} window_type;
   window_type window = OPEN;
 
   always @(posedge clk) cycle <= cycle + 1;
+
+  always @(p1, p2, p3, p4, dac, cal, bypass, done, updated, sample_request) outputs_changed = 1'b1;
+
+  // Readings, on the edge at which the logic takes them, against the last change before it
+  always @(posedge clk)
+    if (!in_reset && sample_request && sample_valid) begin
+      if (!cal) fail("reading taken with cal low");
+      if (cycle + 1 - last_change < SETTLE_CYCLES)
+        fail($sformatf("reading taken %0d cycles after a change of dac, cal or bypass", cycle + 1 - last_change));
+      if (readings >= READINGS) fail("more than 128 readings in one iteration");
+      else if (bypass !== (readings < 64) || dac != readings % 64)
+        fail($sformatf("reading %0d taken with dac %0d and bypass %b", readings, dac, bypass));
+      readings++;
+    end
 
   wire [31:0] codes = {p1, p2, p3, p4};
   wire [31:0] tester_codes = {tester[0], tester[1], tester[2], tester[3]};
@@ -173,22 +190,35 @@ module kenthal_cal_tb #(
         fail($sformatf("reset values: codes %0d,%0d,%0d,%0d cal %b bypass %b dac %0d done %b", p1, p2, p3, p4, cal,
                        bypass, dac, done));
     end else begin
-      if (^{p1, p2, p3, p4, dac, cal, bypass, done, updated, sample_request} === 1'bx) fail("unknown output");
+      if (outputs_changed) begin
+        outputs_changed = 1'b0;
+        if (^{p1, p2, p3, p4, dac, cal, bypass, done, updated, sample_request} === 1'bx) fail("unknown output");
 
-      // changes of the analog controls
-      if (dac !== last_dac || cal !== last_cal || bypass !== last_bypass) last_change = cycle;
+        // changes of the analog controls
+        if (dac !== last_dac || cal !== last_cal || bypass !== last_bypass) last_change = cycle;
+        if (!cal && (dac != 63 || bypass)) fail($sformatf("normal mode with dac %0d and bypass %b", dac, bypass));
 
-      if (!cal && (dac != 63 || bypass)) fail($sformatf("normal mode with dac %0d and bypass %b", dac, bypass));
-
-      // readings
-      if (sample_request && sample_valid) begin
-        if (!cal) fail("reading taken with cal low");
-        if (cycle + 1 - last_change < SETTLE_CYCLES)
-          fail($sformatf("reading taken %0d cycles after a change of dac, cal or bypass", cycle + 1 - last_change));
-        if (readings >= READINGS) fail("more than 128 readings in one iteration");
-        else if (bypass !== (readings < 64) || dac != readings % 64)
-          fail($sformatf("reading %0d taken with dac %0d and bypass %b", readings, dac, bypass));
-        readings++;
+        // one iteration's result against the reference
+        if (updated) begin
+          if (readings != READINGS) fail($sformatf("codes updated after %0d readings", readings));
+          if (iteration > iteration_count) fail("an iteration beyond the reference");
+          else begin
+            if (!(p1 == expected_codes[iteration-1][0] && p2 == expected_codes[iteration-1][1]
+                  && p3 == expected_codes[iteration-1][2] && p4 == expected_codes[iteration-1][3]
+                  && done == expected_done[iteration-1]))
+              fail($sformatf("iteration %0d: codes %0d,%0d,%0d,%0d done %b, reference %0d,%0d,%0d,%0d done %0d",
+                             iteration, p1, p2, p3, p4, done, expected_codes[iteration-1][0],
+                             expected_codes[iteration-1][1], expected_codes[iteration-1][2],
+                             expected_codes[iteration-1][3], expected_done[iteration-1]));
+            if (iteration % 16 == 0 || iteration == iteration_count)
+              $display("iteration %0d at cycle %0d: codes %0d,%0d,%0d,%0d done %b, failures so far %0d", iteration,
+                       cycle, p1, p2, p3, p4, done, failures);
+          end
+          model_codes = codes;
+          iteration++;
+          readings = 0;
+          if (iteration > iteration_count) finished = 1'b1;
+        end
       end
 
       // tester modes
@@ -206,27 +236,6 @@ module kenthal_cal_tb #(
         default: ;
       endcase
 
-      // one iteration's result against the reference
-      if (updated) begin
-        if (readings != READINGS) fail($sformatf("codes updated after %0d readings", readings));
-        if (iteration > iteration_count) fail("an iteration beyond the reference");
-        else begin
-          if (!(p1 == expected_codes[iteration-1][0] && p2 == expected_codes[iteration-1][1]
-                && p3 == expected_codes[iteration-1][2] && p4 == expected_codes[iteration-1][3]
-                && done == expected_done[iteration-1]))
-            fail($sformatf("iteration %0d: codes %0d,%0d,%0d,%0d done %b, reference %0d,%0d,%0d,%0d done %0d",
-                           iteration, p1, p2, p3, p4, done, expected_codes[iteration-1][0],
-                           expected_codes[iteration-1][1], expected_codes[iteration-1][2],
-                           expected_codes[iteration-1][3], expected_done[iteration-1]));
-          if (iteration % 16 == 0 || iteration == iteration_count)
-            $display("iteration %0d at cycle %0d: codes %0d,%0d,%0d,%0d done %b, failures so far %0d", iteration, cycle,
-                     p1, p2, p3, p4, done, failures);
-        end
-        model_codes = codes;
-        iteration++;
-        readings = 0;
-        if (iteration > iteration_count) finished = 1'b1;
-      end
       if (cycle > CYCLE_LIMIT) begin
         fail("cycle limit reached");
         finished = 1'b1;

@@ -8,7 +8,7 @@ Kenthal is one channel of the track-and-hold front end of a time-interleaved ADC
  clk ─► clock_buffer          cal_switch ◄─ test_dac ┼──────── bypass_mux ──────┘
                                                 ▲    │
                                    refp/refn ───┘   bias (constant gm)
- p1..p4, dac, cal, bypass ◄── search (kenthal/search.py) ◄── bench digitizer codes
+ p1..p4, dac, cal, bypass ◄── search (kenthal_cal, kenthal/search.py) ◄── bench digitizer codes
 ```
 
 ## Results
@@ -85,7 +85,7 @@ Two commands do all the set-up on a fresh machine:
 | `make` | Netlists the cells and runs the main job at typical side by side (trim, the trimmed and untrimmed thru runs, start-up), then prints the results table from the run folders. The rows still pending are printed as missed, and a figure that no run printed fails the job |
 | `make check` | Runs the tests (`python3 -m pytest -q tests`) and `signoff run` on every configuration in `signoff/` |
 
-`bash .ci/run` installs what it uses and runs `make check`, as CI does, and prints its wall and CPU time. Longer runs are make targets whose results are recorded: `make corners` runs every deck bench at the three corners without mismatch, `make crossed` the block benches at the crossed corners, `make mismatch` the trim over 30 fixed-seed samples at tt with the spread of the trimmed gain error and offset, and `make plots` redraws the datasheet plots from the last `signoff run` (it needs matplotlib).
+`bash .ci/run` installs what it uses and runs `make check`, as CI does, and prints its wall and CPU time. Longer runs are make targets whose results are recorded: `make corners` runs every deck bench at the three corners without mismatch, `make crossed` the block benches at the crossed corners, `make mismatch` the trim over 30 fixed-seed samples at tt with the spread of the trimmed gain error and offset, `make logic` and `make flow` the logic's two benches outside signoff, `make record CORNER=ff_hot SAMPLES=0` a search case from transistor sweeps into `build/record`, and `make plots` redraws the datasheet plots from the last `signoff run` (it needs matplotlib).
 
 ## Repository
 
@@ -93,8 +93,10 @@ Two commands do all the set-up on a fresh machine:
 |---|---|
 | xschem/ | Leaf cells and their symbols |
 | spice/ | The top level `kenthal_channel` |
-| benches/ | ngspice decks of the block and channel benches, `blocks.toml` with the block benches and their rows, and `crossed.toml` for the crossed corners |
-| kenthal/ | Digitizer, estimates, search, trim and SFDR benches, operating-point and steady-state checks, spectra and plots |
+| benches/ | ngspice decks of the block and channel benches, `blocks.toml` with the block benches and their rows, `logic.toml` with the logic's benches and planted fault, `crossed.toml` for the crossed corners and `record.toml` for recording search cases |
+| kenthal/ | Digitizer, estimates, search, trim and SFDR benches, the logic bench, operating-point and steady-state checks, spectra and plots |
+| rtl/, tb/ | The calibration logic `kenthal_cal` and its Icarus testbenches |
+| flow/ | The logic's configuration of the stock OpenROAD flow and the script that runs it |
 | signoff/ | The configuration, the copy of the locked limits and the pending list |
 | tests/ | Tests of the measurement and search code, recorded search cases in `cases/` and the planted faults in `faults/` |
-| doc/ | Datasheet, design review, design failures, the crossed-corner table and plots |
+| doc/ | Datasheet, the calibration logic's guide, design review, design failures, the crossed-corner table and plots |
