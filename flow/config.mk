@@ -24,8 +24,10 @@ export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Timing at the slow and fast Liberty corners
+# The hold margin covers the difference between the flow's wire estimates and the extraction
+# that the figures use, about 16 ps on the register-to-register paths of the rotating registers.
 export CORNERS = slow fast
-export HOLD_SLACK_MARGIN = 0.02
+export HOLD_SLACK_MARGIN = 0.03
 export SETUP_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
 

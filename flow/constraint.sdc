@@ -6,7 +6,9 @@ set clk_period 10.0
 set io_delay [expr {0.2 * $clk_period}]
 
 create_clock -name clk -period $clk_period [get_ports clk]
-set_clock_uncertainty 0.1 [get_clocks clk]
+# Setup keeps 100 ps for jitter. Hold compares two paths from the same edge, so it keeps 20 ps.
+set_clock_uncertainty -setup 0.1 [get_clocks clk]
+set_clock_uncertainty -hold 0.02 [get_clocks clk]
 
 # Digitizer interface and outputs
 set_input_delay $io_delay -clock clk [get_ports {sample_code* sample_valid}]

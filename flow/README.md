@@ -18,7 +18,7 @@ signoff sim signoff/kenthal.toml flow --corner tt       # the flow bench
 
 ## Settings
 
-The constraints in `constraint.sdc` clock the logic at 10 ns and derate every delay by 5% (late 1.05, early 0.95), so the flow repairs against the same derate that the figures carry. The digitizer interface and the outputs get 2 ns of external delay. `rst_n`, `freeze`, `override` and the tester's codes pass through synchronisers or are held while they are read, so they are not timed.
+The constraints in `constraint.sdc` clock the logic at 10 ns with 100 ps of uncertainty for setup and 20 ps for hold, and derate every delay by 5% (late 1.05, early 0.95), so the flow repairs against the same derate that the figures carry. The digitizer interface and the outputs get 2 ns of external delay. `rst_n`, `freeze`, `override` and the tester's codes pass through synchronisers or are held while they are read, so they are not timed.
 
 The flow repairs the slow and the fast corner together (`CORNERS = slow fast`). The clock tree uses clusters of 8 sinks, because the Liberty fanout limit of 8 binds it too. Routing tracks follow the cells' 0.48 µm by 0.42 µm grid, and global routing keeps 30% of Metal3 to Metal5 free. Synthesis maps adders with Yosys' own Brent-Kung carry trees in place of the flow's default Kogge-Stone map, which would add about 1,100 cells, and the flow removes the buffers of the synthesis before placement and buffers again where it must. Metal2 keeps half of its tracks for pin access in global routing, which pushes long wires up to Metal3 to Metal5.
 
