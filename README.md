@@ -97,6 +97,7 @@ Two commands do all the set-up on a fresh machine:
 | kenthal/ | Digitizer, estimates, search, trim and SFDR benches, the logic bench, operating-point and steady-state checks, spectra and plots |
 | rtl/, tb/ | The calibration logic `kenthal_cal` and its Icarus testbenches |
 | flow/ | The logic's configuration of the stock OpenROAD flow and the script that runs it |
+| layout/ | KLayout scripts that draw the buffer and the bias from the PDK's PCells, and the configuration that Magic's extraction uses |
 | signoff/ | The configuration, the copy of the locked limits and the pending list |
 | tests/ | Tests of the measurement and search code, recorded search cases in `cases/` and the planted faults in `faults/` |
 | doc/ | Datasheet, the calibration logic's guide, design review, design failures, the crossed-corner table and plots |
