@@ -261,7 +261,7 @@ RV8: run time
      - Covered by
    * - CI took 43 minutes on 8 cores (329 CPU-minutes). A thru transient took about 23 minutes, an sfdr run 30 to 38 and a tt trim 10 to 13, where each 64-point path sweep cost 2 to 6 minutes with gmin stepping where the DAC trees switched, and the search ran all 96 iterations.
      - high
-     - Path sweeps step the DAC code in Gray order, the DAC trees hold 393 devices in place of 531, the search stops once its whole state repeats, and the thru run uses a 50 ps step limit, which moved the SFDR by 0.04 dB against 5 ps. A trim now takes about 1 CPU-minute and the whole ``signoff run`` of ``signoff/kenthal.toml`` 105 CPU-minutes (14 minutes on 8 cores). A thru run still takes 9 to 11 CPU-minutes against its 8-minute budget, because most of its time is the evaluation of idle DAC and tail-switch devices.
+     - Path sweeps step the DAC code in Gray order, the DAC trees hold 393 devices in place of 531, the search stops once its whole state repeats, and the thru run uses a 50 ps step limit, which moved the SFDR by 0.04 dB against 5 ps. A trim now takes about 1 CPU-minute and the whole ``signoff run`` of ``signoff/kenthal.toml`` 105 CPU-minutes (14 minutes on 8 cores). With the drawn buffer, Magic's 1,900 fingers are merged into 261 multiplied devices (``kenthal/reduce.py``, exact), which cut a ``buffer_dc`` run from 3.9 to 0.8 CPU-minutes. A thru run takes 5.0 CPU-minutes with schematics on a quiet machine and 8 to 11 with the drawn buffer on a shared one, against its 8-minute budget, because most of its time is the evaluation of idle DAC and tail-switch devices. Not closed for the thru run.
      - CPU time printed by every ``trim`` run, the CI total printed by ``.ci/run`` and recorded in the README
 
 RV9: schematics written by a script

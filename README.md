@@ -13,66 +13,83 @@ Kenthal is one channel of the track-and-hold front end of a time-interleaved ADC
 
 ## Results
 
-Every figure below is a schematic-level ngspice simulation with the PDK's junction areas and cparasitic wire loads. No block is drawn yet, so no figure comes from an extracted layout, and no model exists yet. The figures come from `signoff run signoff/kenthal.toml` in the CI run of this version (`bash .ci/run` on a clean clone, which ended SIGNOFF OPEN). Each cell gives the worst value at that corner, over eight fixed-seed mismatch samples where the row has them, and a row with `at` names the supply or temperature it ran at.
+Every figure below is an ngspice simulation. The buffer and the bias are drawn (`layout/`), and every bench that holds them simulates Magic's capacitance extraction of their layouts, with the buffer's parallel fingers merged into multiplied devices by `kenthal/reduce.py` (an exact merge, which the buffer's benches read to nine digits against the flat extraction). Every other cell is simulated from its schematic with the PDK's junction areas and its cparasitic wire loads, and no model exists yet. The figures come from `signoff run signoff/kenthal.toml` in the CI run of this version (`bash .ci/run` on a clean clone, which ended SIGNOFF OPEN). Each cell gives the worst value at that corner, over eight fixed-seed mismatch samples where the row has them, and a row with `at` names the supply or temperature it ran at.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| channel_typ | ≥ 45 | 57.13 | – | – | dB |
-| channel | ≥ 40 | 57.13 | 44.2 | 60.27 | dB |
+| channel_typ | ≥ 45 | 56.31 | – | – | dB |
+| channel | ≥ 40 | 56.31 | 43.8 | 57.48 | dB |
 | bias_startup | ≤ 5 | 0 | 0 | 0 | us |
-| sfdr_trimmed | ≥ 50 | 59.61 | 40.83 | 71.66 | dB |
-| sfdr_trimmed_typ | ≥ 58 | 59.61 | – | – | dB |
-| gain_error_trimmed | ≤ 0.1 | 0.3116 (8 samples) | 8.971 (8 samples) | 0.1041 (8 samples) | % |
-| offset_trimmed | ≤ 0.8 | 0.2987 (8 samples) | 3.52 (8 samples) | 0.1567 (8 samples) | mV |
-| power | ≤ 10 | 5.297 | – | – | mW |
-| search_converges | ≤ 48 | 17 (8 samples) | 10 (8 samples) | 18 (8 samples) |  |
-| buffer_headroom | ≥ 40 | 73.2 | 64.23 | 49.08 | mV |
-| buffer_output_common_mode | ≥ 0.9 | 0.9443 | 0.9231 | 0.9094 | V |
-| buffer_input_capacitance | ≤ 132 | 120.9 | 118.7 | 125.6 | fF |
-| buffer_time_constant | ≤ 115 | 30.24 | 44.19 | 21.94 | ps |
-| bypass_level | ≤ 30 | 0.06746 | 0.001083 | 3.594 | uV |
-| hold_released_in_bypass | ≤ 1 | 0.0001443 | 3.567e-06 | 0.008853 | mV |
+| sfdr_trimmed | ≥ 50 | 57.77 | 38.56 | 71.02 | dB |
+| sfdr_trimmed_typ | ≥ 58 | 57.77 | – | – | dB |
+| gain_error_trimmed | ≤ 0.1 | 0.05388 (8 samples) | 0.111 (8 samples) | 0.1045 (8 samples) | % |
+| offset_trimmed | ≤ 0.8 | 0.1548 (8 samples) | 0.3424 (8 samples) | 0.1736 (8 samples) | mV |
+| power | ≤ 10 | 5.391 | – | – | mW |
+| search_converges | ≤ 48 | 28 (8 samples) | 11 (8 samples) | 18 (8 samples) |  |
+| logic_bench | ≤ 0 | 0 | – | – |  |
+| logic_reset | ≤ 0 | 0 | – | – |  |
+| buffer_headroom | ≥ 40 | 68.11 | 60.33 | 41.95 | mV |
+| buffer_output_common_mode | ≥ 0.9 | 0.9437 | 0.9237 | 0.9062 | V |
+| buffer_input_capacitance | ≤ 132 | 125.1 | 123.9 | 128.7 | fF |
+| buffer_time_constant | ≤ 115 | 27.8 | 38.66 | 20.99 | ps |
+| bypass_level | ≤ 30 | 0.03777 | 0.07584 | 3.532 | uV |
+| hold_released_in_bypass | ≤ 1 | 0.0001443 | 3.566e-06 | 0.008853 | mV |
 | dac_settling | ≤ 1000 | 485.9 | 600.4 | 426.4 | ns |
 | switch_on_resistance | ≤ 160 | 67.98 | 93.26 | 57.53 | ohm |
 | switch_stress | ≤ 1.32 | 1.261 | 1.285 | 1.303 | V |
 | switch_edge | ≤ 40 | 27.89 | 32.69 | 26.62 | ps |
 | cal_switch_off_capacitance | ≤ 12.6 | 3.573 | 3.659 | 3.5 | fF |
-| odd_lever_sign | ≥ 1 | -3.423 | -4.134 | 1.845 | ppm/LSB |
-| even_lever_sign | ≥ 1 | 4.687 | 1.684 | 6.89 | ppm/LSB |
-| odd_lever_reach | ≤ 0.75 | 1.795 (8 samples) | – | – |  |
-| even_lever_reach | ≤ 0.75 | 3.819 (8 samples) | – | – |  |
-| gain_before_trim | ≤ 3 | 3.158 (8 samples) | 10.27 (8 samples) | 4.105 (8 samples) | % |
-| dac_span | ≤ 0.02 | 0.005654 (8 samples) | 0.005987 (8 samples) | 0.01973 (8 samples) | % |
-| buffer_headroom_slow_hot | ≥ 40 | – | -2.622 at temp=85 | – | mV |
-| buffer_output_common_mode_fast_low | ≥ 0.9 | – | – | 0.7864 at vdd=1.14 | V |
-| bypass_level_fast_low | ≤ 30 | – | – | 4.92 at vdd=1.14 | uV |
+| odd_lever_sign | ≥ 1 | -6.332 | -9.403 | 1.995 | ppm/LSB |
+| even_lever_sign | ≥ 1 | 7.062 | 3.537 | 9.077 | ppm/LSB |
+| odd_lever_reach | ≤ 0.75 | 1.75 (8 samples) | – | – |  |
+| even_lever_reach | ≤ 0.75 | 1.454 (8 samples) | – | – |  |
+| gain_before_trim | ≤ 3 | 3.156 (8 samples) | 6.972 (8 samples) | 3.689 (8 samples) | % |
+| offset_before_trim | ≤ 12.9 | 4.02 (8 samples) | 3.731 (8 samples) | 4.008 (8 samples) | mV |
+| dac_span | ≤ 0.02 | 0.00541 (8 samples) | 0.0056 (8 samples) | 0.01927 (8 samples) | % |
+| buffer_headroom_slow_hot | ≥ 40 | – | -8.512 at temp=85 | – | mV |
+| buffer_output_common_mode_fast_low | ≥ 0.9 | – | – | 0.7832 at vdd=1.14 | V |
+| bypass_level_fast_low | ≤ 30 | – | – | 4.864 at vdd=1.14 | uV |
 | switch_edge_slow_hot | ≤ 40 | – | 36.79 at temp=85 | – | ps |
 
-The channel meets its main rows at every locked corner before trim (57.1, 44.2 and 60.3 dB at tt, ss_cold and ff_hot), draws 5.3 mW at tt, and after trim reaches 59.6 dB at tt and 71.7 dB at ff_hot. At tt and ff_hot seven of eight mismatch samples trim their gain error under 0.1% and every sample its offset under 0.8 mV, and every search settles within 18 iterations. ss_cold is where the design still falls short. Its nominal untrimmed gain is 1.051, beyond p1 + p2, so every ss_cold sample pins its gain codes, and its untrimmed h3 near −7200 ppm (HD3 −41 dBc) is far beyond the odd lever, so the trimmed SFDR there is 40.8 dB. The odd lever at constant gain also changes sign between the corners. The rows that are not met stand in `signoff/pending` with their causes, the review's cases with their fixes in `doc/design_review.rst`, and the design failures met on the way in `doc/design_failures.rst`. The model, the logic and its flow are not built yet, so their rows are pending too.
+With the drawn buffer and bias the channel meets its SFDR row before trim at every corner (56.3, 43.8 and 57.5 dB at tt, ss_cold and ff_hot), draws 5.4 mW at tt, and after trim reaches 57.8 dB at tt and 71.0 dB at ff_hot. Every tt sample trims its gain error under 0.1% and every sample at every corner its offset under 0.8 mV, and every search settles within 28 iterations. Two of 24 trims end just over 0.1% of gain error (0.111% at ss_cold sample 4, where p2 reaches 0, and 0.1045% at ff_hot sample 3). The untrimmed h3 at ss_cold, near −7000 ppm, is still beyond the odd lever, so the trimmed SFDR there is 38.6 dB, and the odd lever at constant gain changes sign between the corners. The calibration logic `kenthal_cal` passes its replay bench and reset test, and the planted faults `boot_cap_bottom_plate` (caught by `switch_on_resistance`) and `settle_one_short` (caught by `logic_bench`) were caught in the same run. The rows that are not met stand in `signoff/pending` with their causes, the review's cases with their fixes in `doc/design_review.rst`, and the design failures and the attempts behind each open row in `doc/design_failures.rst`. The model is not built yet, and the logic's flow met its rows in one `signoff sim` run (setup slack 0.853 ns at the slow corner, hold slack 0.061 ns at the fast corner, no routing violations) but is not yet run in CI.
 
-The same run planted the fault `tests/faults/boot_cap_bottom_plate.patch` (the boot capacitor's bottom plate on vss), which the `switch_on_resistance` row caught.
+## Layout
+
+The buffer with its four tail arrays and the bias are drawn by `layout/buffer.py` and `layout/bias.py` from the PDK's PCells, with straight wires placed by the scripts (`make layout`). The main and cross pairs are common-centroid crosses with dummies, the load, Rs and Rx units are interleaved between the two sides with end dummies, and the p1 and p2 arrays (and p3 and p4) alternate row pair by row pair in common-centroid order, so each bit of both arrays shares one centroid. The two fingers of each tail cell share one drain, and each pair of rows shares one narrow drain track, which keeps the pair's source nodes at 123 to 175 fF of wiring. A first layout that ran a drain track over every row carried 650 to 930 fF there and lost 10 dB of channel SFDR at tt (`doc/design_failures.rst`). `signoff run signoff/buffer.toml` judges both cells with DRC, LVS and capacitance extraction, the headroom and input-capacitance rows on the extracted cells, and the planted layout fault `tests/faults/tail_unit_wrong_gate.patch` (a bit-0 unit drawn twice as wide), which LVS catches.
+
+| Check or row | Limit | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|
+| DRC (PDK's KLayout deck), buffer and bias | 0 errors | 0 | – | – | |
+| LVS, buffer and bias | match | match | – | – | |
+| buffer_headroom | ≥ 40 | 68.11 | 60.33 | 41.95 | mV |
+| buffer_input_capacitance | ≤ 132 | 125.1 | 123.9 | 128.7 | fF |
+
+The buffer measures 237 × 392 µm and the bias 72 × 67 µm. These figures come from `signoff run signoff/buffer.toml` in the same CI run, which ended SIGNOFF PASS.
+
+![Buffer layout](doc/buffer_layout.png)
 
 ## Crossed corners
 
-`make crossed` runs every block bench at four corners that the locked three don't cover: ss at 1.14 V and 85 °C (ss_hot), ff at 1.14 V and 85 °C (ff_hot_low), ss devices with bcs passives at 1.14 V and 0 °C (ss_bcs), and ff devices with wcs passives at 1.26 V and 85 °C (ff_wcs). The table it writes is `doc/crossed_corners.md`. On the first cut these runs showed a tail margin of −24 mV and an output common mode of 0.745 V at ff_hot_low, 254 µV of bypass level error there, a 43.6 ps switch gate fall at ss_hot and a failed operating point of the boot switch at ss_bcs. The switch now meets its rows at every crossed corner. The buffer still misses its tail margin at ss_hot (−2.6 mV) and its output common mode at ff_hot_low (0.786 V), and both cases stand as rows at the locked corners (`buffer_headroom_slow_hot`, `buffer_output_common_mode_fast_low`), together with `bypass_level_fast_low` and `switch_edge_slow_hot`.
+`make crossed` runs every block bench at four corners that the locked three don't cover: ss at 1.14 V and 85 °C (ss_hot), ff at 1.14 V and 85 °C (ff_hot_low), ss devices with bcs passives at 1.14 V and 0 °C (ss_bcs), and ff devices with wcs passives at 1.26 V and 85 °C (ff_wcs). The table it writes is `doc/crossed_corners.md` (schematics). On the first cut these runs showed a tail margin of −24 mV and an output common mode of 0.745 V at ff_hot_low, 254 µV of bypass level error there, a 43.6 ps switch gate fall at ss_hot and a failed operating point of the boot switch at ss_bcs. The switch and the bypass now meet their rows at every crossed corner. The buffer still misses its tail margin at ss_hot and its output common mode at ff_hot_low, because the constant-gm bias raises the tail current by about a quarter when hot. Both cases stand as rows at the locked corners (`buffer_headroom_slow_hot`, `buffer_output_common_mode_fast_low`), together with `bypass_level_fast_low` and `switch_edge_slow_hot`, and the attempts at them are in `doc/design_failures.rst`.
 
 ## Run time
 
-The CI run on a clean clone with an empty HOME took 13 minutes on 8 cores and 102 CPU-minutes (`bash .ci/run` on this version), against 43 minutes and 329 CPU-minutes for the first cut. The costs below are CPU time on one core, measured at tt from the run logs of `signoff sim` and `signoff run` on this version while other runs shared the machine.
+The CI run on a clean clone with an empty HOME took 17 minutes on 8 cores and 111 CPU-minutes (`bash .ci/run` on this version), against 43 minutes and 329 CPU-minutes for the first cut. The costs below are CPU time on one core, measured from the run logs of `signoff sim` and `signoff run` on this version while other runs shared the machine, with the drawn buffer and bias.
 
 | Run | CPU | Runs in CI |
 |---|---|---|
-| Path sweep, 64 DAC codes through the whole calibration path | 15 to 21 s | 3 per trim |
-| Buffer sweep, 64 hold levels | about 0.8 s | 1 per search iteration, 8 to 19 a trim |
-| `trim` | 0.9 to 1.2 min | 24, and 3 inside `sfdr` |
-| `thru` (161 ns, 50 ps step) | 9 to 11 min | 3, and 3 inside `sfdr` |
-| `sfdr` (trim and thru) | 10 to 12 min | 3 |
-| `lever_map` (27 buffer sweeps) | 1.3 min | 3, and 8 samples at tt |
-| Block decks | 2 s to 0.8 min | 6 benches at 3 corners, 4 crossed rows, 3 fault runs |
+| Path sweep, 64 DAC codes through the whole calibration path | 11 to 16 s | 3 per trim |
+| Buffer sweep, 64 hold levels | about 1.2 s | 1 per search iteration, 8 to 33 a trim |
+| `trim` | 1.0 to 2.3 min | 24, and 3 inside `sfdr` |
+| `thru` (161 ns, 50 ps step) | 8 to 11 min | 3, and 3 inside `sfdr` |
+| `lever_map` (27 buffer sweeps) | about 1.5 min | 3, and 8 samples at tt |
+| `buffer_dc` on the extracted buffer | about 0.8 min | 3 runs of three supplies or temperatures each, and 3 in `signoff/buffer.toml` |
+| `logic` (replay bench and reset test in Icarus) | 3.4 to 3.9 min | 1, and 1 for the planted logic fault |
+| `flow` (stock OpenROAD flow of `kenthal_cal`) | 17.6 min | none yet (`make flow`) |
 
-The trim meets its 2-minute budget. The thru run misses its 8-minute budget and the sfdr run is at its 11-minute budget, because most of a transient's time is the evaluation of the idle DAC and tail-switch devices (393 and about 200 of the channel's 700 MOS devices). `make` runs its four benches side by side and took 9 minutes (18 CPU-minutes) on this version, with the same figures at tt as the CI run.
+Merging the extracted buffer's 1,900 fingers into 261 multiplied devices cut a `buffer_dc` run from 3.9 to 0.8 CPU-minutes with the same figures. The trim meets its 2-minute budget at tt and ff_hot and reaches 2.3 minutes at ss_cold on a loaded machine. A thru run takes 8 to 11 CPU-minutes with the drawn buffer on a shared machine, against 5.0 with schematics on a quiet one, so it misses its 8-minute budget. Most of a transient's time is the evaluation of the idle DAC and tail-switch devices. `make` runs its four benches side by side.
 
-`make mismatch` ran the trim over 30 fixed-seed samples at tt on this version (schematic). The trimmed gain error has a mean of −0.13% and a sigma of 0.36%, with six samples over 0.1% (worst −1.86%, sample 27), and the trimmed offset a mean of −0.19 mV and a sigma of 0.77 mV, with two samples over 0.8 mV (worst −3.25 mV, sample 25). Sample 23 does not settle within 48 iterations. In every one of these samples the odd loop holds p3 and p4 at 255, which lowers the gain by about 1.6%, and p1 or p2 pins at 255 to make it up.
+`make mismatch` ran the trim over 30 fixed-seed samples at tt with the drawn buffer before its source-node wiring was reworked (the trim is a sequence of DC sweeps, on which `signoff/buffer.toml` reads the same figures for both layouts). Every sample trims its gain error under 0.1% (worst −0.049%, sample 26, sigma 0.024%) and its offset under 0.8 mV (worst −0.17 mV, sample 14, sigma 0.071 mV), and every search settles within 34 iterations. Four of the 30 samples start with a gain error over 3% (worst 3.55%, sample 29), inside the reach of p1 + p2 but over the `gain_before_trim` row.
 
 ## Set-up
 
