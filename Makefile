@@ -32,7 +32,7 @@ LAYOUTS := buffer bias
 
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/kit.py
 	$(KLAYOUT) $<
 
 # Magic's extraction of the drawn buffer, with its parallel fingers merged into multiplied devices

@@ -3,14 +3,9 @@
 import os
 import sys
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
-
-import pya
-import sg13g2_pycell_lib
+from kit import Part, box, boxes, layer, layout, microns, mos, nm, parts, pcell, picture, pya
 
 OUTPUT = "build/gds/bias.gds"
-LAYER_COLOURS = os.path.join(KIT, "tech", "sg13g2.lyp")
 
 # Mirror fingers by drain, MP1 to MP3 twice each around the single MP4
 MIRROR = ["pg", "vn", "vbm", "vbx", "vbm", "vn", "pg"]
@@ -49,94 +44,6 @@ SPINE = 0.6
 GAP = 0.6
 ROW_GAP = 0.6
 WELL_MARGIN = 1.3
-
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-          "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "pSD": (14, 0), "NWell": (31, 0),
-          "Metal3.text": (30, 25)}
-
-layout = pya.Layout()
-layout.dbu = 0.001
-library = pya.Library.library_by_name("SG13_dev")
-devices = {}
-parts = {}
-
-
-def nm(value):
-    return int(round(value * 1000))
-
-
-def layer(name):
-    return layout.layer(*LAYERS[name])
-
-
-def box(cell, name, left, bottom, right, top):
-    cell.shapes(layer(name)).insert(pya.Box(int(left), int(bottom), int(right), int(top)))
-
-
-def boxes(cell, name):
-    found = set()
-    shapes = cell.begin_shapes_rec(layer(name))
-    while not shapes.at_end():
-        if not shapes.shape().is_text():
-            found.add(shapes.shape().bbox().transformed(shapes.trans()))
-        shapes.next()
-    return sorted(found, key=lambda one: (one.left, one.bottom))
-
-
-def microns(value):
-    return f"{value:.6g}u"
-
-
-def pcell(name, **values):
-    key = (name, tuple(sorted(values.items())))
-    if key not in devices:
-        declaration = library.layout().pcell_declaration(name)
-        parameters = {one.name: one.default for one in declaration.get_parameters()}
-        parameters.update(values)
-        devices[key] = layout.create_cell(name, "SG13_dev", parameters)
-    return devices[key]
-
-
-class Part:
-    """A placed kit device with the terminals that the channels reach."""
-
-    def __init__(self, name, terminals, well=False):
-        self.cell = layout.create_cell(name)
-        self.terminals = terminals
-        self.well = well
-
-    @property
-    def bbox(self):
-        return self.cell.bbox()
-
-
-def mos(kind, width, length, fingers):
-    name = f"{kind}_{width:g}_{length:g}_{fingers}".replace(".", "p")
-    if name in parts:
-        return parts[name]
-    finger = width / fingers
-    if finger < 0.3 and abs(finger * 100 - round(finger * 100)) > 1e-6:
-        sys.exit(f"{name}: the PCell draws no contacts on a {finger:g} um finger, which is no multiple of 10 nm")
-    device = pcell(kind, w=microns(width), l=microns(length), ng=str(fingers))
-    part = Part(name, [], well=kind == "pmos")
-    part.cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
-
-    # source and drain strips alternate from the left
-    for index, strip in enumerate(boxes(device, "Metal1")):
-        part.terminals.append(("sd"[index % 2], strip.center().x, strip.bottom, False))
-
-    # contact every gate above the active area
-    contact = device.bbox_per_layer(layer("Activ")).top + 350
-    for gate in boxes(device, "GatPoly"):
-        x = gate.center().x
-        box(part.cell, "GatPoly", gate.left, gate.top - 10, gate.right, contact + 150)
-        box(part.cell, "GatPoly", x - 150, contact - 150, x + 150, contact + 150)
-        box(part.cell, "Cont", x - 80, contact - 80, x + 80, contact + 80)
-        box(part.cell, "Metal1", x - 80, contact - 130, x + 80, contact + 130)
-        part.terminals.append(("g", x, contact, True))
-    parts[name] = part
-    return part
-
 
 def dummy(kind, width, length):
     """One finger whose gate is tied to its source strip on Metal1, so that it needs no gate track."""
@@ -436,17 +343,6 @@ def main():
     print(f"{OUTPUT}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
 
 
-def picture(path):
-    view = pya.LayoutView()
-    view.load_layout(OUTPUT)
-    view.load_layer_props(LAYER_COLOURS)
-    view.set_config("text-visible", "false")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(path, 500, 500)
-    print(f"{path}: written")
-
-
 main()
 if "--picture" in sys.argv:
-    picture(sys.argv[sys.argv.index("--picture") + 1])
+    picture(OUTPUT, sys.argv[sys.argv.index("--picture") + 1], 500, 500)
