@@ -43,7 +43,7 @@ build/extracted/buffer_merged.spice: build/gds/buffer.gds build/xschem/buffer.sp
 	signoff extract layout/extract.toml buffer
 	$(PYTHON) -m kenthal.reduce build/extracted/buffer.spice $@
 
-doc/%_layout.png: layout/%.py
+doc/%_layout.png: layout/%.py layout/kit.py
 	$(KLAYOUT) $< --picture $@
 
 # main job at typical: trim, the trimmed and untrimmed thru runs, and start-up, side by side

@@ -27,7 +27,7 @@ def logical_lines(text):
 def parse_mos(line):
     """Name, nets (d, g, s, b), model and parameters of a MOS line, or None for any other line."""
     words = line.split()
-    if len(words) < 6 or not words[0][:1] in "Xx" or words[5] not in MOS_MODELS:
+    if len(words) < 6 or words[0][:1] not in "Xx" or words[5] not in MOS_MODELS:
         return None
     parameters = {}
     for word in words[6:]:
