@@ -157,6 +157,14 @@ Operating points of the extracted buffer
 ----------------------------------------
 With the drawn buffer, one tt mismatch sample of the lever map failed dynamic and true gmin stepping on its first sweep (a singular matrix on an inner node of an rppd chain), and the ss_cold channel at the trimmed codes 40, 40, 0, 0 failed every stepping method and fell back to a transient operating point. ``.option rshunt=1e12`` (a 1 TΩ shunt on every node) let both converge by dynamic gmin stepping alone, so it is in the [spice] options of every configuration. At 1 TΩ the shunt leaks 0.85 pA from a hold node, which droops it by about 1.3 µV in a 1 ns hold, equally on both sides.
 
+Input capacitance of the drawn buffer
+-------------------------------------
+The extracted buffer read 134.9, 133.7 and 138.6 fF of input capacitance at tt, ss_cold and ff_hot against the 132 fF row, where the schematic had read 121 to 126 fF. Rerouting the inputs between the two pair rows, with inn on Metal3 and inp stepping over it on Metal4, took about 5.4 fF off, but ff_hot stayed at 133.2 fF, and with every wiring capacitance deleted it still read 127.6 fF, so wiring alone could not close it. The main pair went from 70 to 67 µm, which costs 4 mV of headroom at ff_hot (41.9 mV) and brings the extracted input to 125.1, 123.9 and 128.7 fF.
+
+Extraction behind a stale merged netlist
+----------------------------------------
+``signoff extract signoff/buffer.toml buffer`` first checks the netlist that the configuration names under ``extracted``, so once the schematic changed, the merged netlist of the old layout stopped the extraction that would have replaced it. Magic's extraction now runs from ``layout/extract.toml``, which names the drawn cells and no extracted netlist, and ``kenthal.reduce`` writes the merged netlist from its output.
+
 Normal-mode operating point with the DAC at code 0
 --------------------------------------------------
 In normal mode the string is unpowered, so every tap sits at 0.7 V, and at code 0 every tree node hangs on a single PMOS whose overdrive at ss_cold is nearly gone. The ss_cold operating point of the whole channel then failed through every stepping method, with the old or the new buffer. At code 63 each node is held by its transmission gate and the operating point converges by dynamic gmin stepping, with the outputs equal to the old DAC's to 0.1 µV. The thru and sfdr benches park the DAC at code 63 in normal mode, and the logic must do the same.

@@ -13,43 +13,43 @@ Kenthal is one channel of the track-and-hold front end of a time-interleaved ADC
 
 ## Results
 
-Every figure below is an ngspice simulation. The buffer and the bias are drawn (`layout/`), and every bench that holds them simulates Magic's capacitance extraction of their layouts, with the buffer's parallel fingers merged into multiplied devices by `kenthal/reduce.py` (an exact merge, which the buffer's benches read to nine digits against the flat extraction). Every other cell is simulated from its schematic with the PDK's junction areas and its cparasitic wire loads, and no model exists yet. The figures come from `signoff run signoff/kenthal.toml` in the CI run of this version (`bash .ci/run` on a clean clone, which ended SIGNOFF OPEN). Each cell gives the worst value at that corner, over eight fixed-seed mismatch samples where the row has them, and a row with `at` names the supply or temperature it ran at.
+Every figure below is an ngspice simulation, except the logic's two rows, which come from Icarus. The buffer and the bias are drawn (`layout/`), and every bench that holds them simulates Magic's capacitance extraction of their layouts, with the buffer's parallel fingers merged into multiplied devices by `kenthal/reduce.py` (an exact merge, which the buffer's benches read to nine digits against the flat extraction). Every other cell is simulated from its schematic with the PDK's junction areas and its cparasitic wire loads, and no model exists yet. The figures come from `signoff run signoff/kenthal.toml` in the CI run of this version (`bash .ci/run` on a clean clone, which ended SIGNOFF OPEN). The Netlist column says what each row's bench simulates: the extracted buffer and bias with the other cells from schematics, schematics alone, or the logic's RTL. Each cell gives the worst value at that corner, over eight fixed-seed mismatch samples where the row has them, and a row with `at` names the supply or temperature it ran at.
 
-| Row | Limit | tt | ss_cold | ff_hot | Unit |
-|---|---|---|---|---|---|
-| channel_typ | ≥ 45 | 56.31 | – | – | dB |
-| channel | ≥ 40 | 56.31 | 43.8 | 57.48 | dB |
-| bias_startup | ≤ 5 | 0 | 0 | 0 | us |
-| sfdr_trimmed | ≥ 50 | 57.77 | 38.56 | 71.02 | dB |
-| sfdr_trimmed_typ | ≥ 58 | 57.77 | – | – | dB |
-| gain_error_trimmed | ≤ 0.1 | 0.05388 (8 samples) | 0.111 (8 samples) | 0.1045 (8 samples) | % |
-| offset_trimmed | ≤ 0.8 | 0.1548 (8 samples) | 0.3424 (8 samples) | 0.1736 (8 samples) | mV |
-| power | ≤ 10 | 5.391 | – | – | mW |
-| search_converges | ≤ 48 | 28 (8 samples) | 11 (8 samples) | 18 (8 samples) |  |
-| logic_bench | ≤ 0 | 0 | – | – |  |
-| logic_reset | ≤ 0 | 0 | – | – |  |
-| buffer_headroom | ≥ 40 | 68.11 | 60.33 | 41.95 | mV |
-| buffer_output_common_mode | ≥ 0.9 | 0.9437 | 0.9237 | 0.9062 | V |
-| buffer_input_capacitance | ≤ 132 | 125.1 | 123.9 | 128.7 | fF |
-| buffer_time_constant | ≤ 115 | 27.8 | 38.66 | 20.99 | ps |
-| bypass_level | ≤ 30 | 0.03777 | 0.07584 | 3.532 | uV |
-| hold_released_in_bypass | ≤ 1 | 0.0001443 | 3.566e-06 | 0.008853 | mV |
-| dac_settling | ≤ 1000 | 485.9 | 600.4 | 426.4 | ns |
-| switch_on_resistance | ≤ 160 | 67.98 | 93.26 | 57.53 | ohm |
-| switch_stress | ≤ 1.32 | 1.261 | 1.285 | 1.303 | V |
-| switch_edge | ≤ 40 | 27.89 | 32.69 | 26.62 | ps |
-| cal_switch_off_capacitance | ≤ 12.6 | 3.573 | 3.659 | 3.5 | fF |
-| odd_lever_sign | ≥ 1 | -6.332 | -9.403 | 1.995 | ppm/LSB |
-| even_lever_sign | ≥ 1 | 7.062 | 3.537 | 9.077 | ppm/LSB |
-| odd_lever_reach | ≤ 0.75 | 1.75 (8 samples) | – | – |  |
-| even_lever_reach | ≤ 0.75 | 1.454 (8 samples) | – | – |  |
-| gain_before_trim | ≤ 3 | 3.156 (8 samples) | 6.972 (8 samples) | 3.689 (8 samples) | % |
-| offset_before_trim | ≤ 12.9 | 4.02 (8 samples) | 3.731 (8 samples) | 4.008 (8 samples) | mV |
-| dac_span | ≤ 0.02 | 0.00541 (8 samples) | 0.0056 (8 samples) | 0.01927 (8 samples) | % |
-| buffer_headroom_slow_hot | ≥ 40 | – | -8.512 at temp=85 | – | mV |
-| buffer_output_common_mode_fast_low | ≥ 0.9 | – | – | 0.7832 at vdd=1.14 | V |
-| bypass_level_fast_low | ≤ 30 | – | – | 4.864 at vdd=1.14 | uV |
-| switch_edge_slow_hot | ≤ 40 | – | 36.79 at temp=85 | – | ps |
+| Row | Limit | tt | ss_cold | ff_hot | Unit | Netlist |
+|---|---|---|---|---|---|---|
+| channel_typ | ≥ 45 | 56.31 | – | – | dB | extracted buffer and bias |
+| channel | ≥ 40 | 56.31 | 43.8 | 57.48 | dB | extracted buffer and bias |
+| bias_startup | ≤ 5 | 0 | 0 | 0 | us | extracted buffer and bias |
+| sfdr_trimmed | ≥ 50 | 57.77 | 38.56 | 71.02 | dB | extracted buffer and bias |
+| sfdr_trimmed_typ | ≥ 58 | 57.77 | – | – | dB | extracted buffer and bias |
+| gain_error_trimmed | ≤ 0.1 | 0.05388 (8 samples) | 0.111 (8 samples) | 0.1045 (8 samples) | % | extracted buffer and bias |
+| offset_trimmed | ≤ 0.8 | 0.1548 (8 samples) | 0.3424 (8 samples) | 0.1736 (8 samples) | mV | extracted buffer and bias |
+| power | ≤ 10 | 5.391 | – | – | mW | extracted buffer and bias |
+| search_converges | ≤ 48 | 28 (8 samples) | 11 (8 samples) | 18 (8 samples) |  | extracted buffer and bias |
+| logic_bench | ≤ 0 | 0 | – | – |  | RTL in Icarus |
+| logic_reset | ≤ 0 | 0 | – | – |  | RTL in Icarus |
+| buffer_headroom | ≥ 40 | 68.11 | 60.33 | 41.95 | mV | extracted buffer and bias |
+| buffer_output_common_mode | ≥ 0.9 | 0.9437 | 0.9237 | 0.9062 | V | extracted buffer and bias |
+| buffer_input_capacitance | ≤ 132 | 125.1 | 123.9 | 128.7 | fF | extracted buffer and bias |
+| buffer_time_constant | ≤ 115 | 27.8 | 38.66 | 20.99 | ps | extracted buffer and bias |
+| bypass_level | ≤ 30 | 0.03777 | 0.07584 | 3.532 | uV | extracted buffer and bias |
+| hold_released_in_bypass | ≤ 1 | 0.0001443 | 3.566e-06 | 0.008853 | mV | schematic |
+| dac_settling | ≤ 1000 | 485.9 | 600.4 | 426.4 | ns | schematic |
+| switch_on_resistance | ≤ 160 | 67.98 | 93.26 | 57.53 | ohm | schematic |
+| switch_stress | ≤ 1.32 | 1.261 | 1.285 | 1.303 | V | schematic |
+| switch_edge | ≤ 40 | 27.89 | 32.69 | 26.62 | ps | schematic |
+| cal_switch_off_capacitance | ≤ 12.6 | 3.573 | 3.659 | 3.5 | fF | schematic |
+| odd_lever_sign | ≥ 1 | -6.332 | -9.403 | 1.995 | ppm/LSB | extracted buffer and bias |
+| even_lever_sign | ≥ 1 | 7.062 | 3.537 | 9.077 | ppm/LSB | extracted buffer and bias |
+| odd_lever_reach | ≤ 0.75 | 1.75 (8 samples) | – | – |  | extracted buffer and bias |
+| even_lever_reach | ≤ 0.75 | 1.454 (8 samples) | – | – |  | extracted buffer and bias |
+| gain_before_trim | ≤ 3 | 3.156 (8 samples) | 6.972 (8 samples) | 3.689 (8 samples) | % | extracted buffer and bias |
+| offset_before_trim | ≤ 12.9 | 4.02 (8 samples) | 3.731 (8 samples) | 4.008 (8 samples) | mV | extracted buffer and bias |
+| dac_span | ≤ 0.02 | 0.00541 (8 samples) | 0.0056 (8 samples) | 0.01927 (8 samples) | % | extracted buffer and bias |
+| buffer_headroom_slow_hot | ≥ 40 | – | -8.512 at temp=85 | – | mV | extracted buffer and bias |
+| buffer_output_common_mode_fast_low | ≥ 0.9 | – | – | 0.7832 at vdd=1.14 | V | extracted buffer and bias |
+| bypass_level_fast_low | ≤ 30 | – | – | 4.864 at vdd=1.14 | uV | extracted buffer and bias |
+| switch_edge_slow_hot | ≤ 40 | – | 36.79 at temp=85 | – | ps | schematic |
 
 With the drawn buffer and bias the channel meets its SFDR row before trim at every corner (56.3, 43.8 and 57.5 dB at tt, ss_cold and ff_hot), draws 5.4 mW at tt, and after trim reaches 57.8 dB at tt and 71.0 dB at ff_hot. Every tt sample trims its gain error under 0.1% and every sample at every corner its offset under 0.8 mV, and every search settles within 28 iterations. Two of 24 trims end just over 0.1% of gain error (0.111% at ss_cold sample 4, where p2 reaches 0, and 0.1045% at ff_hot sample 3). The untrimmed h3 at ss_cold, near −7000 ppm, is still beyond the odd lever, so the trimmed SFDR there is 38.6 dB, and the odd lever at constant gain changes sign between the corners. The calibration logic `kenthal_cal` passes its replay bench and reset test, and the planted faults `boot_cap_bottom_plate` (caught by `switch_on_resistance`) and `settle_one_short` (caught by `logic_bench`) were caught in the same run. The rows that are not met stand in `signoff/pending` with their causes, the review's cases with their fixes in `doc/design_review.rst`, and the design failures and the attempts behind each open row in `doc/design_failures.rst`. The model is not built yet, and the logic's flow met its rows in one `signoff sim` run (setup slack 0.853 ns at the slow corner, hold slack 0.061 ns at the fast corner, no routing violations) but is not yet run in CI.
 
