@@ -95,6 +95,16 @@ class Session:
             raise SimulationError(f"vector {name} holds a value that is not a number")
         return data
 
+    def complex_vector(self, name):
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.compdata or info.contents.length <= 0:
+            raise SimulationError(f"no complex vector {name}")
+        pairs = ctypes.cast(info.contents.compdata, ctypes.POINTER(ctypes.c_double))
+        data = np.ctypeslib.as_array(pairs, shape=(2 * info.contents.length,)).copy()
+        if not np.all(np.isfinite(data)):
+            raise SimulationError(f"vector {name} holds a value that is not a number")
+        return data[0::2] + 1j * data[1::2]
+
     def alter(self, source, volts):
         self.command(f"alter {source} dc={volts:.6g}")
 

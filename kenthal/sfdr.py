@@ -1,11 +1,13 @@
-"""SFDR bench: search, then the thru transient at the converged codes"""
+"""SFDR bench: trim, then the thru transient at the converged codes on transistors and on the model"""
 
 import os
 import re
 import subprocess
 from pathlib import Path
 
-from . import channel, command, converged, ngspice, thru, trim
+import numpy as np
+
+from . import channel, command, converged, icarus, measure, model, ngspice, thru, trim
 
 DECK = channel.ROOT / "benches/thru.sp"
 
@@ -32,16 +34,36 @@ def run_thru(folder, codes):
     return thru.figures(Path(folder) / "thru.txt", float(os.environ["SIGNOFF_VDD"]))
 
 
+def model_figures(found, folder, codes, report=print):
+    """SFDR of the model at the trimmed codes, with its switches fitted at those codes."""
+    model.add_sampler(found.parameters, found.device, codes, report)
+    model.write_include(found.parameters, folder, f"sfdr at {os.environ.get('SIGNOFF_CORNER', '')}, codes {codes}")
+    samples = icarus.run_thru(folder, codes)
+    return {
+        "model_sfdr_db": measure.sfdr_db(samples, thru.CYCLES),
+        "model_hd2_dbc": measure.harmonic_dbc(samples, thru.CYCLES, 2),
+        "model_hd3_dbc": measure.harmonic_dbc(samples, thru.CYCLES, 3),
+        "model_amplitude_v": float(abs(np.fft.rfft(samples)[thru.CYCLES]) * 2 / samples.size),
+    }
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    found = trim.trim(folder, report=lambda text: print(text, flush=True))
-    codes = [int(found[f"code_{name}"]) for name in channel.LEVERS]
-    print(f"thru transient at codes {codes}", flush=True)
+
+    def report(text):
+        print(text, flush=True)
+
+    found = trim.trim(folder, report=report)
+    codes = [int(found.figures[f"code_{name}"]) for name in channel.LEVERS]
+    modelled = model_figures(found, folder, codes, report)
+    report(f"model at codes {codes}: SFDR {modelled['model_sfdr_db']:.2f} dB")
+    report(f"thru transient at codes {codes}")
     figures = run_thru(folder, codes)
-    for name, value in figures.items():
+    delta = modelled["model_sfdr_db"] - figures["sfdr_db"]
+    for name, value in {**figures, **modelled, "model_delta_db": abs(delta), "model_delta_signed_db": delta}.items():
         print(f"{name} = {value:.6g}")
     for name in ("gain_error_pct", "offset_mv", "iterations"):
-        print(f"trim_{name} = {found[name]:.6g}")
+        print(f"trim_{name} = {found.figures[name]:.6g}")
 
 
 if __name__ == "__main__":

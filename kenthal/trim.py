@@ -1,67 +1,150 @@
-"""Trim bench: search on transistors, then the self-measurement at the converged codes"""
+"""Trim bench: search on the model, re-linearised and confirmed on transistors"""
 
+import argparse
+import dataclasses
 import os
 import time
 from pathlib import Path
 
-from . import channel, command, measure, search
+import numpy as np
+
+from . import channel, command, icarus, levermap, measure, model, search
 from .levers import LEVERS
 
+NAMES = channel.LEVERS
 
-def trim(folder, report=print):
-    started = time.process_time()
+ROUNDS = 3
+
+
+@dataclasses.dataclass
+class Trimmed:
+    figures: dict
+    parameters: model.Parameters
+    device: channel.Channel
+
+
+def search_on_model(folder, parameters, title, logic, report):
+    """One search on the model from reset codes: codes, iterations, done and the count of iterations that differ."""
+    model.write_include(parameters, folder, title)
+
+    def log(number, signs, state):
+        report(f"  iteration {number:2d}: signs {signs} codes {state.codes} steps {state.steps}")
+
+    if logic is None:
+        state, _ = icarus.run_search(folder, LEVERS, log)
+        if state.cycle:
+            first, period = state.cycle
+            report(f"  the state after iteration {first + period} repeats the one after iteration {first}, so "
+                   f"iterations up to {search.ITERATIONS} repeat that cycle of {period}")
+        return state.codes, search.settled_at(state.history), int(state.done), 0
+    readings, updates, done = icarus.run_logic(folder, logic)
+    for number, codes in enumerate(updates, 1):
+        report(f"  iteration {number:2d}: codes {codes} from the logic")
+    return list(updates[-1]), search.settled_at(updates), done[-1], icarus.differences(readings, updates, LEVERS)
+
+
+def trim(folder, report=print, logic=None):
+    started, children = time.process_time(), icarus.children_cpu()
 
     def took():
-        return f"{time.process_time() - started:.0f} CPU-s"
+        return f"{time.process_time() - started + icarus.children_cpu() - children:.0f} CPU-s"
 
     device = channel.Channel(folder)
     reset = [search.RESET_CODE] * 4
 
     # x through the bypass, and the untrimmed path
     x_volts, dac_volts, refp, refn = device.levels(reset)
-    x = measure.digitize(x_volts)
     report(f"x read through the bypass, span {x_volts[-1] - x_volts[0]:.5f} V, {took()}")
     before, refp, refn = device.through_path(reset)
-    gain_before, offset_before = measure.gain_offset(measure.ideal_levels(refp, refn), before)
+    ideal = measure.ideal_levels(refp, refn)
+    gain_before, offset_before = measure.gain_offset(ideal, before)
     report(f"before trim: gain error {gain_before:+.4f} %, offset {offset_before:+.4f} mV, {took()}")
-    report(f"buffer alone matches the whole path within {device.same_sample(reset, before):.2f} uV")
 
-    # search on buffer sweeps
-    def measure_codes(codes):
-        return x, measure.digitize(device.transfer(codes))
+    # model parameters of this corner and sample
+    parameters = model.characterise(device, reset, report)
+    alone = device.same_sample(reset, before, parameters.lever_map.base)
+    report(f"buffer alone matches the whole path within {alone:.2f} uV")
+    steps = [levermap.step_error_lsb(units) for units in parameters.lever_map.units]
+    report(f"model: {took()}, largest step of each array {', '.join(f'{step:.3f}' for step in steps)} LSB")
 
-    def log(number, signs, state):
-        report(f"iteration {number:2d}: signs {signs} codes {state.codes} steps {state.steps}")
-
-    state = search.run(measure_codes, LEVERS, log=log)
-    if state.cycle:
-        first, period = state.cycle
-        report(f"the state after iteration {first + period} repeats the one after iteration {first}, so iterations "
-               f"up to {search.ITERATIONS} repeat that cycle of {period} without new sweeps")
-    report(f"search: {device.sweeps} sweeps, {took()}")
+    # search on the model, then re-linearise at the transistors' converged codes
+    last, first_error = list(reset), None
+    for number in range(1, ROUNDS + 1):
+        report(f"round {number}: search on the model" + ("" if logic is None else f" by {logic}"))
+        codes, iterations, done, differing = search_on_model(folder, parameters, f"trim round {number}", logic, report)
+        shift = max(abs(new - old) for new, old in zip(codes, last))
+        measured = device.transfer(codes)
+        error = float(np.abs(parameters.lever_map.transfer(codes) - measured).max())
+        first_error = error if first_error is None else first_error
+        report(f"round {number}: codes {codes}, {shift} LSB from the last round's, model within "
+               f"{1e6 * error:.1f} uV of the buffer there, {took()}")
+        if number > 1 and shift <= 1:
+            break
+        if number == ROUNDS:
+            break
+        moved = [lever for lever in range(len(NAMES)) if abs(codes[lever] - last[lever]) > 1]
+        slopes = {}
+        for lever in moved:
+            low, high = levermap.near_codes(codes[lever])
+            at_low, at_high = list(codes), list(codes)
+            at_low[lever], at_high[lever] = low, high
+            slopes[lever] = (low, high, device.transfer(at_low), device.transfer(at_high))
+        parameters.lever_map.correct(codes, measured, slopes)
+        report(f"round {number}: model matched to the buffer at {codes}, slopes again along "
+               f"{', '.join(NAMES[lever] for lever in moved) or 'no lever'}")
+        last = codes
 
     # self-measurement at the converged codes
-    after, refp, refn = device.through_path(state.codes)
+    after, refp, refn = device.through_path(codes)
     gain_after, offset_after = measure.gain_offset(measure.ideal_levels(refp, refn), after)
-    report(f"after trim: gain error {gain_after:+.4f} %, offset {offset_after:+.4f} mV, {device.sweeps} sweeps, {took()}")
-    return {
+    model_gain, model_offset = measure.gain_offset(measure.ideal_levels(refp, refn),
+                                                   parameters.lever_map.transfer(codes))
+    report(f"after trim: gain error {gain_after:+.4f} % (model {model_gain:+.4f} %), offset {offset_after:+.4f} mV "
+           f"(model {model_offset:+.4f} mV), {took()}")
+    if logic is None:
+        report("logic differences: 0, because kenthal/search.py itself drives the model; no logic is hooked (--logic)")
+
+    # CPU of each kind of run
+    icarus_cpu = icarus.children_cpu() - children
+    report("CPU by kind of run:")
+    for kind, (count, seconds) in sorted(device.costs.items()):
+        report(f"  {kind:20s} {count:3d} runs {seconds:7.1f} s  {seconds / count:6.2f} s each")
+    report(f"  {'Icarus':20s}          {icarus_cpu:7.1f} s")
+    figures = {
         "gain_error_pct": abs(gain_after),
         "offset_mv": abs(offset_after),
-        "iterations": search.settled_at(state.history),
-        "done": int(state.done),
+        "iterations": iterations,
+        "done": done,
         "gain_error_signed_pct": gain_after,
         "offset_signed_mv": offset_after,
         "gain_error_before_pct": abs(gain_before),
         "offset_before_mv": abs(offset_before),
         "gain_before": 1 + gain_before / 100,
         "dac_span_error_pct": abs(measure.span_error_pct(dac_volts, refp, refn)),
-        **{f"code_{name}": code for name, code in zip(channel.LEVERS, state.codes)},
+        **{f"code_{name}": code for name, code in zip(channel.LEVERS, codes)},
+        "model_gain_error_pct": model_gain,
+        "model_offset_mv": model_offset,
+        "model_error_uv": 1e6 * first_error,
+        "rounds": number,
+        "codes_moved": shift,
+        "logic_differences": differing,
+        **{f"step_error_{name}_lsb": step for name, step in zip(channel.LEVERS, steps)},
+        "cpu_s": time.process_time() - started + icarus_cpu,
     }
+    return Trimmed(figures, parameters, device)
+
+
+def arguments():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--logic", help="SystemVerilog of the calibration logic, in place of kenthal/search.py")
+    return parser.parse_args()
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    for name, value in trim(folder, report=lambda text: print(text, flush=True)).items():
+    logic = arguments().logic
+    found = trim(folder, report=lambda text: print(text, flush=True), logic=logic)
+    for name, value in found.figures.items():
         print(f"{name} = {value:.6g}")
 
 
