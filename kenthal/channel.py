@@ -118,7 +118,7 @@ def derived_subckt(name, dropped, ports):
 
     The instances ahead of the first dropped one keep their order, so they draw the channel's mismatch.
     """
-    lines, dropping = [], False
+    lines, dropping, found = [], False, set()
     for line in (ROOT / "spice/kenthal_channel.spice").read_text().splitlines():
         lowered = line.strip().lower()
         if lowered.startswith(".subckt kenthal_channel"):
@@ -127,12 +127,12 @@ def derived_subckt(name, dropped, ports):
             line = f".ends {name}"
         if lowered.startswith("x"):
             dropping = lowered.split()[0] in dropped
+            found.add(lowered.split()[0])
         elif not lowered.startswith("+"):
             dropping = False
         if not dropping:
             lines.append(line)
-    instances = {line.split()[0].lower() for line in lines if line[:1].lower() == "x"}
-    if not any(line.startswith(f".subckt {name} ") for line in lines) or instances & set(dropped):
+    if not any(line.startswith(f".subckt {name} ") for line in lines) or not set(dropped) <= found:
         raise ngspice.SimulationError(f"the top level has no kenthal_channel with {', '.join(dropped)} to drop")
     return lines
 

@@ -43,9 +43,11 @@ def compile_bench(folder, top, sources, defines=(), parameters=()):
 class BridgeSearch:
     """search.py driving the model through model/search_bridge.sv, one line per iteration each way."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, settle_cycles=None):
         self.folder = Path(folder).resolve()
-        program = compile_bench(folder, "search_bench", [*SOURCES, MODEL / "search_bridge.sv", MODEL / "search_bench.sv"])
+        settle = () if settle_cycles is None else (f"SETTLE_CYCLES={settle_cycles}",)
+        program = compile_bench(folder, "search_bench", [*SOURCES, MODEL / "search_bridge.sv", MODEL / "search_bench.sv"],
+                                parameters=settle)
         self.record = self.folder / "search_record.txt"
         self.log = open(self.folder / "search_bench.log", "w")
         self.process = subprocess.Popen(["vvp", "-n", str(program), f"+record={self.record}"], cwd=folder,

@@ -196,9 +196,12 @@ def _track_error(record, tau):
     return np.concatenate(error)
 
 
+TAU_RANGE = (5e-12, 1e-9)
+
+
 def _fit_tau(record):
     """Golden-section search of the track time constant on the hold waveform before each instant."""
-    low, high = np.log(5e-12), np.log(1e-9)
+    low, high = np.log(TAU_RANGE[0]), np.log(TAU_RANGE[1])
     ratio = (np.sqrt(5) - 1) / 2
 
     def cost(value):
@@ -231,6 +234,8 @@ def fit(record):
     would show as a second harmonic that the switches do not make.
     The track time constant comes first, then the instant, pedestal and feedthrough by Gauss-Newton.
     """
+    if any(hold.shape != record.time.shape or not np.all(np.isfinite(hold)) for hold in record.holds):
+        raise measure.MeasurementError("the sampler record holds a value that is not a number, or traces of unequal length")
     tau = _fit_tau(record)
     parameters = np.array([2e-10, 0.0, 0.0, 0.0, -0.03, 0.0, 0.0, 0.0, 0.0, 0.0])
     scale = np.array([1e-10, 1e-10, 1e-9, 1e-10, 1e-3, 1e-2, 1e-1, 1.0, 1e-2, 1e-2])
@@ -244,6 +249,6 @@ def fit(record):
         if np.all(np.abs(step) < scale * 1e-6):
             break
     error = _hold_error(record, tau, parameters)
-    if not np.all(np.isfinite(error)) or not 1e-12 < tau < 1e-9:
-        raise measure.MeasurementError("the sampler fit did not converge")
+    if not np.all(np.isfinite(error)) or not 1.05 * TAU_RANGE[0] < tau < 0.95 * TAU_RANGE[1]:
+        raise measure.MeasurementError(f"the sampler fit did not converge (track time constant {tau:.3g} s)")
     return _side(tau, parameters), float(np.sqrt(np.mean(error ** 2)))

@@ -66,14 +66,16 @@ def exponential_tail(time, error):
     """Time constant and amplitude at the start of an exponential tail, from the points between FLOOR and TOP.
 
     The amplitude keeps the sign of the tail. Where the error crosses zero, as after a large
-    step when the string's own charge comes back slowly, only the points before the crossing count.
-    A tail of fewer than 4 points fails.
+    step when the string's own charge comes back slowly, only the points before the crossing
+    that stand ten times above the returning part count. A tail of fewer than 4 points fails.
     """
     time, error = np.asarray(time, dtype=float), np.asarray(error, dtype=float)
     inside = np.flatnonzero((np.abs(error) > FLOOR) & (np.abs(error) < TOP * np.abs(error).max()))
     if inside.size:
-        crossing = np.flatnonzero(np.sign(error[inside]) != np.sign(error[inside[0]]))
-        inside = inside[:crossing[0]] if crossing.size else inside
+        crossing = np.flatnonzero(np.sign(error[inside[0]:]) == -np.sign(error[inside[0]]))
+        if crossing.size:
+            returning = np.abs(error[inside[0] + crossing[0]:]).max()
+            inside = inside[(inside < inside[0] + crossing[0]) & (np.abs(error[inside]) > 10 * returning)]
     if inside.size < 4:
         raise measure.MeasurementError(f"a settling tail has {inside.size} points between {FLOOR:g} V and "
                                        f"{TOP:g} of its step")
@@ -114,7 +116,10 @@ def _event(found, index):
 
 
 def _tail(time, trace):
-    return exponential_tail(time, trace - trace[-1])[0]
+    """Time constant of a trace against its last value, refined once for what is left of the tail at the end."""
+    tau, amplitude = exponential_tail(time, trace - trace[-1])
+    left = amplitude * np.exp(-(time[-1] - time[0]) / tau)
+    return exponential_tail(time, trace - trace[-1] + left)[0]
 
 
 def fit(found, enable):

@@ -26,6 +26,7 @@ module kenthal_channel #(
   localparam real SECOND = 1.0e12;
   localparam real SETTLED = 1.0e-7;
   localparam real STEPS_PER_TAU = 4;
+  localparam real SHORTEST_STEP = 1.0e-12;
 
   // Parameters of one corner and mismatch sample, in volts, amperes and seconds
   real axis[LEVELS];
@@ -303,7 +304,7 @@ module kenthal_channel #(
       pending = larger(pending, turn_on);
       if (turn_on > SETTLED) next_step = smaller(next_step, enable_tau);
     end
-    next_step = next_step / STEPS_PER_TAU;
+    next_step = larger(next_step / STEPS_PER_TAU, SHORTEST_STEP);
   endtask
 
   // Load the parameters, then keep the pins up to date while anything settles.

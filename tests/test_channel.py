@@ -4,8 +4,9 @@ import math
 import re
 
 import numpy as np
+import pytest
 
-from kenthal import channel
+from kenthal import channel, ngspice
 
 
 def test_code_sources_set_the_right_bits():
@@ -63,3 +64,35 @@ def test_feedthrough_dummies_match_the_sampling_switch():
     assert len(dummies) == 2
     for width, length, fingers in dummies:
         assert (length, width, fingers) == switch.groups()
+
+
+def test_gray_index_inverts_the_gray_code():
+    assert [channel.gray(channel.gray_index(code)) for code in range(64)] == list(range(64))
+    assert channel.gray_index(2) == 3
+
+
+def test_lag_of_a_single_pole():
+    frequency, tau = 1e9, 30e-12
+    assert channel.lag(1 / (1 + 2j * np.pi * frequency * tau), frequency) == pytest.approx(tau, rel=1e-12)
+    assert channel.lag(0.5 / (1 + 2j * np.pi * frequency * 2 * tau), frequency) == pytest.approx(2 * tau, rel=1e-12)
+
+
+def test_lag_refuses_an_inverted_response():
+    with pytest.raises(ngspice.SimulationError):
+        channel.lag(-0.95 + 0.03j, 1e9)
+
+
+def test_derived_subckt_drops_instances_and_keeps_the_order():
+    lines = channel.derived_subckt("kenthal_sampler", ("xdac", "xwiredp", "xwiredn"), ("dacp", "dacn"))
+    instances = [line.split()[0] for line in lines if line[:1].lower() == "x"]
+    assert "xdac" not in instances and instances[:2] == ["xbias", "xbuffer"]
+    assert lines[[line.startswith(".subckt") for line in lines].index(True)].startswith(".subckt kenthal_sampler dacp dacn ")
+    with pytest.raises(ngspice.SimulationError):
+        channel.derived_subckt("nothing", ("xnothere",), ())
+
+
+def test_buffer_bench_sweeps_one_lever_through_the_unit_codes():
+    lines = channel.buffer_bench(1.2, ([0.85] * 64, [0.85] * 64))
+    bit = next(line for line in lines if line.startswith("bp3_0 "))
+    assert "v(select_p3)" in bit and "v(code_p3)" in bit
+    assert channel.unit_codes() == [128, 127, 126, 125, 123, 119, 111, 95, 63]
