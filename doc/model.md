@@ -1,0 +1,62 @@
+# Real-number model of the channel
+
+`model/kenthal_channel.sv` is a SystemVerilog model of the whole channel that runs in Icarus (`iverilog -g2012`). It has the channel's ports, with a real differential input and real outputs in place of the analog pins, and it takes every parameter from block simulations that the same command bench runs at the same corner and mismatch sample. The trim bench runs the search on it, and the sfdr bench compares its SFDR with the transistors' at the trimmed codes.
+
+## Ports
+
+| Port | Direction | Type | Function |
+|---|---|---|---|
+| clk | input | logic | High is track, the falling edge samples. Ignored while `cal` is high |
+| cal | input | logic | Main switches off, hold nodes on the test DAC |
+| bypass | input | logic | Buffer off, pins on the test DAC |
+| dac | input | logic [5:0] | Test DAC code |
+| p1, p2, p3, p4 | input | logic [7:0] | Tail codes |
+| vin | input | real | Differential input in volts, about the common mode `VCM` (0.85 V) |
+| outp, outn | output | real | Output pins in volts |
+
+The bench digitizer (`model/digitizer.sv`) quantizes `outp − outn` to 14 bits over ±0.5 V on the clock edge that sees `request`, and presents the code with `valid` one cycle later. Halves round away from zero, which is where it can differ from `kenthal.measure.digitize`.
+
+## Static transfer
+
+The buffer's output is tabulated at the 64 hold levels that the DAC sets, with each tail current taken as its fixed part plus its enabled units:
+
+    I_k(c) = F_k + sum of u_k,b over the set bits b of c
+    y(c) = base + sum_k L_k(I_k) + sum_pairs d_m d_n q(d_m, d_n) + e0 + sum_k g_k (I_k - I_k*)
+
+`L_k` is the change of y when lever k alone leaves its base code, tabulated at codes 0, 64, 128, 192 and 255 and interpolated quadratically in I_k through the three nearest codes, because gain follows the square root of the tail current. The cross terms of p1 with p2 and of p3 with p4 are `d_m d_n` (the currents' distances from the base) times a bilinear interpolation of their values at the four corners of each pair. That is 25 DC sweeps of the buffer and its arrays. Between the 64 levels the model interpolates a cubic through the four nearest, and it adds the change of y with the hold common mode, so that the normal-mode pedestal is seen.
+
+The unit currents come from the buffer's supply at codes 128 and 127 and at 127 with each lower bit cleared, so that every lower unit is taken at one operating point and the top unit gives the step from 127 to 128 as measured. Units taken each from code 0 carry the array's compression into their values and showed steps of up to 1.35 LSB where the array steps by 0.1 LSB. The supply sees only the sum of the fixed parts, which is split in the ratio of the fixed devices' widths in the netlist. A constant error in a fixed part moves that lever's axis alone and leaves the interpolation unchanged.
+
+## Dynamics
+
+| Part | Model | Fitted from |
+|---|---|---|
+| Hold nodes in calibration | First order toward the DAC level, time constant `t_end + (t_mid − t_end) u(1 − u) / u_mid(1 − u_mid)` of the tap u = i/63 | One-code steps, and the recharge from vss when `bypass` falls to code 0, in a transient of the DAC, calibration switch, bypass and buffer |
+| Pins in bypass | First order toward the bypass level, the same shape | The one-code step in bypass of the same transient |
+| Pull-down in bypass | Hold nodes at 0 V at once | (faster than any wait) |
+| Buffer turn-on | y times `1 − share exp(−t / tau)`, clipped at zero | A transient of the buffer alone as `off` falls |
+| Output | First order toward the buffer's output, time constant tau(y) | Small-signal phase at 1 GHz at five hold levels |
+| Tracking | First order from the input, the input linear between its updates | The switches' hold nodes during track |
+| Sampling instant | `dt = A(x) (1 − c x')`, `A(x) = a0 + a1 u + a2 u²` | Ramps on the near-Nyquist sine's trajectory |
+| Pedestal, memory, feedthrough | `h = h_open + p(u) + m (h_open − h_last)`, then `+ k (x − x_open)` during hold, p cubic | The hold nodes 0.8 ns and 0.965 ns after each edge |
+
+The sampling instant follows *Digital Compensation of Sampling Instant Errors in the Track-and-Hold Portion of an ADC* (Shi and Redfern), section 2.1, equation (9), in which A(x) stands for (V_c − V_th − x) T_ct / V_c. It is quadratic here because a bootstrapped gate follows its input. The switch bench is the channel without its test DAC (whose trees idle in normal mode), driven like the thru bench through 50 Ω, with both switches fitted as one, because separate fits differ by their fitting noise alone.
+
+The DAC string's distributed capacitance makes each side settle with a slow common-mode tail after large steps, which the digitizer does not see, so the calibration time constants are fitted on differential levels where the steps are small. Charge sharing when `bypass` changes and the string's slow tail are left out.
+
+## Runs
+
+| Bench | Runs the model | Figures |
+|---|---|---|
+| trim | `model/search_bench.sv` with `model/search_bridge.sv`, through which `kenthal/search.py` sets the codes of each iteration and reads its 64 x and 64 y. Each reading waits 1 µs after a change of `dac`, `cal` or `bypass` | `iterations`, `done`, `model_gain_error_pct`, `model_offset_mv`, `model_error_uv`, `rounds`, `codes_moved`, `logic_differences` |
+| sfdr | `model/thru_bench.sv`, the thru bench's sine at 242.1875 MHz and its 64 samples 20 ps before each track phase, at the trimmed codes | `model_sfdr_db`, `model_delta_db` |
+
+The trim searches on the model from reset codes, sweeps the buffer at the converged codes and at 8 codes either side along each lever that moved, matches the model to those sweeps (e0 and g_k above) and searches again from reset. It stops when no code moves by more than 1 LSB, or after three rounds, and then confirms the gain error and offset with one sweep of the whole calibration path. `iterations` is taken from the last search on the model.
+
+The logic replaces the bridge with `python3 -m kenthal.trim --logic rtl/kenthal_cal.sv`, which compiles the search bench with `KENTHAL_LOGIC` defined and runs 96 iterations. The logic must have the bridge's ports. The bench records every reading and every update of the codes, and the trim replays `kenthal/search.py` on the same readings and prints how many iterations end at other codes (`logic_differences`). Until then the trim prints 0 and says that no logic is hooked.
+
+The parameters are written to `kenthal_parameters.svh` in the run folder and compiled into each run. They are never committed.
+
+## Terms left out
+
+The model leaves out the buffer's slow doublet (0.25% of gain settling over about 5 ns, from the tail bias), kickback beyond what the memory term of the switches carries, the switches' mismatch, droop beyond the strobe, and noise. At tt with nominal devices the model's SFDR at the trimmed codes was 0.3 dB below the transistors'.
