@@ -7,11 +7,12 @@ PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 SIGNOFF_SIM := signoff sim $(CONFIG)
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(or $(PYTHON_EXE),python3)
 
 BLOCK_BENCHES := boot_switch cal_switch buffer_dc test_dac bypass startup
 CROSSED := ss_hot,ff_hot_low,ss_bcs,ff_wcs
 
-.PHONY: all netlist typical test check corners crossed mismatch plots clean
+.PHONY: all netlist layout extract typical test check corners crossed mismatch plots clean
 
 all: typical
 
@@ -26,9 +27,28 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 build/xschem/test_dac.spice: xschem/dac_switch.sch
 build/xschem/buffer.spice: xschem/tail_array.sch
 
+# the buffer and the bias drawn from the kit's PCells; the kit is named here, so nothing in HOME is read
+LAYOUTS := buffer bias
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	$(KLAYOUT) $<
+
+# Magic's extraction of the drawn buffer, with its parallel fingers merged into multiplied devices
+# The merge is exact and cuts the buffer's devices from about 2000 to 260, which sets the channel runs' time.
+extract: build/extracted/buffer_merged.spice
+
+build/extracted/buffer_merged.spice: build/gds/buffer.gds build/xschem/buffer.spice kenthal/reduce.py
+	signoff extract layout/extract.toml buffer
+	$(PYTHON) -m kenthal.reduce build/extracted/buffer.spice $@
+
+doc/%_layout.png: layout/%.py
+	$(KLAYOUT) $< --picture $@
+
 # main job at typical: trim, the trimmed and untrimmed thru runs, and start-up, side by side
 # A row that is still pending makes signoff sim exit non-zero, so the figures are checked by the results step.
-typical: netlist
+typical: netlist extract
 	@mkdir -p build
 	-$(SIGNOFF_SIM) trim sfdr thru startup --corner tt --samples 0 --out build/typical | tee build/typical.txt
 	$(PYTHON) -m kenthal.results build/typical/spec | tee build/typical_results.md
@@ -37,13 +57,13 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, the locked limits aside
-check: netlist test
+check: netlist layout extract test
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
 # every deck bench at the three corners without mismatch, outside CI
-corners: netlist
+corners: netlist extract
 	-$(SIGNOFF_SIM) $(BLOCK_BENCHES) thru --corner tt,ss_cold,ff_hot --samples 0 --out build/corners | tee build/corners.txt
 
 # block benches at the crossed corners of benches/crossed.toml, outside CI; misses are recorded too
@@ -54,7 +74,7 @@ crossed: netlist
 	  cat build/crossed/spec/table.md; } > doc/crossed_corners.md
 
 # 30 fixed-seed mismatch samples at tt through trim and confirmation, outside CI
-mismatch: netlist
+mismatch: netlist extract
 	-signoff sim $(CONFIG) trim --corner tt --samples 30 --out build/mismatch | tee build/mismatch.txt
 	$(PYTHON) -m kenthal.spread build/mismatch/spec/trim | tee build/mismatch_spread.txt
 

@@ -112,14 +112,14 @@ C {devices/lab_pin.sym} 2460 -270 0 0 {name=lrl2b8 lab=rl2__3_2}
 C {sg13g2_pr/rppd.sym} 2460 -200 0 0 {name=RL2_9 w=4.0e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2460 -230 0 0 {name=lrl2a9 lab=rl2__3_2}
 C {devices/lab_pin.sym} 2460 -170 0 0 {name=lrl2b9 lab=outn}
-T {Main pair 70 / 0.13 um: M1 stays saturated at ff_hot. A wider pair lowers 1/gm's share} 0 -85 0 0 0.2 0.2 {}
-T {of the degeneration, but input capacitance sets the upper limit.} 0 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 50 0 0 {name=M1 l=0.13u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Main pair 67 / 0.13 um: M1 stays saturated at ff_hot. A wider pair lowers 1/gm's share} 0 -85 0 0 0.2 0.2 {}
+T {of the degeneration, but input capacitance with the drawn wiring (7 fF more at ff_hot) sets the upper limit.} 0 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 50 0 0 {name=M1 l=0.13u w=67u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 20 0 0 {name=l13 lab=outn}
 C {devices/lab_pin.sym} 80 50 0 0 {name=l14 lab=inp}
 C {devices/lab_pin.sym} 120 80 0 0 {name=l15 lab=s1}
 C {devices/lab_pin.sym} 120 50 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 50 0 0 {name=M2 l=0.13u w=70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 50 0 0 {name=M2 l=0.13u w=67u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 20 0 0 {name=l17 lab=outp}
 C {devices/lab_pin.sym} 480 50 0 0 {name=l18 lab=inn}
 C {devices/lab_pin.sym} 520 80 0 0 {name=l19 lab=s2}
@@ -304,31 +304,6 @@ C {devices/lab_pin.sym} 1250 800 0 0 {name=l81 lab=p4_6}
 C {devices/lab_pin.sym} 1250 840 0 0 {name=l82 lab=p4_7}
 C {devices/lab_pin.sym} 1250 880 0 0 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 1250 920 0 0 {name=l84 lab=vss}
-T {Wire loads before layout} 0 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 100 1120 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 100 1090 0 0 {name=l85 lab=outp}
-C {devices/lab_pin.sym} 100 1150 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 220 1120 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 220 1090 0 0 {name=l87 lab=outn}
-C {devices/lab_pin.sym} 220 1150 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 340 1120 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 340 1090 0 0 {name=l89 lab=s1}
-C {devices/lab_pin.sym} 340 1150 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 460 1120 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 460 1090 0 0 {name=l91 lab=s2}
-C {devices/lab_pin.sym} 460 1150 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 580 1120 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 580 1090 0 0 {name=l93 lab=s3}
-C {devices/lab_pin.sym} 580 1150 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 1120 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 700 1090 0 0 {name=l95 lab=s4}
-C {devices/lab_pin.sym} 700 1150 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 820 1120 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 820 1090 0 0 {name=l97 lab=hp}
-C {devices/lab_pin.sym} 820 1150 0 0 {name=l98 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 940 1120 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 940 1090 0 0 {name=l99 lab=hn}
-C {devices/lab_pin.sym} 940 1150 0 0 {name=l100 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 900 0 0 {name=MSM l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 870 0 0 {name=lsw00 lab=vbm}
 C {devices/lab_pin.sym} -420 900 0 0 {name=lsw01 lab=offb}
