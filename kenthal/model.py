@@ -15,20 +15,35 @@ MOST_NODES = 16
 ENABLE_INDEX = 0
 
 
+SCALE = {"u": 1.0, "n": 1e-3, "m": 1e3, "": 1e6}
+TAIL_DRAINS = {"s1": "p1", "s2": "p2", "s3": "p3", "s4": "p4"}
+
+
+def _microns(value):
+    number, suffix = re.fullmatch(r"([\d.eE+-]+?)([unm]?)", value).groups()
+    return float(number) * SCALE[suffix]
+
+
 def fixed_widths(netlist_text):
-    """Width of the fixed device of each tail array, read from the buffer's instances in the netlist."""
+    """Width in um of the fixed device of each tail array, from the buffer's tail_array instances in a
+    schematic netlist, or from the devices between s1 to s4 and vss gated by vbmon or vbxon in an
+    extracted one. None when the netlist has neither."""
     text = re.sub(r"\n\+", " ", netlist_text)
-    defaults = re.search(r"(?im)^\.subckt\s+tail_array\b(.*)$", text)
-    if not defaults:
-        return None
-    parameters = dict(re.findall(r"(\w+)=([\d.eE+-]+)", defaults[1]))
     widths = {}
-    for line in re.findall(r"(?im)^x\S*\s.*\btail_array\b.*$", text):
-        nodes = line.split()
-        if len(nodes) < 5 or not re.fullmatch(r"p[1-4]_0", nodes[4].lower()):
-            continue
-        values = dict(parameters, **dict(re.findall(r"(\w+)=([\d.eE+-]+)", line)))
-        widths[nodes[4].lower()[:2]] = float(values["unit_width"]) * float(values["fixed_units"])
+    defaults = re.search(r"(?im)^\.subckt\s+tail_array\b(.*)$", text)
+    if defaults:
+        parameters = dict(re.findall(r"(\w+)=([\d.eE+-]+)", defaults[1]))
+        for line in re.findall(r"(?im)^x\S*\s.*\btail_array\b.*$", text):
+            nodes = line.split()
+            if len(nodes) < 5 or not re.fullmatch(r"p[1-4]_0", nodes[4].lower()):
+                continue
+            values = dict(parameters, **dict(re.findall(r"(\w+)=([\d.eE+-]+)", line)))
+            widths[nodes[4].lower()[:2]] = float(values["unit_width"]) * float(values["fixed_units"])
+    else:
+        for line in re.findall(r"(?im)^x\S*\s+s[1-4]\s+vb[mx]on\s+vss\s+vss\s.*$", text):
+            values = dict(re.findall(r"(\w+)=([\d.eE+-]+[unm]?)\b", line))
+            lever = TAIL_DRAINS[line.split()[1].lower()]
+            widths[lever] = widths.get(lever, 0.0) + _microns(values["w"]) * float(values.get("m", 1))
     return [widths[lever] for lever in LEVERS] if set(widths) == set(LEVERS) else None
 
 

@@ -45,6 +45,21 @@ XT4 s4 vbxon offb p4_0 p4_1 vdd vss tail_array
     assert model.fixed_widths("* nothing here") is None
 
 
+def test_fixed_widths_come_from_the_extracted_devices_on_the_tail_drains():
+    netlist = """.subckt buffer a b
+X7 s2 vbmon vss vss sg13_lv_nmos ad=3.4p l=2u w=10u m=94
+X9 vbmon offb xt1_m4 vss sg13_lv_nmos l=0.13u w=1u m=2
+X15 s1 vbmon vss vss sg13_lv_nmos l=2u w=10u m=90
+X16 s1 vbmon vss vss sg13_lv_nmos l=2u w=10u m=4
+X24 s3 vbxon vss vss sg13_lv_nmos l=2u w=1.5u m=140
+X25 s4 vbxon vss vss sg13_lv_nmos l=2u w=1500n m=140
+X26 s4 g3 vss vss sg13_lv_nmos l=2u w=0.3u m=8
+.ends
+"""
+    assert model.fixed_widths(netlist) == pytest.approx([940.0, 940.0, 210.0, 210.0])
+    assert model.fixed_widths(netlist.replace("X24 s3", "X24 s9")) is None
+
+
 def test_at_level_is_exact_for_a_cubic_on_an_uneven_axis():
     axis = np.sort(np.random.default_rng(1).uniform(-0.3, 0.3, 64))
     table = 0.2 + 1.01 * axis - 0.3 * axis ** 2 + 0.05 * axis ** 3
