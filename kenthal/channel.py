@@ -18,8 +18,11 @@ RESET_CODE = 128
 UNIT_STEPS = 8
 ENABLE_AT = 10e-9
 AC_FREQUENCY = {"dac": 1e5, "buffer": 1e9}
-PATH_OPTIONS = ".option method=gear reltol=1e-4"
-BUFFER_OPTIONS = ".option method=gear reltol=1e-5 vntol=1e-7 itl1=400"
+# A 1e12 ohm shunt on every node holds the extracted buffer's floating wiring nets, which cut a
+# buffer sweep from about 7 s to 2 s and moved the levels by under 1 uV. The first plain Newton
+# solve of each operating point never converged from scratch, so it is skipped for gmin stepping.
+PATH_OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12 noopiter"
+BUFFER_OPTIONS = ".option method=gear reltol=1e-5 vntol=1e-7 rshunt=1e12 noopiter"
 LOADS = ["xloadp outp 0 cap_cmim w=11.55e-6 l=11.55e-6 m=1", "xloadn outn 0 cap_cmim w=11.55e-6 l=11.55e-6 m=1"]
 
 
@@ -106,8 +109,7 @@ def buffer_bench(volts, hold_levels):
         for bit in range(BITS):
             coded = f"(floor(v(code_{lever})/{2 ** bit}+1e-3)-2*floor(v(code_{lever})/{2 ** (bit + 1)}+1e-3))"
             swept = "pwl(v(unit), " + ", ".join(f"{index}, {code >> bit & 1}" for index, code in enumerate(unit_codes())) + ")"
-            lines.append(f"b{lever}_{bit} {lever}_{bit} 0 v={volts}*((1-v(select_{lever}))*{coded}"
-                         f"+v(select_{lever})*{swept})")
+            lines.append(f"b{lever}_{bit} {lever}_{bit} 0 v={volts}*(v(select_{lever})>0.5?{swept}:{coded})")
     lines += ["xbias vbm vbx vdd 0 bias", f"xbuffer holdp holdn outp outn vbm vbx off offb {tail_ports()} vddb 0 buffer",
               *LOADS, BUFFER_OPTIONS]
     return lines
@@ -278,7 +280,7 @@ class Channel:
         self.charge("small-signal runs", started)
         return np.array(found)
 
-    def enable_transient(self, codes, index, stop=1.5e-6):
+    def enable_transient(self, codes, index, stop=1e-6):
         """outp - outn after the buffer is switched on at ENABLE_AT, hold level index fixed."""
         started = time.process_time()
         self.load_buffer(codes)

@@ -10,7 +10,7 @@ import numpy as np
 from . import channel, levermap, measure, sampler, settling
 
 LEVERS = channel.LEVERS
-TAU_INDICES = (0, 16, (channel.CODES - 1) / 2, 47, channel.CODES - 1)
+TAU_INDICES = (0, (channel.CODES - 1) / 2, channel.CODES - 1)
 MOST_NODES = 16
 ENABLE_INDEX = 0
 

@@ -22,7 +22,7 @@ HOLD_READS = (0.8e-9, STROBE)
 # 0.8 ns before the falling edge, from the hold level that the bench gives there.
 TURN_ON = 0.5e-9
 TRACK_FIT = (-0.45e-9, 0.12e-9)
-OPTIONS = ".option method=gear reltol=1e-4"
+OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12"
 
 
 def fall_time(period):

@@ -67,22 +67,24 @@ def trim(folder, report=print, logic=None):
     steps = [levermap.step_error_lsb(units) for units in parameters.lever_map.units]
     report(f"model: {took()}, largest step of each array {', '.join(f'{step:.3f}' for step in steps)} LSB")
 
-    # search on the model, then re-linearise at the transistors' converged codes
+    # search on the model, then re-linearise where the transistors disagree at the converged codes
+    x = measure.digitize(x_volts)
     last, first_error = list(reset), None
     for number in range(1, ROUNDS + 1):
         report(f"round {number}: search on the model" + ("" if logic is None else f" by {logic}"))
         codes, iterations, done, differing = search_on_model(folder, parameters, f"trim round {number}", logic, report)
         shift = max(abs(new - old) for new, old in zip(codes, last))
         measured = device.transfer(codes)
-        error = float(np.abs(parameters.lever_map.transfer(codes) - measured).max())
+        modelled = parameters.lever_map.transfer(codes)
+        error = float(np.abs(modelled - measured).max())
         first_error = error if first_error is None else first_error
-        report(f"round {number}: codes {codes}, {shift} LSB from the last round's, model within "
-               f"{1e6 * error:.1f} uV of the buffer there, {took()}")
-        if number > 1 and shift <= 1:
+        signs = [search.estimate(x, measure.digitize(y), LEVERS) for y in (modelled, measured)]
+        agree = [(found.gain, found.offset, found.odd, found.even) for found in signs]
+        report(f"round {number}: codes {codes}, {shift} LSB from the last round's, model within {1e6 * error:.1f} uV "
+               f"of the buffer there, signs {agree[0]} on the model and {agree[1]} on the buffer, {took()}")
+        if agree[0] == agree[1] or (number > 1 and shift <= 1) or number == ROUNDS:
             break
-        if number == ROUNDS:
-            break
-        moved = [lever for lever in range(len(NAMES)) if abs(codes[lever] - last[lever]) > 1]
+        moved = [lever for lever in range(len(NAMES)) if number > 1 and abs(codes[lever] - last[lever]) > 1]
         slopes = {}
         for lever in moved:
             low, high = levermap.near_codes(codes[lever])

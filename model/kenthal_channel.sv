@@ -22,7 +22,7 @@ module kenthal_channel #(
   localparam int LEVERS = 4;
   localparam int BITS = 8;
   localparam int MOST_NODES = 16;
-  localparam int TAUS = 5;
+  localparam int TAUS = 3;
   localparam real SECOND = 1.0e12;
   localparam real SETTLED = 1.0e-7;
   localparam real STEPS_PER_TAU = 4;

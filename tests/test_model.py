@@ -24,7 +24,7 @@ def parameters(transfer=lambda level: level, timing=None, switches=None):
     lever_map.nodes = [[(0, flat), (128, flat), (255, flat)] for _ in range(4)]
     lever_map.corners = [[flat] * 4, [flat] * 4]
     return model.Parameters(hold, hold.copy(), lever_map, np.full(IDEAL.size, 0.9),
-                            np.array([-0.3, -0.15, 0.0, 0.15, 0.3]), np.full(5, 30e-12),
+                            np.array([-0.3, 0.0, 0.3]), np.full(3, 30e-12),
                             timing or settling.Settling(30e-9, 80e-9, 20e-9, 50e-9, 0.0, 40e-9),
                             switches=switches)
 
