@@ -128,7 +128,7 @@ def trim(folder, report=print, logic=None):
         "model_offset_mv": model_offset,
         "model_error_uv": 1e6 * first_error,
         "rounds": number,
-        "codes_moved": shift,
+        "codes_moved": shift if number > 1 else 0,
         "logic_differences": differing,
         **{f"step_error_{name}_lsb": step for name, step in zip(channel.LEVERS, steps)},
         "cpu_s": time.process_time() - started + icarus_cpu,
