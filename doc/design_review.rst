@@ -51,12 +51,12 @@ First review
      - A model linear in tail current leaves −0.15% gain error where the transistors follow √I.
      - high
      - Quadratic tables with cross terms, and rounds on transistors at the converged codes.
-     - Not built yet: the model is on the pending list
+     - ``trim`` bench: ``model_gain_error_pct`` beside ``gain_error_pct`` at the converged codes, ``model_error_uv``, ``rounds``; ``tests/test_levermap.py``
    * - DR8
      - A model with only the static residual and the sampling instant misses the transistors' SFDR by 5.4 dB.
      - high
      - The model adds τ(y) and the pedestal, fitted from transistor runs.
-     - Not built yet: row ``model_agreement`` is pending
+     - ``sfdr`` bench, ``model_delta_db`` (row ``model_agreement``); ``tests/test_sampler.py``, ``tests/test_model.py``
    * - DR9
      - Offset stopped at step 1 while an even step moved p4 − p3 by 8, leaving 0.81 mV.
      - medium
@@ -81,22 +81,22 @@ First review
      - A 64-point sweep of the whole calibration path cost 2 to 6 minutes, so a trim with a lever map and a confirmation would take 8 to 12 minutes and 24 trims would pass the CI budget.
      - high
      - Path sweeps step the DAC code in Gray order, the DAC holds fewer devices, and the search stops once its state repeats. A path sweep now costs about 15 CPU-s at tt.
-     - CPU time printed by every ``trim`` run, and the CI total in the README
+     - The CPU table by kind of run that every ``trim`` prints, and the CI total in the README
    * - DR14
      - A tail unit at the wrong width is absorbed by the search and cannot move ``model_agreement``, so a model fault aimed there would not be caught.
      - high
      - A model figure that the trim cannot hide, each array's largest step error, as a project row of a short bench.
-     - Not built yet: the model and its fault are on the pending list
+     - ``arrays`` bench (row ``array_step_error``) and the planted fault ``tail_unit_width``, which passes LVS and the trim
    * - DR15
      - The logic bench has no corners or samples, so it cannot compare the logic with the Python search on every sample.
      - medium
      - The ``trim`` bench runs both searches on the same readings and prints how many iterations differ.
-     - Not built yet: the logic is on the pending list
+     - ``trim`` bench ``logic_differences``, 0 while ``kenthal/search.py`` drives the model; the hook (``--logic``) is tested with a stand-in logic in ``tests/test_model.py``. The logic is on the pending list
    * - DR16
      - When ``bypass`` falls the hold nodes recharge from vss through the string, which takes an estimated 1.2 to 1.4 µs at codes 20 to 24, so a 1 µs wait leaves y up to 4.6 LSB short.
      - high
      - All 64 x are read with ``bypass`` high and then all 64 y, and each wait comes from a bench of the logic's own sequence on the real loads.
-     - Not built yet: the sequence bench and the logic are on the pending list
+     - The model's settling comes from a transient of that sequence's steps on the real loads (``kenthal/settling.py``), and the search on the model waits 1 µs per reading; ``tests/test_model.py`` shows that short waits misread. The logic is on the pending list
 
 Second review
 -------------

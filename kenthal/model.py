@@ -126,7 +126,7 @@ def add_sampler(parameters, device, codes, report=print):
     record = sampler.run(device, codes)
     side, error = sampler.fit(record)
     report(f"sampler: track {1e12 * side.tau:.1f} ps, instant {1e12 * side.instant[0]:.1f} ps, pedestal "
-           f"{1e3 * side.pedestal[0]:.2f} mV, fit error {1e6 * error:.1f} uV rms")
+           f"{1e3 * side.pedestal[0]:.2f} mV, differential fit error {1e6 * error:.1f} uV rms at the strobe")
     shift = side.pedestal[0]
     parameters.common_slope = (device.transfer(codes, shift) - device.transfer(codes)) / shift
     parameters.switches = side

@@ -228,7 +228,7 @@ def _hold_error(record, tau, parameters):
 
 
 def fit(record):
-    """One model for both switches, and the rms error in volts of the fitted hold levels.
+    """One model for both switches, and the rms error in volts of the fitted differential hold level at the strobe.
 
     Both sides share one fit: separate fits differ by their fitting noise alone, which
     would show as a second harmonic that the switches do not make.
@@ -251,4 +251,5 @@ def fit(record):
     error = _hold_error(record, tau, parameters)
     if not np.all(np.isfinite(error)) or not 1.05 * TAU_RANGE[0] < tau < 0.95 * TAU_RANGE[1]:
         raise measure.MeasurementError(f"the sampler fit did not converge (track time constant {tau:.3g} s)")
-    return _side(tau, parameters), float(np.sqrt(np.mean(error ** 2)))
+    at_strobe = error.reshape(2, -1, len(HOLD_READS))[:, :, -1]
+    return _side(tau, parameters), float(np.sqrt(np.mean((at_strobe[0] - at_strobe[1]) ** 2)))

@@ -8,12 +8,12 @@ Kenthal is one channel of the track-and-hold front end of a time-interleaved ADC
  clk ─► clock_buffer          cal_switch ◄─ test_dac ┼──────── bypass_mux ──────┘
                                                 ▲    │
                                    refp/refn ───┘   bias (constant gm)
- p1..p4, dac, cal, bypass ◄── search (kenthal/search.py) ◄── bench digitizer codes
+ p1..p4, dac, cal, bypass ◄── search (kenthal/search.py, on the model) ◄── bench digitizer codes
 ```
 
 ## Results
 
-Every figure below is a schematic-level ngspice simulation with the PDK's junction areas and cparasitic wire loads. No block is drawn yet, so no figure comes from an extracted layout, and no model exists yet. The figures come from `signoff run signoff/kenthal.toml` in the CI run of this version (`bash .ci/run` on a clean clone, which ended SIGNOFF OPEN). Each cell gives the worst value at that corner, over eight fixed-seed mismatch samples where the row has them, and a row with `at` names the supply or temperature it ran at.
+Every figure below is a schematic-level ngspice simulation with the PDK's junction areas and cparasitic wire loads. No block was drawn yet, so no figure in this table comes from an extracted layout or from the model. The figures come from `signoff run signoff/kenthal.toml` in the CI run of this version (`bash .ci/run` on a clean clone, which ended SIGNOFF OPEN). Each cell gives the worst value at that corner, over eight fixed-seed mismatch samples where the row has them, and a row with `at` names the supply or temperature it ran at.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
@@ -52,6 +52,27 @@ The channel meets its main rows at every locked corner before trim (57.1, 44.2 a
 
 The same run planted the fault `tests/faults/boot_cap_bottom_plate.patch` (the boot capacitor's bottom plate on vss), which the `switch_on_resistance` row caught.
 
+## Model
+
+`model/kenthal_channel.sv` is a real-number model of the channel in SystemVerilog, run in Icarus, with the bench digitizer and the benches beside it in `model/`. Each trim and sfdr run builds its parameters from block simulations at its own corner and sample (a lever map of 25 buffer sweeps, unit sweeps of the four arrays, a settling transient of the calibration path, the buffer's turn-on and output time constant, and in sfdr a transient of the switches), writes them into the run folder and searches on the model. `doc/model.md` describes the equations, the fits and the hook for the calibration logic.
+
+The figures below come from `signoff sim signoff/kenthal.toml trim --samples 0` at each corner and `sfdr` at tt, on this version, with the drawn buffer and bias extracted. The step errors come from the `arrays` bench.
+
+| Figure | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| Gain error after trim (transistors) | −0.0139 | −0.0259 | −0.0749 | % |
+| Gain error at the same codes (model) | −0.0167 | −0.0328 | −0.0750 | % |
+| Offset after trim | 0.00006 | 0.00001 | 0.0007 | mV |
+| Search iterations on the model | 9 | 5 | 12 | |
+| Rounds on transistors | 1 | 1 | 1 | |
+| Model against the buffer at the converged codes | 23.8 | 40.9 | 0 | µV |
+| Largest step error of an array (row array_step_error) | 0.091 | 0.087 | 0.167 | LSB |
+| SFDR, model and transistors at the trimmed codes | 56.69 and 50.35 | – | – | dB |
+
+At every corner the transistors' estimate signs at the model's converged codes agree with the model's, so one round suffices. At ff_hot the search ends on codes that the lever map tabulates, where the model holds the buffer's sweep exactly. Two mismatch samples at tt trimmed to 0.008% and 0.019% of gain error and 0.002 and 0.15 mV of offset in one round each, and their arrays step by up to 3.6 LSB (the cross units of 0.3 µm), which the search absorbs. The model meets `model_agreement` on the schematic buffer (0.30 dB at tt) but misses it by 6.3 dB on the drawn one, as `signoff/pending` explains.
+
+The planted fault `tests/faults/tail_unit_width.patch` gives bit 0 of every tail array two fingers in the schematic and the layout alike, so LVS passes. The trim still reaches 0.032% of gain error at tt, and the `arrays` bench reads a step error of 1.008 LSB, which fails `array_step_error`.
+
 ## Crossed corners
 
 `make crossed` runs every block bench at four corners that the locked three don't cover: ss at 1.14 V and 85 °C (ss_hot), ff at 1.14 V and 85 °C (ff_hot_low), ss devices with bcs passives at 1.14 V and 0 °C (ss_bcs), and ff devices with wcs passives at 1.26 V and 85 °C (ff_wcs). The table it writes is `doc/crossed_corners.md`. On the first cut these runs showed a tail margin of −24 mV and an output common mode of 0.745 V at ff_hot_low, 254 µV of bypass level error there, a 43.6 ps switch gate fall at ss_hot and a failed operating point of the boot switch at ss_bcs. The switch now meets its rows at every crossed corner. The buffer still misses its tail margin at ss_hot (−2.6 mV) and its output common mode at ff_hot_low (0.786 V), and both cases stand as rows at the locked corners (`buffer_headroom_slow_hot`, `buffer_output_common_mode_fast_low`), together with `bypass_level_fast_low` and `switch_edge_slow_hot`.
@@ -72,11 +93,26 @@ The CI run on a clean clone with an empty HOME took 13 minutes on 8 cores and 10
 
 The trim meets its 2-minute budget. The thru run misses its 8-minute budget and the sfdr run is at its 11-minute budget, because most of a transient's time is the evaluation of the idle DAC and tail-switch devices (393 and about 200 of the channel's 700 MOS devices). `make` runs its four benches side by side and took 9 minutes (18 CPU-minutes) on this version, with the same figures at tt as the CI run.
 
+With the model and the drawn buffer each trim prints its CPU by kind of run. These runs of this version shared the machine with others (seconds on one core):
+
+| Run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Path sweep | 3 × 12.8 | 3 × 15.6 | 3 × 11.6 |
+| Buffer sweep, the lever map and the check at the converged codes | 26 × 1.45 | 26 × 1.70 | 26 × 1.49 |
+| Unit sweep of one array | 4 × 3.2 | 4 × 10.0 | 4 × 2.3 |
+| Settling transient of the calibration path | 18.9 | 25.2 | 18.7 |
+| Buffer turn-on transient | 5.4 | 7.0 | 5.0 |
+| Small-signal runs | 1.7 | 2.6 | 2.2 |
+| Icarus, the search on the model | 0.8 | 1.6 | 0.7 |
+| `trim` in all | 116 | 167 | 109 |
+
+Each further round adds one buffer sweep, and from the second round two per lever that moved. The `sfdr` bench adds the switches' transient (about 78 s) and the model's thru run in Icarus (about 6 s) to a trim and the transistors' thru run, and took 14 minutes at tt.
+
 `make mismatch` ran the trim over 30 fixed-seed samples at tt on this version (schematic). The trimmed gain error has a mean of −0.13% and a sigma of 0.36%, with six samples over 0.1% (worst −1.86%, sample 27), and the trimmed offset a mean of −0.19 mV and a sigma of 0.77 mV, with two samples over 0.8 mV (worst −3.25 mV, sample 25). Sample 23 does not settle within 48 iterations. In every one of these samples the odd loop holds p3 and p4 at 255, which lowers the gain by about 1.6%, and p1 or p2 pins at 255 to make it up.
 
 ## Set-up
 
-The project needs the `signoff` command (the project's sign-off tool, installed on the machine), ngspice with its shared library, xschem and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list `signoff/pending`.
+The project needs the `signoff` command (the project's sign-off tool, installed on the machine), ngspice with its shared library, xschem, Icarus Verilog (`iverilog` and `vvp`) and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -94,7 +130,8 @@ Two commands do all the set-up on a fresh machine:
 | xschem/ | Leaf cells and their symbols |
 | spice/ | The top level `kenthal_channel` |
 | benches/ | ngspice decks of the block and channel benches, `blocks.toml` with the block benches and their rows, and `crossed.toml` for the crossed corners |
-| kenthal/ | Digitizer, estimates, search, trim and SFDR benches, operating-point and steady-state checks, spectra and plots |
+| kenthal/ | Digitizer, estimates, search, trim and SFDR benches, the model's parameters and fits, operating-point and steady-state checks, spectra and plots |
+| model/ | The real-number model of the channel, the bench digitizer, the search bridge and the model's search and thru benches |
 | signoff/ | The configuration, the copy of the locked limits and the pending list |
 | tests/ | Tests of the measurement and search code, recorded search cases in `cases/` and the planted faults in `faults/` |
 | doc/ | Datasheet, design review, design failures, the crossed-corner table and plots |

@@ -25,7 +25,7 @@ The buffer's output is tabulated at the 64 hold levels that the DAC sets, with e
 
 `L_k` is the change of y when lever k alone leaves its base code, tabulated at codes 0, 64, 128, 192 and 255 and interpolated quadratically in I_k through the three nearest codes, because gain follows the square root of the tail current. The cross terms of p1 with p2 and of p3 with p4 are `d_m d_n` (the currents' distances from the base) times a bilinear interpolation of their values at the four corners of each pair. That is 25 DC sweeps of the buffer and its arrays. Between the 64 levels the model interpolates a cubic through the four nearest, and it adds the change of y with the hold common mode, so that the normal-mode pedestal is seen.
 
-The unit currents come from the buffer's supply at codes 128 and 127 and at 127 with each lower bit cleared, so that every lower unit is taken at one operating point and the top unit gives the step from 127 to 128 as measured. Units taken each from code 0 carry the array's compression into their values and showed steps of up to 1.35 LSB where the array steps by 0.1 LSB. The supply sees only the sum of the fixed parts, which is split in the ratio of the fixed devices' widths in the netlist. A constant error in a fixed part moves that lever's axis alone and leaves the interpolation unchanged.
+The unit currents come from the buffer's supply at codes 128 and 127 and at 127 with each lower bit cleared, so that every lower unit is taken at one operating point and the top unit gives the step from 127 to 128 as measured. Units taken each alone from code 0, or added one at a time from code 0, carry the array's compression into their values: on the schematic at ff_hot they showed steps of 0.52 and 1.35 LSB where the array steps by 0.10 LSB. The supply sees only the sum of the fixed parts, which is split in the ratio of the fixed devices' widths in the netlist (the tail_array instances of a schematic, or the devices from s1 to s4 gated by vbmon or vbxon in an extraction). A constant error in a fixed part moves that lever's axis alone and leaves the interpolation unchanged.
 
 ## Dynamics
 
@@ -35,7 +35,7 @@ The unit currents come from the buffer's supply at codes 128 and 127 and at 127 
 | Pins in bypass | First order toward the bypass level, the same shape | The one-code step in bypass of the same transient |
 | Pull-down in bypass | Hold nodes at 0 V at once | (faster than any wait) |
 | Buffer turn-on | y times `1 − share exp(−t / tau)`, clipped at zero | A transient of the buffer alone as `off` falls |
-| Output | First order toward the buffer's output, time constant tau(y) | Small-signal phase at 1 GHz at five hold levels |
+| Output | First order toward the buffer's output, time constant tau(y) | Small-signal phase at 1 GHz at three hold levels |
 | Tracking | First order from the input, the input linear between its updates | The switches' hold nodes during track |
 | Sampling instant | `dt = A(x) (1 − c x')`, `A(x) = a0 + a1 u + a2 u²` | Ramps on the near-Nyquist sine's trajectory |
 | Pedestal, memory, feedthrough | `h = h_open + p(u) + m (h_open − h_last)`, then `+ k (x − x_open)` during hold, p cubic | The hold nodes 0.8 ns and 0.965 ns after each edge |
@@ -51,7 +51,7 @@ The DAC string's distributed capacitance makes each side settle with a slow comm
 | trim | `model/search_bench.sv` with `model/search_bridge.sv`, through which `kenthal/search.py` sets the codes of each iteration and reads its 64 x and 64 y. Each reading waits 1 µs after a change of `dac`, `cal` or `bypass` | `iterations`, `done`, `model_gain_error_pct`, `model_offset_mv`, `model_error_uv`, `rounds`, `codes_moved`, `logic_differences` |
 | sfdr | `model/thru_bench.sv`, the thru bench's sine at 242.1875 MHz and its 64 samples 20 ps before each track phase, at the trimmed codes | `model_sfdr_db`, `model_delta_db` |
 
-The trim searches on the model from reset codes, sweeps the buffer at the converged codes and at 8 codes either side along each lever that moved, matches the model to those sweeps (e0 and g_k above) and searches again from reset. It stops when no code moves by more than 1 LSB, or after three rounds, and then confirms the gain error and offset with one sweep of the whole calibration path. `iterations` is taken from the last search on the model.
+The trim searches on the model from reset codes and sweeps the buffer at the converged codes. Where the signs of the four estimates on that sweep differ from the model's, it matches the model to the sweep (e0 above), and from the second round on also to sweeps 8 codes either side along each lever that moved in the last round (g_k), then searches again from reset. It stops when the signs agree, when no code moves by more than 1 LSB, or after three rounds, and then confirms the gain error and offset with one sweep of the whole calibration path. `iterations` is taken from the last search on the model.
 
 The logic replaces the bridge with `python3 -m kenthal.trim --logic rtl/kenthal_cal.sv`, which compiles the search bench with `KENTHAL_LOGIC` defined and runs 96 iterations. The logic must have the bridge's ports. The bench records every reading and every update of the codes, and the trim replays `kenthal/search.py` on the same readings and prints how many iterations end at other codes (`logic_differences`). Until then the trim prints 0 and says that no logic is hooked.
 
