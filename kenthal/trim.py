@@ -23,24 +23,32 @@ class Trimmed:
     device: channel.Channel
 
 
-def search_on_model(folder, parameters, title, logic, report):
-    """One search on the model from reset codes: codes, iterations, done and the count of iterations that differ."""
+def search_on_model(folder, parameters, title, report):
+    """kenthal/search.py on the model from reset codes: its state after the full count of iterations."""
     model.write_include(parameters, folder, title)
 
     def log(number, signs, state):
         report(f"  iteration {number:2d}: signs {signs} codes {state.codes} steps {state.steps}")
 
-    if logic is None:
-        state, _ = icarus.run_search(folder, LEVERS, log)
-        if state.cycle:
-            first, period = state.cycle
-            report(f"  the state after iteration {first + period} repeats the one after iteration {first}, so "
-                   f"iterations up to {search.ITERATIONS} repeat that cycle of {period}")
-        return state.codes, search.settled_at(state.history), int(state.done), 0
-    readings, updates, done = icarus.run_logic(folder, logic)
+    state, _ = icarus.run_search(folder, LEVERS, log)
+    if state.cycle:
+        first, period = state.cycle
+        report(f"  the state after iteration {first + period} repeats the one after iteration {first}, so "
+               f"iterations up to {search.ITERATIONS} repeat that cycle of {period}")
+    return state
+
+
+def logic_on_model(folder, logic, iterations, report):
+    """The calibration logic on the same model, and the iterations at which search.py on its readings ends elsewhere.
+
+    The logic runs until the reference has settled and QUIET iterations twice over, because its
+    register-level run costs about 0.3 CPU-s an iteration.
+    """
+    count = min(search.ITERATIONS, iterations + 2 * search.QUIET)
+    readings, updates, done = icarus.run_logic(folder, logic, count)
     for number, codes in enumerate(updates, 1):
-        report(f"  iteration {number:2d}: codes {codes} from the logic")
-    return list(updates[-1]), search.settled_at(updates), done[-1], icarus.differences(readings, updates, LEVERS)
+        report(f"  iteration {number:2d}: codes {codes} from {logic}")
+    return updates, done, icarus.differences(readings, updates, LEVERS)
 
 
 def trim(folder, report=print, logic=None):
@@ -71,8 +79,9 @@ def trim(folder, report=print, logic=None):
     x = measure.digitize(x_volts)
     last, first_error = list(reset), None
     for number in range(1, ROUNDS + 1):
-        report(f"round {number}: search on the model" + ("" if logic is None else f" by {logic}"))
-        codes, iterations, done, differing = search_on_model(folder, parameters, f"trim round {number}", logic, report)
+        report(f"round {number}: search on the model")
+        state = search_on_model(folder, parameters, f"trim round {number}", report)
+        codes, iterations, done = state.codes, search.settled_at(state.history), int(state.done)
         shift = max(abs(new - old) for new, old in zip(codes, last))
         measured = device.transfer(codes)
         modelled = parameters.lever_map.transfer(codes)
@@ -104,7 +113,13 @@ def trim(folder, report=print, logic=None):
     report(f"after trim: gain error {gain_after:+.4f} % (model {model_gain:+.4f} %), offset {offset_after:+.4f} mV "
            f"(model {model_offset:+.4f} mV), {took()}")
     if logic is None:
+        differing = 0
         report("logic differences: 0, because kenthal/search.py itself drives the model; no logic is hooked (--logic)")
+    else:
+        report(f"the logic on the model: {logic}")
+        updates, _, differing = logic_on_model(folder, logic, iterations, report)
+        report(f"logic differences: search.py on the logic's readings ends at other codes in {differing} of "
+               f"{len(updates)} iterations; the logic ends at {updates[-1]}, search.py at {codes}")
 
     # CPU of each kind of run
     icarus_cpu = icarus.children_cpu() - children

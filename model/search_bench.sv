@@ -47,7 +47,7 @@ module search_bench;
   end
 
   always @(posedge clock) begin
-    if (valid) $fdisplay(record, "reading %0d %0d %0d %0d", iteration, bypass, dac, code);
+    if (valid && request) $fdisplay(record, "reading %0d %0d %0d %0d", iteration, bypass, dac, code);
     if (updated) begin
       iteration++;
       $fdisplay(record, "update %0d %0d %0d %0d %0d %0d", iteration, p1, p2, p3, p4, done);

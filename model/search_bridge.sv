@@ -36,15 +36,14 @@ module search_bridge #(
   int y[LEVELS];
   string line;
 
-  // Wait the settling time, then take one reading
+  // Wait the settling time, then take the code at the first edge that sees both request and valid
   task automatic read_level(input int level, output int reading);
     dac <= 6'(level);
     repeat (SETTLE_CYCLES) @(posedge clk);
     sample_request <= 1;
-    @(posedge clk);
-    sample_request <= 0;
-    while (!sample_valid) @(posedge clk);
+    do @(posedge clk); while (!sample_valid);
     reading = sample_code;
+    sample_request <= 0;
   endtask
 
   // Each command line holds the four codes of one iteration, or the word end

@@ -164,9 +164,8 @@ module kenthal_cal #(parameter int SETTLE_CYCLES = 100) (
           dac <= level;
           repeat (SETTLE_CYCLES) @(posedge clk);
           sample_request <= 1;
-          @(posedge clk);
+          do @(posedge clk); while (!sample_valid);
           sample_request <= 0;
-          while (!sample_valid) @(posedge clk);
         end
       end
       updated <= 1;
@@ -218,3 +217,14 @@ def test_digitizer_rounds_and_clips_as_the_python_one(tmp_path):
     output = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, check=True).stdout
     found = [int(line) for line in output.splitlines() if line.strip().lstrip("-").isdigit()]
     assert found == list(measure.digitize(volts))
+
+
+def test_calibration_logic_follows_search_py_on_the_model(tmp_path):
+    needs_icarus()
+    logic = channel.ROOT / "rtl/kenthal_cal.sv"
+    if not logic.exists():
+        pytest.fail("rtl/kenthal_cal.sv is missing")
+    model.write_include(parameters(lambda level: 1.004 * level - 2e-4 + 0.02 * level ** 3), tmp_path, "test")
+    readings, updates, _ = icarus.run_logic(tmp_path, logic, iterations=3)
+    assert len(updates) == 3 and updates[0] != [128] * 4
+    assert icarus.differences(readings, updates, LEVERS) == 0
