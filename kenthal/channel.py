@@ -17,7 +17,7 @@ SAME_SAMPLE_UV = 100
 RESET_CODE = 128
 UNIT_STEPS = 8
 ENABLE_AT = 10e-9
-AC_FREQUENCY = {"dac": 1e5, "buffer": 1e9}
+AC_FREQUENCY = 1e9
 # A 1e12 ohm shunt on every node holds the extracted buffer's floating wiring nets, which cut a
 # buffer sweep from about 7 s to 2 s and moved the levels by under 1 uV. The first plain Newton
 # solve of each operating point never converged from scratch, so it is skipped for gmin stepping.
@@ -43,7 +43,7 @@ def path_bench(volts):
     """The whole channel at DC in calibration mode, clock low, its DAC code following the source vindex."""
     lines = [
         f"vdd vdd 0 {volts}",
-        f"vrefp refpsrc 0 dc {REFP} ac 1", f"vrefn refnsrc 0 dc {REFN} ac 1",
+        f"vrefp refpsrc 0 {REFP}", f"vrefn refnsrc 0 {REFN}",
         "rrefp refpsrc refp 50", "rrefn refnsrc refn 50",
         f"vinp sinp 0 {VCM}", f"vinn sinn 0 {VCM}", "rinp sinp inp 50", "rinn sinn inn 50",
         "vclk clk 0 0", f"vcal cal 0 {volts}", "vbypass bypass 0 0", "vindex index 0 0",
@@ -64,15 +64,6 @@ def path_bench(volts):
 
 def gray(index):
     return index ^ (index >> 1)
-
-
-def gray_index(code):
-    """Sweep index at which the path bench sets this DAC code."""
-    index = 0
-    while code:
-        index ^= code
-        code >>= 1
-    return index
 
 
 def in_code_order(vector):
@@ -274,9 +265,9 @@ class Channel:
         found = []
         for index in indices:
             self.session.alter("vindex", index)
-            self.session.command(f"ac lin 1 {AC_FREQUENCY['buffer']} {AC_FREQUENCY['buffer']}")
+            self.session.command(f"ac lin 1 {AC_FREQUENCY} {AC_FREQUENCY}")
             found.append(lag(self.session.complex_vector("outp") - self.session.complex_vector("outn"),
-                             AC_FREQUENCY["buffer"]))
+                             AC_FREQUENCY))
         self.charge("small-signal runs", started)
         return np.array(found)
 
@@ -291,21 +282,6 @@ class Channel:
         if found[0][-1] < stop * 0.999:
             raise ngspice.SimulationError("the enable transient stopped short")
         return found
-
-    def dac_time_constants(self, codes, dac_codes, bypass):
-        """Time constants from the reference pins to the hold nodes (or the pins in bypass), per side and DAC code."""
-        started = time.process_time()
-        self.load("path")
-        self.set_codes(codes)
-        self.session.alter("vbypass", self.volts if bypass else 0)
-        nodes = ("outp", "outn") if bypass else ("xchannel.holdp", "xchannel.holdn")
-        found = []
-        for code in dac_codes:
-            self.session.alter("vindex", gray_index(code))
-            self.session.command(f"ac lin 1 {AC_FREQUENCY['dac']} {AC_FREQUENCY['dac']}")
-            found.append([lag(self.session.complex_vector(node), AC_FREQUENCY["dac"]) for node in nodes])
-        self.charge("small-signal runs", started)
-        return np.array(found)
 
 
 def lag(response, frequency):

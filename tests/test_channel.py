@@ -66,11 +66,6 @@ def test_feedthrough_dummies_match_the_sampling_switch():
         assert (length, width, fingers) == switch.groups()
 
 
-def test_gray_index_inverts_the_gray_code():
-    assert [channel.gray(channel.gray_index(code)) for code in range(64)] == list(range(64))
-    assert channel.gray_index(2) == 3
-
-
 def test_lag_of_a_single_pole():
     frequency, tau = 1e9, 30e-12
     assert channel.lag(1 / (1 + 2j * np.pi * frequency * tau), frequency) == pytest.approx(tau, rel=1e-12)

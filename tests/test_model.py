@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from kenthal import channel, icarus, levermap, measure, model, sampler, search, settling
+from kenthal import channel, icarus, levermap, measure, model, sampler, settling
 from kenthal.levers import LEVERS
 
 IDEAL = measure.ideal_levels(1.0, 0.7)

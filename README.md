@@ -64,12 +64,13 @@ The figures below come from `signoff sim signoff/kenthal.toml trim --samples 0` 
 | Gain error at the same codes (model) | −0.0167 | −0.0328 | −0.0750 | % |
 | Offset after trim | 0.00006 | 0.00001 | 0.0007 | mV |
 | Search iterations on the model | 9 | 5 | 12 | |
+| Iterations at which kenthal_cal differs from kenthal/search.py | 0 of 17 | 0 of 13 | 0 of 20 | |
 | Rounds on transistors | 1 | 1 | 1 | |
 | Model against the buffer at the converged codes | 23.8 | 40.9 | 0 | µV |
-| Largest step error of an array (row array_step_error) | 0.091 | 0.087 | 0.167 | LSB |
-| SFDR, model and transistors at the trimmed codes | 56.69 and 50.35 | – | – | dB |
+| Largest step error of an array (row array_step_error) | 0.091 | 0.088 | 0.166 | LSB |
+| SFDR, model and transistors at the trimmed codes | 56.91 and 57.77 | – | – | dB |
 
-At every corner the transistors' estimate signs at the model's converged codes agree with the model's, so one round suffices. At ff_hot the search ends on codes that the lever map tabulates, where the model holds the buffer's sweep exactly. Two mismatch samples at tt trimmed to 0.008% and 0.019% of gain error and 0.002 and 0.15 mV of offset in one round each, and their arrays step by up to 3.6 LSB (the cross units of 0.3 µm), which the search absorbs. The model meets `model_agreement` on the schematic buffer (0.30 dB at tt) but misses it by 6.3 dB on the drawn one, as `signoff/pending` explains.
+At every corner the transistors' estimate signs at the model's converged codes agree with the model's, so one round suffices. At ff_hot the search ends on codes that the lever map tabulates, where the model holds the buffer's sweep exactly. Two mismatch samples at tt trimmed to 0.008% and 0.019% of gain error and 0.002 and 0.15 mV of offset in one round each, and their arrays step by up to 3.6 LSB (the cross units of 0.3 µm), which the search absorbs. At tt the model's SFDR at the trimmed codes is 0.86 dB below the transistors' (row `model_agreement`, at most 3 dB). On the first drawn buffer, before its source-node wiring was cut, the transistors read 50.35 dB against the model's 56.69 dB, because the buffer's output was still settling at the strobe after steps to the ends of the range.
 
 The planted fault `tests/faults/tail_unit_width.patch` gives bit 0 of every tail array two fingers in the schematic and the layout alike, so LVS passes. The trim still reaches 0.032% of gain error at tt, and the `arrays` bench reads a step error of 1.008 LSB, which fails `array_step_error`.
 
@@ -97,16 +98,16 @@ With the model and the drawn buffer each trim prints its CPU by kind of run. The
 
 | Run | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Path sweep | 3 × 12.8 | 3 × 15.6 | 3 × 11.6 |
-| Buffer sweep, the lever map and the check at the converged codes | 26 × 1.45 | 26 × 1.70 | 26 × 1.49 |
-| Unit sweep of one array | 4 × 3.2 | 4 × 10.0 | 4 × 2.3 |
-| Settling transient of the calibration path | 18.9 | 25.2 | 18.7 |
-| Buffer turn-on transient | 5.4 | 7.0 | 5.0 |
-| Small-signal runs | 1.7 | 2.6 | 2.2 |
-| Icarus, the search on the model | 0.8 | 1.6 | 0.7 |
-| `trim` in all | 116 | 167 | 109 |
+| Path sweep | 3 × 8.9 | 3 × 9.8 | 3 × 8.5 |
+| Buffer sweep, the lever map and the check at the converged codes | 26 × 0.87 | 26 × 1.11 | 26 × 0.86 |
+| Unit sweep of one array | 4 × 1.6 | 4 × 6.2 | 4 × 1.4 |
+| Settling transient of the calibration path | 13.0 | 14.2 | 12.5 |
+| Buffer turn-on transient | 3.2 | 3.6 | 2.9 |
+| Small-signal runs | 1.1 | 2.3 | 1.0 |
+| Icarus: search.py on the model, then kenthal_cal | 6.0 | 5.4 | 7.4 |
+| `trim` in all | 79 | 108 | 77 |
 
-Each further round adds one buffer sweep, and from the second round two per lever that moved. The `sfdr` bench adds the switches' transient (about 78 s) and the model's thru run in Icarus (about 6 s) to a trim and the transistors' thru run, and took 14 minutes at tt.
+Each further round adds one buffer sweep, and from the second round two per lever that moved. The `sfdr` bench adds the switches' transient (about 78 s) and the model's thru run in Icarus (about 6 s) to a trim and the transistors' thru run, and took 12 minutes at tt.
 
 `make mismatch` ran the trim over 30 fixed-seed samples at tt on this version (schematic). The trimmed gain error has a mean of −0.13% and a sigma of 0.36%, with six samples over 0.1% (worst −1.86%, sample 27), and the trimmed offset a mean of −0.19 mV and a sigma of 0.77 mV, with two samples over 0.8 mV (worst −3.25 mV, sample 25). Sample 23 does not settle within 48 iterations. In every one of these samples the odd loop holds p3 and p4 at 255, which lowers the gain by about 1.6%, and p1 or p2 pins at 255 to make it up.
 

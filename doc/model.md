@@ -53,10 +53,10 @@ The DAC string's distributed capacitance makes each side settle with a slow comm
 
 The trim searches on the model from reset codes and sweeps the buffer at the converged codes. Where the signs of the four estimates on that sweep differ from the model's, it matches the model to the sweep (e0 above), and from the second round on also to sweeps 8 codes either side along each lever that moved in the last round (g_k), then searches again from reset. It stops when the signs agree, when no code moves by more than 1 LSB, or after three rounds, and then confirms the gain error and offset with one sweep of the whole calibration path. `iterations` is taken from the last search on the model.
 
-The logic replaces the bridge with `python3 -m kenthal.trim --logic rtl/kenthal_cal.sv`, which compiles the search bench with `KENTHAL_LOGIC` defined and runs 96 iterations. The logic must have the bridge's ports. The bench records every reading and every update of the codes, and the trim replays `kenthal/search.py` on the same readings and prints how many iterations end at other codes (`logic_differences`). Until then the trim prints 0 and says that no logic is hooked.
+The calibration logic runs on the same model once the rounds are done, in place of the bridge, when the trim is given `--logic rtl/kenthal_cal.sv` (as `signoff/kenthal.toml` does). The search bench is then compiled with `KENTHAL_LOGIC` defined and records every reading and every update of the codes, and the trim replays `kenthal/search.py` on the same readings and prints how many iterations end at other codes (`logic_differences`). The logic runs until the reference has settled and eight iterations more, because its register-level run costs about 0.3 CPU-s an iteration. The logic must have the bridge's ports, and a reading is taken on the clock edge that sees both `sample_request` and `sample_valid`.
 
 The parameters are written to `kenthal_parameters.svh` in the run folder and compiled into each run. They are never committed.
 
 ## Terms left out
 
-The model leaves out the buffer's slow doublet (0.25% of gain settling over about 5 ns, from the tail bias), kickback beyond what the memory term of the switches carries, the switches' mismatch, droop beyond the strobe, and noise. At tt with nominal devices the model's SFDR at the trimmed codes was 0.3 dB below the transistors'.
+The model leaves out the buffer's slow doublet (on the schematic, 0.25% of gain settling over about 5 ns, from the tail bias), kickback beyond what the memory term of the switches carries, the switches' mismatch, droop beyond the strobe, and noise. At tt with nominal devices and the drawn buffer, the model's SFDR at the trimmed codes was 0.86 dB below the transistors' (0.30 dB on the schematic buffer).
