@@ -51,12 +51,12 @@ First review
      - A model linear in tail current leaves −0.15% gain error where the transistors follow √I.
      - high
      - Quadratic tables with cross terms, and rounds on transistors at the converged codes.
-     - Not built yet: the model is on the pending list
+     - ``trim`` bench: ``model_gain_error_pct`` beside ``gain_error_pct`` at the converged codes, ``model_error_uv``, ``rounds``; ``tests/test_levermap.py``
    * - DR8
      - A model with only the static residual and the sampling instant misses the transistors' SFDR by 5.4 dB.
      - high
      - The model adds τ(y) and the pedestal, fitted from transistor runs.
-     - Not built yet: row ``model_agreement`` is pending
+     - ``sfdr`` bench, ``model_delta_db`` (row ``model_agreement``); ``tests/test_sampler.py``, ``tests/test_model.py``
    * - DR9
      - Offset stopped at step 1 while an even step moved p4 − p3 by 8, leaving 0.81 mV.
      - medium
@@ -81,22 +81,22 @@ First review
      - A 64-point sweep of the whole calibration path cost 2 to 6 minutes, so a trim with a lever map and a confirmation would take 8 to 12 minutes and 24 trims would pass the CI budget.
      - high
      - Path sweeps step the DAC code in Gray order, the DAC holds fewer devices, and the search stops once its state repeats. A path sweep now costs about 15 CPU-s at tt.
-     - CPU time printed by every ``trim`` run, and the CI total in the README
+     - The CPU table by kind of run that every ``trim`` prints, and the CI total in the README
    * - DR14
      - A tail unit at the wrong width is absorbed by the search and cannot move ``model_agreement``, so a model fault aimed there would not be caught.
      - high
      - A model figure that the trim cannot hide, each array's largest step error, as a project row of a short bench.
-     - Not built yet: the model and its fault are on the pending list
+     - ``arrays`` bench (row ``array_step_error``) and the planted fault ``tail_unit_width``, which passes LVS and the trim
    * - DR15
      - The logic bench has no corners or samples, so it cannot compare the logic with the Python search on every sample.
      - medium
      - The ``trim`` bench runs both searches on the same readings and prints how many iterations differ.
-     - The ``logic`` bench compares the logic with the reference after every iteration on five recorded cases (row ``logic_bench``). The comparison inside ``trim`` waits for the model, on which the logic is to run, and is on the pending list
+     - The ``logic`` bench compares the logic with the reference after every iteration on five recorded cases (row ``logic_bench``), and the ``trim`` bench runs ``kenthal_cal`` on the model and prints how many of its iterations ``kenthal/search.py`` ends at other codes on the same readings (``logic_differences``)
    * - DR16
      - When ``bypass`` falls the hold nodes recharge from vss through the string, which takes an estimated 1.2 to 1.4 µs at codes 20 to 24, so a 1 µs wait leaves y up to 4.6 LSB short.
      - high
      - All 64 x are read with ``bypass`` high and then all 64 y, and each wait comes from a bench of the logic's own sequence on the real loads.
-     - The logic reads in this order with a wait of ``SETTLE_CYCLES`` (100 cycles, 1 µs), and the ``logic`` bench checks the order and the wait before every reading (row ``logic_bench``). The sequence bench that is to set the wait is not built yet and is on the pending list
+     - The logic reads in this order with a wait of ``SETTLE_CYCLES`` (100 cycles, 1 µs), and the ``logic`` bench checks the order and the wait before every reading (row ``logic_bench``). The model's settling comes from a transient of that sequence's steps on the real loads (``kenthal/settling.py``), and ``tests/test_model.py`` shows that short waits misread on the model. The sequence bench that is to set the wait is not built yet and is on the pending list
 
 Second review
 -------------

@@ -8,7 +8,7 @@ Kenthal is one channel of the track-and-hold front end of a time-interleaved ADC
  clk ─► clock_buffer          cal_switch ◄─ test_dac ┼──────── bypass_mux ──────┘
                                                 ▲    │
                                    refp/refn ───┘   bias (constant gm)
- p1..p4, dac, cal, bypass ◄── search (kenthal_cal, kenthal/search.py) ◄── bench digitizer codes
+ p1..p4, dac, cal, bypass ◄── search (kenthal_cal or kenthal/search.py, on the model in trim) ◄── bench digitizer codes
 ```
 
 ## Results
@@ -68,6 +68,28 @@ The buffer measures 237 × 392 µm and the bias 72 × 67 µm. These figures come
 
 ![Buffer layout](doc/buffer_layout.png)
 
+## Model
+
+`model/kenthal_channel.sv` is a real-number model of the channel in SystemVerilog, run in Icarus, with the bench digitizer and the benches beside it in `model/`. Each trim and sfdr run builds its parameters from block simulations at its own corner and sample (a lever map of 25 buffer sweeps, unit sweeps of the four arrays, a settling transient of the calibration path, the buffer's turn-on and output time constant, and in sfdr a transient of the switches), writes them into the run folder and searches on the model. `doc/model.md` describes the equations, the fits and the hook for the calibration logic.
+
+The figures below come from `signoff sim signoff/kenthal.toml trim --samples 0` at each corner and `sfdr` at tt, on this version, with the drawn buffer and bias extracted. The step errors come from the `arrays` bench.
+
+| Figure | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| Gain error after trim (transistors) | −0.0139 | −0.0259 | −0.0749 | % |
+| Gain error at the same codes (model) | −0.0167 | −0.0328 | −0.0750 | % |
+| Offset after trim | 0.00006 | 0.00001 | 0.0007 | mV |
+| Search iterations on the model | 9 | 5 | 12 | |
+| Iterations at which kenthal_cal differs from kenthal/search.py | 0 of 17 | 0 of 13 | 0 of 20 | |
+| Rounds on transistors | 1 | 1 | 1 | |
+| Model against the buffer at the converged codes | 23.8 | 40.9 | 0 | µV |
+| Largest step error of an array (row array_step_error) | 0.091 | 0.088 | 0.166 | LSB |
+| SFDR, model and transistors at the trimmed codes | 56.91 and 57.77 | – | – | dB |
+
+At every corner the transistors' estimate signs at the model's converged codes agree with the model's, so one round suffices. At ff_hot the search ends on codes that the lever map tabulates, where the model holds the buffer's sweep exactly. Two mismatch samples at tt trimmed to 0.008% and 0.019% of gain error and 0.002 and 0.15 mV of offset in one round each, and their arrays step by up to 3.6 LSB (the cross units of 0.3 µm), which the search absorbs. At tt the model's SFDR at the trimmed codes is 0.86 dB below the transistors' (row `model_agreement`, at most 3 dB). On the first drawn buffer, before its source-node wiring was cut, the transistors read 50.35 dB against the model's 56.69 dB, because the buffer's output was still settling at the strobe after steps to the ends of the range.
+
+The planted fault `tests/faults/tail_unit_width.patch` gives bit 0 of every tail array two fingers in the schematic and the layout alike, so LVS passes. The trim still reaches 0.032% of gain error at tt, and the `arrays` bench reads a step error of 1.008 LSB, which fails `array_step_error`.
+
 ## Crossed corners
 
 `make crossed` runs every block bench at four corners that the locked three don't cover: ss at 1.14 V and 85 °C (ss_hot), ff at 1.14 V and 85 °C (ff_hot_low), ss devices with bcs passives at 1.14 V and 0 °C (ss_bcs), and ff devices with wcs passives at 1.26 V and 85 °C (ff_wcs). The table it writes is `doc/crossed_corners.md` (schematics). On the first cut these runs showed a tail margin of −24 mV and an output common mode of 0.745 V at ff_hot_low, 254 µV of bypass level error there, a 43.6 ps switch gate fall at ss_hot and a failed operating point of the boot switch at ss_bcs. The switch and the bypass now meet their rows at every crossed corner. The buffer still misses its tail margin at ss_hot and its output common mode at ff_hot_low, because the constant-gm bias raises the tail current by about a quarter when hot. Both cases stand as rows at the locked corners (`buffer_headroom_slow_hot`, `buffer_output_common_mode_fast_low`), together with `bypass_level_fast_low` and `switch_edge_slow_hot`, and the attempts at them are in `doc/design_failures.rst`.
@@ -89,11 +111,26 @@ The CI run on a clean clone with an empty HOME took 17 minutes on 8 cores and 11
 
 Merging the extracted buffer's 1,900 fingers into 261 multiplied devices cut a `buffer_dc` run from 3.9 to 0.8 CPU-minutes with the same figures. The trim meets its 2-minute budget at tt and ff_hot and reaches 2.3 minutes at ss_cold on a loaded machine. A thru run takes 8 to 11 CPU-minutes with the drawn buffer on a shared machine, against 5.0 with schematics on a quiet one, so it misses its 8-minute budget. Most of a transient's time is the evaluation of the idle DAC and tail-switch devices. `make` runs its four benches side by side.
 
+With the model and the drawn buffer each trim prints its CPU by kind of run. These runs of this version shared the machine with others (seconds on one core):
+
+| Run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Path sweep | 3 × 8.9 | 3 × 9.8 | 3 × 8.5 |
+| Buffer sweep, the lever map and the check at the converged codes | 26 × 0.87 | 26 × 1.11 | 26 × 0.86 |
+| Unit sweep of one array | 4 × 1.6 | 4 × 6.2 | 4 × 1.4 |
+| Settling transient of the calibration path | 13.0 | 14.2 | 12.5 |
+| Buffer turn-on transient | 3.2 | 3.6 | 2.9 |
+| Small-signal runs | 1.1 | 2.3 | 1.0 |
+| Icarus: search.py on the model, then kenthal_cal | 6.0 | 5.4 | 7.4 |
+| `trim` in all | 79 | 108 | 77 |
+
+Each further round adds one buffer sweep, and from the second round two per lever that moved. The `sfdr` bench adds the switches' transient (about 78 s) and the model's thru run in Icarus (about 6 s) to a trim and the transistors' thru run, and took 12 minutes at tt.
+
 `make mismatch` ran the trim over 30 fixed-seed samples at tt with the drawn buffer before its source-node wiring was reworked (the trim is a sequence of DC sweeps, on which `signoff/buffer.toml` reads the same figures for both layouts). Every sample trims its gain error under 0.1% (worst −0.049%, sample 26, sigma 0.024%) and its offset under 0.8 mV (worst −0.17 mV, sample 14, sigma 0.071 mV), and every search settles within 34 iterations. Four of the 30 samples start with a gain error over 3% (worst 3.55%, sample 29), inside the reach of p1 + p2 but over the `gain_before_trim` row.
 
 ## Set-up
 
-The project needs the `signoff` command (the project's sign-off tool, installed on the machine), ngspice with its shared library, xschem and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list `signoff/pending`.
+The project needs the `signoff` command (the project's sign-off tool, installed on the machine), ngspice with its shared library, xschem, Icarus Verilog (`iverilog` and `vvp`) and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -111,7 +148,8 @@ Two commands do all the set-up on a fresh machine:
 | xschem/ | Leaf cells and their symbols |
 | spice/ | The top level `kenthal_channel` |
 | benches/ | ngspice decks of the block and channel benches, `blocks.toml` with the block benches and their rows, `logic.toml` with the logic's benches and planted fault, `crossed.toml` for the crossed corners and `record.toml` for recording search cases |
-| kenthal/ | Digitizer, estimates, search, trim and SFDR benches, the logic bench, operating-point and steady-state checks, spectra and plots |
+| kenthal/ | Digitizer, estimates, search, trim and SFDR benches, the model's parameters and fits, the logic bench, operating-point and steady-state checks, spectra and plots |
+| model/ | The real-number model of the channel, the bench digitizer, the search bridge and the model's search and thru benches |
 | rtl/, tb/ | The calibration logic `kenthal_cal` and its Icarus testbenches |
 | flow/ | The logic's configuration of the stock OpenROAD flow and the script that runs it |
 | layout/ | KLayout scripts that draw the buffer and the bias from the PDK's PCells, and the configuration that Magic's extraction uses |
