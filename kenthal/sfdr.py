@@ -23,14 +23,17 @@ def thru_deck(folder, codes):
     return channel.write_deck(folder, "thru_trimmed", lines)
 
 
-def run_thru(folder, codes):
+def run_thru(folder, codes, report=print):
     deck = thru_deck(folder, codes)
+    started = icarus.children_cpu()
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = Path(folder) / "thru_trimmed.log"
     log.write_text(done.stdout + done.stderr)
     if done.returncode:
         raise ngspice.SimulationError(f"the thru transient failed, see {log}")
     converged.check(log)
+    points = re.search(r"No\. of Data Rows\s*:\s*(\d+)", done.stdout)
+    report(f"thru transient: {icarus.children_cpu() - started:.0f} CPU-s, {points[1] if points else 'unknown'} time points")
     return thru.figures(Path(folder) / "thru.txt", float(os.environ["SIGNOFF_VDD"]))
 
 
@@ -58,7 +61,7 @@ def main():
     modelled = model_figures(found, folder, codes, report)
     report(f"model at codes {codes}: SFDR {modelled['model_sfdr_db']:.2f} dB")
     report(f"thru transient at codes {codes}")
-    figures = run_thru(folder, codes)
+    figures = run_thru(folder, codes, report)
     delta = modelled["model_sfdr_db"] - figures["sfdr_db"]
     for name, value in {**figures, **modelled, "model_delta_db": abs(delta), "model_delta_signed_db": delta}.items():
         print(f"{name} = {value:.6g}")
