@@ -149,6 +149,12 @@ Cross pair past its cubic peak, attempt not taken
 -------------------------------------------------
 A degenerated pair's cubic term grows with its current as I/(1 + L)⁴, where L = gm·Rx/2, so it peaks at L = 1/3. The 19 µm cross pair sits near L = 0.47, on the flat top, which is why its odd lever is weak and changes sign between the corners. With 3.4 times the cross current and Rx at 0.63 of its value (L near 1 at every corner), the odd lever read −1.09, −0.45 and −1.32 ppm per LSB at tt, ss_cold and ff_hot and kept one sign at both crossed corners as well, flat over the code range. The cross pair's cubic fell with it, so h3 went to −10950, −14970 and −8430 ppm. A 38 / 0.13 µm cross pair in the same place overshot to +20700, +24400 and +14800 ppm and lost the sign at ss_cold again. Neither brings the corner spread of h3 below the present design's, because the main pair's own cubic moves by about ±35% over the corners, and the extra current cost 0.9 mW and the ff_hot output common mode (0.83 V). Not taken.
 
+Odd polarity reversed, attempt not taken
+----------------------------------------
+The lever map of the drawn buffer reads the odd lever at constant gain as +1.9 to +6.3 ppm per LSB at tt and +7.2 to +9.4 at ss_cold, against the search's polarity of −1, and the model-based trim at tt ends with p3 and p4 at 255. With the polarity set to +1 the trims (``signoff sim signoff/kenthal.toml trim --samples 0``, drawn buffer) ended with p3 and p4 at 0 at tt and ff_hot and at 255 at ss_cold, so the odd estimate kept one sign over the whole lever at every corner either way. The search's odd estimate is the least-squares cubic of y against x over the 64 DAC levels, while the row is the third harmonic of a full-scale sine, and the two part when the fifth-order term is large. A fifth-order fit of the model's readings at codes 128 gives a3 = +33300 ppm and a5 = −24000 ppm of the fundamental at full scale at tt, +70100 and −77400 ppm at ss_cold, and +8300 and −1400 ppm at ff_hot. At tt the sine's h3 (+816 ppm) is small only because a3 and a5 cancel, and the least-squares cubic (+5800 ppm) does not cross zero anywhere on the odd lever. At ss_cold the fifth harmonic alone is −46.3 dBc, so no code of p3 and p4 can bring that corner to 50 dB. The polarity stays −1, which at tt leaves the fifth harmonic smaller (−61.5 dBc at p3 = p4 = 255 against −52.4 dBc at 0).
+
+The size of a3 and a5 follows from the topology. At unity gain the load drop of about 0.24 V, which the 0.9 V output common mode leaves at 1.14 V, makes the main pair swing about 62% of its tail current at full scale, and its cubic (about −22600 ppm at tt, −33600 at ss_cold and −16000 at ff_hot) is cancelled by a cross pair near weak inversion, whose cubic and fifth order follow the thermal voltage rather than the main pair's overdrive. A buffer whose main pair carries a smaller share of its current at full scale, for example with a cascoded pair or a higher load drop from a different output common mode, would need far less cancellation. That is a change of architecture and is not made here.
+
 Source-node wiring of the first drawn buffer
 --------------------------------------------
 The first layout ran the drain tracks of every tail row (the pair's source nodes s1 to s4) in Metal2 over the full row width, between vss tracks, so each source node carried 650 to 930 fF of wiring against the schematic's 10 fF. The buffer's static transfer was unchanged (``buffer_dc`` read the same gain and h3 to nine digits), but the ``thru`` run at tt fell from 57.1 to 47.4 dB (HD3 −47.4 dBc) and the record drifted by 0.018% in gain. The same extraction with the source nodes' wiring scaled to 0.6 and 0.3 of its value read 52.2 and 55.2 dB, and with it removed 56.6 dB, while removing only the coupling of the source nodes to the tail bias nets or to each other changed nothing (47.5 and 48.2 dB). The source follower's gate current through its Cgs then depends on how far the loaded source lags the gate, which makes the buffer a nonlinear load on the hold node while it tracks. The source-node wiring must stay under about 0.3 of the first layout's. In the present layout the two fingers of each tail cell share one drain, two rows of one array face each other across a single drain track of at most 0.39 µm, and the source nodes rise on Metal5. They now carry 170, 175, 132 and 123 fF (s1 to s4). The cost is that p1 and p2 (and p3 and p4) are interleaved row pair by row pair in common-centroid order rather than finger by finger, because two arrays' fingers in one row need two drain tracks side by side. Each bit of both arrays keeps one centroid.
