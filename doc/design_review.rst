@@ -91,7 +91,7 @@ First review
      - The logic bench has no corners or samples, so it cannot compare the logic with the Python search on every sample.
      - medium
      - The ``trim`` bench runs both searches on the same readings and prints how many iterations differ.
-     - The ``logic`` bench compares the logic with the reference after every iteration on five recorded cases (row ``logic_bench``), and the ``trim`` bench runs ``kenthal_cal`` on the model and prints how many of its iterations ``kenthal/search.py`` ends at other codes on the same readings (``logic_differences``)
+     - The ``logic`` bench compares the logic with the reference after every iteration on five recorded cases (row ``logic_bench``), and the ``trim`` bench runs ``kenthal_cal`` on the model and prints how many of its iterations ``kenthal/search.py`` ends at other codes on the same readings, at every corner and sample (row ``logic_differences``, at most 0)
    * - DR16
      - When ``bypass`` falls the hold nodes recharge from vss through the string, which takes an estimated 1.2 to 1.4 µs at codes 20 to 24, so a 1 µs wait leaves y up to 4.6 LSB short.
      - high
