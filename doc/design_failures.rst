@@ -188,3 +188,7 @@ The first bench digitizer answered a request after one to four cycles, so a read
 Magnitude taken from the wrong result
 -------------------------------------
 In the two-word engine the operation that forms −b·\|v\| takes the sign of v from the result of the operation before it, because the sign of a two-word source arrives only with its high word. Before the odd and even tests that operation was the zone scale rather than the estimate, so the odd test read its zone against a wrong sign, and tt sample 8 moved p3 to 96 where the reference moved it to 80 in iteration 3. The program now loads the estimate into P once more before each test.
+
+Switch transient of the sfdr bench at ss_cold
+---------------------------------------------
+The sfdr bench fits the model's switches from a transient of the channel without its test DAC at the trimmed codes. At ss_cold the trim ends at codes 40, 40, 0 and 0, and there the operating point of that transient failed through dynamic gmin, true gmin and source stepping, and ngspice fell back to a transient operating point with the hold nodes at 0.73 V in track, so the run failed. At reset codes, or with only p3 and p4 at 0, it converged by dynamic gmin stepping, and the thru deck with its DAC converged at the same codes. The transient now sets the hold nodes to the input common mode with a ``.nodeset``, and the operating point converges by dynamic gmin stepping to hold nodes at 0.8496 V.

@@ -23,6 +23,9 @@ HOLD_READS = (0.8e-9, STROBE)
 TURN_ON = 0.5e-9
 TRACK_FIT = (-0.45e-9, 0.12e-9)
 OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12"
+# The operating point starts from the hold nodes at the input's common mode. At ss_cold with codes
+# [40, 40, 0, 0] every stepping failed without it, and the transient operating point left them at 0.73 V.
+NODESET = f".nodeset v(xchannel.holdp)={VCM} v(xchannel.holdn)={VCM}"
 
 
 def fall_time(period):
@@ -78,7 +81,7 @@ def deck_lines(volts, codes, plan):
         *channel.code_sources(codes, volts),
         f"xchannel dacp dacn inp inn outp outn clk cal bypass refp refn {dac} {channel.tail_ports()} vdd 0 "
         "kenthal_sampler",
-        *channel.LOADS, OPTIONS,
+        *channel.LOADS, OPTIONS, NODESET,
     ]
 
 

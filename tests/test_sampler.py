@@ -87,3 +87,9 @@ def test_fit_refuses_a_garbled_record():
     record.holds[0][5000] = np.nan
     with pytest.raises(measure.MeasurementError):
         sampler.fit(record)
+
+
+def test_deck_starts_its_operating_point_from_the_common_mode():
+    lines = sampler.deck_lines(1.14, [40, 40, 0, 0], sampler.events())
+    assert ".nodeset v(xchannel.holdp)=0.85 v(xchannel.holdn)=0.85" in lines
+    assert lines.index(sampler.OPTIONS) < lines.index(sampler.NODESET)
