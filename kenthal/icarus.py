@@ -150,20 +150,30 @@ def differences(readings, updates, levers):
     return count
 
 
-def run_thru(folder, codes):
-    """The model's 64 held samples of the near-Nyquist sine at these codes."""
+def run_thru(folder, codes, cycles=None, output="thru_model.txt"):
+    """The model's 64 held samples of a coherent sine at these codes, near Nyquist unless cycles is given."""
     program = compile_bench(folder, "thru_bench", [*SOURCES, MODEL / "thru_bench.sv"])
-    output = Path(folder).resolve() / "thru_model.txt"
+    output = Path(folder).resolve() / output
     levers = [f"+{lever}={int(code)}" for lever, code in zip(channel.LEVERS, codes)]
-    done = subprocess.run(["vvp", "-n", str(program), *levers, f"+samples={output}"], cwd=folder,
+    tone = [] if cycles is None else [f"+cycles={int(cycles)}"]
+    output.unlink(missing_ok=True)
+    done = subprocess.run(["vvp", "-n", str(program), *levers, *tone, f"+samples={output}"], cwd=folder,
                           capture_output=True, text=True)
     (Path(folder) / "thru_bench.log").write_text(done.stdout + done.stderr)
     if done.returncode or not output.exists():
         raise ModelError(f"the model's thru bench failed, see {Path(folder) / 'thru_bench.log'}")
+    return read_samples(output)
+
+
+def read_samples(path):
+    """outp - outn of the 64 held samples that the model's thru bench wrote."""
+    path = Path(path)
+    if not path.exists():
+        raise measure.MeasurementError(f"{path} is missing: the model's thru bench wrote no samples")
     try:
-        table = np.loadtxt(output, ndmin=2)
+        table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
-        raise measure.MeasurementError(f"{output} cannot be read: {error}") from None
+        raise measure.MeasurementError(f"{path} cannot be read: {error}") from None
     if table.shape != (64, 2):
-        raise measure.MeasurementError(f"{output} holds {table.shape} values, not 64 pairs")
+        raise measure.MeasurementError(f"{path} holds {table.shape} values, not 64 pairs")
     return table[:, 0] - table[:, 1]

@@ -1,4 +1,4 @@
-// Thru bench of the channel model: near-Nyquist sine, 64 held samples
+// Thru bench of the channel model: coherent sine, 64 held samples
 
 `timescale 1ps/1fs
 
@@ -8,7 +8,6 @@ module thru_bench;
   localparam real PERIOD = 2.0e-9;
   localparam real EDGE = 30.0e-12;
   localparam real AMPLITUDE = 0.3;
-  localparam real FREQUENCY = 242.1875e6;
   localparam real STEP = 5.0e-12;
   localparam real AHEAD = 20.0e-12;
   localparam int FIRST_HOLD = 16;
@@ -17,6 +16,7 @@ module thru_bench;
   logic clk = 1;
   logic [7:0] p1, p2, p3, p4;
   real vin = 0;
+  real frequency = 31.0 / SAMPLES / PERIOD;
   real outp, outn;
   integer samples;
 
@@ -24,7 +24,7 @@ module thru_bench;
     .clk, .cal(1'b0), .bypass(1'b0), .dac(6'd63), .p1, .p2, .p3, .p4, .vin, .outp, .outn
   );
 
-  // Codes from the command line
+  // Codes and input cycles from the command line, 31 cycles (near Nyquist) unless given
   initial begin
     string path;
     int code;
@@ -37,13 +37,14 @@ module thru_bench;
     if (!$value$plusargs("p4=%d", code)) $fatal(1, "thru_bench: give +p1= to +p4=");
     p4 = 8'(code);
     if (!$value$plusargs("samples=%s", path)) path = "thru_samples.txt";
+    if ($value$plusargs("cycles=%d", code)) frequency = real'(code) / SAMPLES / PERIOD;
     samples = $fopen(path, "w");
   end
 
   // Sine input on a 5 ps grid, which the model takes as linear between points
   initial forever begin
     #(STEP * SECOND);
-    vin = AMPLITUDE * $sin(2.0 * 3.14159265358979 * FREQUENCY * $realtime / SECOND);
+    vin = AMPLITUDE * $sin(2.0 * 3.14159265358979 * frequency * $realtime / SECOND);
   end
 
   // Clock falls through half supply 15 ps into its 30 ps edge, as the transistor bench's source does
