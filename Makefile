@@ -12,7 +12,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(or $(PYTHON_E
 BLOCK_BENCHES := boot_switch cal_switch buffer_dc test_dac bypass startup
 CROSSED := ss_hot,ff_hot_low,ss_bcs,ff_wcs
 
-.PHONY: all netlist layout extract typical test check corners crossed mismatch plots clean logic flow record
+.PHONY: all netlist layout extract typical test check corners crossed mismatch sfdr_frequency plots clean logic flow record
 
 all: typical
 
@@ -73,10 +73,18 @@ crossed: netlist
 	  echo "Written by \`make crossed\` from the schematics (signoff sim benches/crossed.toml, corners $(CROSSED))."; echo; \
 	  cat build/crossed/spec/table.md; } > doc/crossed_corners.md
 
-# 30 fixed-seed mismatch samples at tt through trim and confirmation, outside CI
+# 30 fixed-seed mismatch samples at tt through trim and confirmation, on JOBS cores, outside CI
+JOBS ?= 3
 mismatch: netlist extract
-	-signoff sim $(CONFIG) trim --corner tt --samples 30 --out build/mismatch | tee build/mismatch.txt
+	-signoff sim $(CONFIG) trim --corner tt --samples 30 -j $(JOBS) --out build/mismatch | tee build/mismatch.txt
 	$(PYTHON) -m kenthal.spread build/mismatch/spec/trim | tee build/mismatch_spread.txt
+	$(PYTHON) -m kenthal.plots doc --mismatch build/mismatch/spec/trim
+
+# the model's SFDR over input frequency on the parameters and codes of sfdr runs, outside CI
+SFDR_RUNS ?= $(addprefix build/signoff/kenthal/spec/sfdr/,tt ss_cold ff_hot)
+sfdr_frequency:
+	$(PYTHON) -m kenthal.frequency build/sfdr_frequency $(SFDR_RUNS) | tee build/sfdr_frequency.txt
+	$(PYTHON) -m kenthal.plots doc --frequency build/sfdr_frequency
 
 clean:
 	rm -rf build
@@ -95,6 +103,9 @@ record: netlist
 	@mkdir -p build/record
 	signoff sim benches/record.toml record --corner $(CORNER) --samples $(SAMPLES) --out build/record_run
 
-# datasheet plots from the runs of signoff run
+# datasheet plots and results table from a run of signoff run, by default the last one
+RUN ?= build/signoff/kenthal/spec
+RUN_NAME ?= The figures come from `signoff run signoff/kenthal.toml` in the CI run of this version.
 plots:
-	$(PYTHON) -m kenthal.plots build/signoff/kenthal/spec doc
+	$(PYTHON) -m kenthal.plots doc --run $(RUN)
+	$(PYTHON) -m kenthal.datasheet $(RUN)/values.csv doc/datasheet.md --run '$(RUN_NAME)'

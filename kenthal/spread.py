@@ -11,24 +11,31 @@ from .results import read_figures
 FIGURES = {"gain_error_signed_pct": ("gain error", "%", 0.1), "offset_signed_mv": ("offset", "mV", 0.8)}
 
 
-def spread(folder):
-    """Rows of worst, mean and standard deviation over the sample folders of one trim run."""
+def sample_figures(folder, names):
+    """Sample folders of one trim run in sample order, and each named figure over them."""
     runs = sorted(Path(folder).glob("*_sample_*"), key=lambda path: int(re.search(r"_sample_(\d+)$", path.name)[1]))
     if not runs:
         raise ValueError(f"{folder} holds no sample runs")
-    rows = [f"{len(runs)} samples in {folder}"]
-    for name, (label, unit, limit) in FIGURES.items():
-        values = []
-        for run in runs:
-            figures = read_figures(run)
+    values = {name: [] for name in names}
+    for run in runs:
+        figures = read_figures(run)
+        for name in names:
             if name not in figures:
                 raise ValueError(f"{run.name} printed no {name}, so its trim failed")
-            values.append(float(figures[name]))
-        values = np.array(values)
-        worst = int(np.argmax(np.abs(values)))
-        missed = [run.name for run, value in zip(runs, values) if abs(value) > limit]
-        rows.append(f"{label}: worst {values[worst]:+.4g} {unit} ({runs[worst].name}), mean {values.mean():+.4g}, "
-                    f"sigma {values.std(ddof=1):.4g}, over {limit} {unit}: {', '.join(missed) or 'none'}")
+            values[name].append(float(figures[name]))
+    return runs, {name: np.array(found) for name, found in values.items()}
+
+
+def spread(folder):
+    """Rows of worst, mean and standard deviation over the sample folders of one trim run."""
+    runs, values = sample_figures(folder, FIGURES)
+    rows = [f"{len(runs)} samples in {folder}"]
+    for name, (label, unit, limit) in FIGURES.items():
+        found = values[name]
+        worst = int(np.argmax(np.abs(found)))
+        missed = [run.name for run, value in zip(runs, found) if abs(value) > limit]
+        rows.append(f"{label}: worst {found[worst]:+.4g} {unit} ({runs[worst].name}), mean {found.mean():+.4g}, "
+                    f"sigma {found.std(ddof=1):.4g}, over {limit} {unit}: {', '.join(missed) or 'none'}")
     return rows
 
 
