@@ -99,7 +99,7 @@ def refresh(document, lines):
         raise ValueError(f"{document} must hold the results markers once each, in order")
     head, rest = text.split(BEGIN)
     _, tail = rest.split(END)
-    Path(document).write_text(head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail)
+    Path(document).write_text(head + BEGIN + "\n\n" + "\n".join(lines) + "\n\n" + END + tail)
 
 
 def arguments():

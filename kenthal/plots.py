@@ -113,7 +113,7 @@ def spectra(run, corner, output):
     model_level = spectrum_dbc(modelled)[1:]
     shown = model_level > FLOOR_DBC + 1
     axes[1].plot(bins[shown], model_level[shown], "x", color="C3", markersize=5, label="model")
-    axes[1].set_title(f"Trimmed codes: SFDR {measure.sfdr_db(after, thru.CYCLES):.1f} dB, "
+    axes[1].set_title(f"Trimmed: SFDR {measure.sfdr_db(after, thru.CYCLES):.1f} dB, "
                       f"model {measure.sfdr_db(modelled, thru.CYCLES):.1f} dB", fontsize=9)
     axes[1].legend(fontsize=7, loc="upper left")
     axes[0].set_ylabel("dBc")
@@ -151,13 +151,11 @@ def search_plot(folder, corner, output):
         if found.logic.size:
             axis.plot(last + np.arange(1, len(found.logic) + 1), found.logic[:, lever], ".", color=f"C{lever}",
                       markersize=4, label="kenthal_cal" if lever == 0 else None)
-    axis.text(0.99, 0.04, f"transistors at the last codes: gain error {found.gain_pct:+.4f} % "
-                          f"(model {found.model_gain_pct:+.4f} %), offset {found.offset_mv:+.4f} mV",
-              transform=axis.transAxes, ha="right", fontsize=7)
     agree = "signs agree" if found.agree[-1] else "signs differ"
     rounds = "1 round" if len(found.rounds) == 1 else f"{len(found.rounds)} rounds"
-    axis.set_title(f"Search on the model at {corner}, {rounds}, {agree} on transistors",
-                   fontsize=9)
+    axis.set_title(f"Search on the model at {corner}, {rounds}, {agree} on transistors\n"
+                   f"Transistors at the final codes: gain error {found.gain_pct:+.4f} % "
+                   f"(model {found.model_gain_pct:+.4f} %), offset {found.offset_mv:+.4f} mV", fontsize=8)
     axis.set_xlabel("iteration")
     axis.set_ylabel("code")
     axis.set_ylim(-5, 260)
@@ -183,8 +181,8 @@ def mismatch_plot(folder, output):
         for level in (-limit, limit):
             axis.axhline(level, color="C3", linestyle="--", linewidth=1)
         axis.set_ylim(-1.3 * limit, 1.3 * limit)
-        axis.set_title(f"Trimmed {label}: worst {found[worst]:+.3g} {unit} (sample {numbers[worst]}), "
-                       f"sigma {found.std(ddof=1):.2g}", fontsize=8)
+        axis.set_title(f"Trimmed {label} at {len(runs)} samples\nworst {found[worst]:+.3g} {unit} "
+                       f"(sample {numbers[worst]}), sigma {found.std(ddof=1):.2g} {unit}", fontsize=8)
         axis.set_xlabel("mismatch sample")
         axis.set_ylabel(unit)
         axis.grid(alpha=0.3)
@@ -205,11 +203,11 @@ def frequency_plot(folder, output):
         axis.plot(rows[:, 1], rows[:, 2], "o-", color=f"C{index}", markersize=3, label=f"{corner} {codes}")
         axis.plot([frequency.frequency_mhz(thru.CYCLES)], [transistor_sfdr], "*", color=f"C{index}", markersize=9)
         sources.append(source)
-    axis.plot([], [], "*", color="grey", label="transistors")
+    axis.plot([], [], "*", color="grey", label="transistors,\nsfdr run")
     axis.set_xlabel("input frequency (MHz)")
     axis.set_ylabel("SFDR (dB)")
     axis.set_title("SFDR of the model at the trimmed codes, 0.6 Vpp differential, 500 MS/s", fontsize=9)
-    axis.legend(fontsize=7)
+    axis.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.0, 1.0))
     axis.grid(alpha=0.3)
     save(figure, output, sources)
 

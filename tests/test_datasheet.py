@@ -62,7 +62,7 @@ def test_refresh_replaces_the_block_alone(tmp_path):
     document.write_text(f"# Sheet\n\n{datasheet.BEGIN}\nold table\n{datasheet.END}\n\nAfter.\n")
     datasheet.refresh(document, ["new run", "| a |"])
     datasheet.refresh(document, ["newer run", "| b |"])
-    assert document.read_text() == f"# Sheet\n\n{datasheet.BEGIN}\nnewer run\n| b |\n{datasheet.END}\n\nAfter.\n"
+    assert document.read_text() == f"# Sheet\n\n{datasheet.BEGIN}\n\nnewer run\n| b |\n\n{datasheet.END}\n\nAfter.\n"
     document.write_text("# Sheet without markers\n")
     with pytest.raises(ValueError, match="markers"):
         datasheet.refresh(document, ["x"])
