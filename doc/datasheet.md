@@ -1,6 +1,6 @@
 # Kenthal track-and-hold channel
 
-Kenthal samples a 0.6 Vpp differential input at 500 MS/s and holds it for one ADC channel of an interleaved converter on IHP SG13G2. It trims its own static transfer: a 6-bit test DAC drives known levels into the hold node, the bench digitizer reads each level once through the bypass (x) and once through the buffer (y), and a sign-driven search moves the four tail codes of the buffer until y matches x. The technique follows *Analog Calibration of an Open-Loop Track-and-Hold Circuit* (Harpe, Zanicopoulos, Hegt and van Roermund), sections II-C and III.
+Kenthal samples a 0.6 Vpp differential input at 500 MS/s and holds it for one ADC channel of an interleaved converter on IHP SG13G2. A bootstrapped switch samples the input onto 660 fF hold capacitors, and an open-loop buffer (a degenerated NMOS pair, linearised by a small cross-coupled pair) drives the held level into the next stage's 200 fF sampling capacitors. The channel trims its own static transfer. A 6-bit test DAC drives known levels into the hold nodes, the bench digitizer reads each level once through the bypass (x) and once through the buffer (y), and a sign-driven search moves the four tail codes of the buffer until y matches x. The technique follows *Analog Calibration of an Open-Loop Track-and-Hold Circuit* (Harpe, Zanicopoulos, Hegt and van Roermund), sections II-C and III.
 
 ## Ports
 
@@ -18,15 +18,64 @@ Kenthal samples a 0.6 Vpp differential input at 500 MS/s and holds it for one AD
 
 p1 and p2 set the tails of the main pair, and p3 and p4 those of the cross pair. Raising p1 + p2 raises the gain, raising p1 − p2 raises the offset of outp − outn, raising p3 + p4 lowers the odd-order residual and raising p4 − p3 lowers the even-order residual.
 
-## Operation
+## Normal operation
 
-In normal mode `cal` and `bypass` are low and the DAC code is parked at 63. The boot switches track the input while `clk` is high and sample on its falling edge onto the 660 fF hold capacitors, and the buffer drives the held level into the outputs for the rest of the period. You read the output 20 ps before the next track phase.
+In normal mode `cal` and `bypass` are low and the DAC code is parked at 63. The boot switches track the input while `clk` is high and sample on its falling edge, and the buffer drives the held level into the outputs for the rest of the period. You read the output 20 ps before the next track phase.
 
 Note that the DAC code must not rest at 0 in normal mode. The string is unpowered there, so every tap sits at refn, and at code 0 every tree node hangs on a single PMOS with almost no overdrive at the slow, cold corner. At code 63 each node is held by a transmission gate.
 
-For calibration you hold `cal` high, which turns the main switches off and connects the test DAC to the hold nodes. For each code i from 0 to 63 the digitizer reads x_i with `bypass` high and y_i with it low. In bypass the calibration switch opens and pulls both hold nodes to vss, so the disabled input pair cannot leak between the outputs while x is read. A least-squares line through (x_i, y_i) gives the gain and offset estimates, and the residual gives the odd and even estimates of Harpe's equations (4) to (7). Each estimate moves its lever by a step that starts at 32 LSB and halves at each sign change down to 1 LSB, and an estimate inside its dead zone holds its codes. After 96 iterations you return `cal` and `bypass` low and keep the codes. The synthesisable logic `kenthal_cal` (`rtl/`) runs this sequence with the bench digitizer's codes and a valid strobe, and its ports and registers are given in `doc/logic.md`.
+## Calibration
 
-The DAC needs up to 0.6 µs to settle to 30 µV after a code step, so a reading must wait at least 1 µs after every change of the DAC code, `cal` or `bypass`.
+For calibration you hold `cal` high, which turns the main switches off and connects the test DAC to the hold nodes. One iteration of the search reads the 64 DAC levels twice:
+
+| Phase | Readings | `cal` | `bypass` | `dac` |
+|---|---|---|---|---|
+| x | 64 | 1 | 1 | 0 to 63 |
+| y | 64 | 1 | 0 | 0 to 63 |
+| Estimates and update | none | 1 | 0 | 63 |
+
+In bypass the calibration switch opens and pulls both hold nodes to vss, so the disabled input pair cannot leak between the outputs while x is read, and the hold nodes recharge from vss once an iteration, at code 0 of the y phase. A least-squares line through (x_i, y_i) gives the gain and offset estimates, and the residual gives the odd and even estimates of Harpe's equations (4) to (7). Each estimate moves its lever by a step that starts at 32 LSB and halves at each sign change down to 1 LSB, and an estimate inside its dead zone holds its codes. After 96 iterations you return `cal` and `bypass` low and keep the codes.
+
+Every reading must wait at least 1 µs after a change of the DAC code, `cal` or `bypass`, because the DAC needs up to 0.6 µs to settle to 30 µV after a code step. The timing of a calibration with `kenthal_cal` at 100 MHz is:
+
+| Step | Time |
+|---|---|
+| Wait before each reading | 1 µs (100 cycles) |
+| One iteration (128 readings, the estimates and the update) | about 140 µs (14,000 cycles) |
+| Iterations until every code stays within 1 LSB of its final value, nominal devices | 9 at tt, 5 at ss_cold, 12 at ff_hot |
+| Whole search (96 iterations) | 13.5 ms |
+
+The codes therefore settle within about 1.7 ms, and the rest of the search holds them. The iteration counts come from the sfdr runs in the results below. Note that `done` stayed low at the end of every search of this version, because p3 or p4 ends at a rail (0 or 255) while the odd or even estimate still asks for more, so you should run the 96 iterations rather than stop at `done`.
+
+## Calibration logic
+
+The synthesisable logic `kenthal_cal` (`rtl/kenthal_cal.sv`) runs this sequence from one 100 MHz clock with the bench digitizer's codes, and its codes follow `kenthal/search.py` exactly. `doc/logic.md` gives its interface, its integer estimates, its engine and its bench in full. Its ports are:
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk, rst_n | input | 1 each | 100 MHz clock, and reset (active low, asynchronous, released synchronously) |
+| sample_code, sample_valid | input | 14, 1 | Digitizer code (two's complement) and its valid flag |
+| sample_request | output | 1 | A reading is taken on the edge that sees it with `sample_valid` |
+| p1, p2, p3, p4 | output | 8 each | Tail codes, to the channel's p pins |
+| dac, cal, bypass | output | 6, 1, 1 | To the channel's pins of the same names |
+| done | output | 1 | Every step at 1 LSB or idle, and no code moved by more than 1 LSB over the last four iterations |
+| updated | output | 1 | One-cycle pulse when the codes take the result of an iteration |
+| freeze | input | 1 | Hold the present codes with `cal` and `bypass` low |
+| override, tester_p1 to tester_p4 | input | 1, 8 each | Load the tester's codes with `cal` and `bypass` low |
+
+The logic has no register interface. Its outputs are registers with these reset values, and its parameters are fixed when it is built:
+
+| Register or parameter | Reset or default | Meaning |
+|---|---|---|
+| p1 to p4 | 128 | Tail codes |
+| dac | 63 | Parked code in normal mode |
+| cal, bypass, done, updated | 0 | Normal mode, search not settled |
+| Steps of the four levers | 32 | Halve at each sign change of their estimate, down to 1 |
+| SETTLE_CYCLES | 100 | Cycles from a change of `dac`, `cal` or `bypass` to the first reading, at least 100 (1 µs) |
+| GAIN_POLARITY to EVEN_POLARITY | 1, 1, −1, −1 | Lever polarities of `kenthal/levers.py` |
+| GAIN_ZONE to EVEN_ZONE (numerator and denominator) | 3/10000, 3/1, 1/503316480000, 1/122880000 | Dead zones of the four estimates |
+
+`freeze` and `override` abort the iteration in progress, and `freeze` wins when both are asserted. Both pass through two-stage synchronisers, and you must hold the tester's codes steady while `override` is asserted.
 
 ## Blocks
 
@@ -42,22 +91,91 @@ The DAC needs up to 0.6 µs to settle to 30 µV after a code step, so a reading 
 | test_dac | 63 rppd segments of 9.3 kΩ between refp and refn, a PMOS enable at refp and two 6-level trees of `dac_switch` cells (p takes tap i, n takes tap 63 − i). Each cell passes one side through a transmission gate and the other through a PMOS, and every tree takes its bits from the pins |
 | bypass_mux | PMOS with an NMOS in parallel from each DAC output to its output pin, on only in bypass, so that its resistance stays flat over the DAC range, and the buffer's disable signals |
 
-## Verification
+The buffer (237 × 392 µm) and the bias (72 × 67 µm) are drawn by `layout/buffer.py` and `layout/bias.py` from the PDK's PCells.
 
-Every figure is an ngspice simulation run by `signoff`. The buffer and the bias are drawn, and their benches simulate Magic's capacitance extraction of the layouts (the buffer's parallel fingers merged exactly), while the other cells are simulated from their schematics with the PDK's junction areas and cparasitic wire loads. The runs cover three corners (tt at 1.2 V and 27 °C, ss_cold at 1.14 V and 0 °C with wcs passives, ff_hot at 1.26 V and 85 °C with bcs passives) and, for the trim rows, eight fixed-seed mismatch samples at each corner. The results table with the run behind each figure is in the README, and every row not yet met is listed in `signoff/pending`.
+## Results
+
+The corners are tt (1.2 V, 27 °C), ss_cold (1.14 V, 0 °C, wcs passives) and ff_hot (1.26 V, 85 °C, bcs passives). Every bench that holds the buffer or the bias simulates Magic's capacitance extraction of their layouts, with the buffer's parallel fingers merged exactly, and the other cells are simulated from their schematics with the PDK's junction areas and cparasitic wire loads. The Source column says what each row's bench simulates. A row with samples gives the worst of its fixed-seed mismatch samples, and "not run" marks a row that the named runs did not measure. The rows not yet met are listed in `signoff/pending` with their causes.
+
+<!-- results: written by kenthal/datasheet.py (make plots) from a run's values.csv -->
+
+The figures below come from runs of this version. The SFDR before trim comes from `signoff sim signoff/kenthal.toml thru --corner X` at each corner, the rows of the sfdr bench from `signoff sim signoff/kenthal.toml sfdr --corner X --samples 0` at each corner, and the trim rows at tt from `make mismatch` (30 samples). The start-up and logic rows come from the last `signoff run signoff/kenthal.toml` before the model was merged, whose benches and cells this version leaves unchanged. The trim rows at ss_cold and ff_hot, which that run takes over eight samples, were not run on this version.
+
+| Row | Limit | tt | ss_cold | ff_hot | Unit | Source |
+|---|---|---|---|---|---|---|
+| channel_typ | ≥ 45 | 56.31 | – | – | dB | extracted buffer and bias |
+| channel | ≥ 40 | 56.31 | 43.8 | 57.48 | dB | extracted buffer and bias |
+| bias_startup | ≤ 5 | 0 | 0 | 0 | us | extracted buffer and bias |
+| sfdr_trimmed | ≥ 50 | 57.77 | 38.56 | 71.02 | dB | extracted buffer and bias |
+| sfdr_trimmed_typ | ≥ 58 | 57.77 | – | – | dB | extracted buffer and bias |
+| gain_error_trimmed | ≤ 0.1 | 0.05388 (30 samples) | not run | not run | % | extracted buffer and bias |
+| offset_trimmed | ≤ 0.8 | 0.1602 (30 samples) | not run | not run | mV | extracted buffer and bias |
+| power | ≤ 10 | 5.391 | – | – | mW | extracted buffer and bias |
+| search_converges | ≤ 48 | 28 (30 samples) | not run | not run |  | model, parameters from the extracted buffer and bias |
+| model_agreement | ≤ 3 | 0.856 | – | – | dB | model against the extracted buffer and bias |
+| logic_bench | ≤ 0 | 0 | – | – |  | RTL in Icarus |
+| logic_reset | ≤ 0 | 0 | – | – |  | RTL in Icarus |
+| flow_setup_slack | ≥ 0 | not run | – | – | ns | RTL through the OpenROAD flow |
+| flow_hold_slack | ≥ 0 | not run | – | – | ns | RTL through the OpenROAD flow |
+| flow_route_violations | ≤ 0 | not run | – | – |  | RTL through the OpenROAD flow |
+
+<!-- end of results -->
+
+The trim at nominal devices reads as follows at each corner, from the sfdr runs of this version (`signoff sim signoff/kenthal.toml sfdr --corner X --samples 0`). The search runs on the real-number model, and the gain error and offset after trim are confirmed by one sweep of the whole calibration path on transistors.
+
+| Figure | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| Gain error before trim | −0.245 | +4.33 | +2.78 | % |
+| Codes after trim (p1, p2, p3, p4) | 170, 170, 255, 255 | 40, 40, 0, 0 | 128, 128, 255, 255 | |
+| Search iterations on the model | 9 | 5 | 12 | |
+| Rounds on transistors | 1 | 1 | 1 | |
+| Model against the buffer at the converged codes | 23.8 | 40.9 | 0.0 | µV |
+| Gain error after trim, transistors (model) | −0.0139 (−0.0167) | −0.0259 (−0.0328) | −0.0749 (−0.0750) | % |
+| Offset after trim | −0.0001 | 0.0000 | −0.0007 | mV |
+| SFDR after trim, transistors | 57.77 | 38.56 | 71.02 | dB |
+| SFDR after trim, model | 56.91 | 38.97 | 74.49 | dB |
+| Power | 5.39 | 3.61 | 7.90 | mW |
+
+At every corner the transistors' estimate signs at the model's converged codes agree with the model's, so one round suffices. At ss_cold the odd lever works against its polarity (row `odd_lever_sign`), so the search runs p3 and p4 to 0 and the trimmed SFDR (38.6 dB) falls below the untrimmed one (43.8 dB). At ff_hot the model reads 3.5 dB more SFDR than the transistors, and the specification compares the two at tt alone (row `model_agreement`).
+
+`make mismatch` runs the trim over 30 fixed-seed mismatch samples at tt, each searched on a model of its own sample and confirmed on transistors. Its figures, from the run of this version, are:
+
+| Figure over 30 samples | Worst | Sample | Mean | Sigma | Unit |
+|---|---|---|---|---|---|
+| Gain error after trim | −0.0539 | 3 | −0.0108 | 0.0231 | % |
+| Offset after trim | +0.160 | 18 | +0.0025 | 0.0816 | mV |
+| Search iterations on the model | 28 | 2 | | | |
+
+Every sample meets the gain error and offset rows in one round, and the model's gain error at the final codes lies within 0.0044% of the transistors'. `kenthal_cal` on each sample's model reached the codes of `kenthal/search.py` at every iteration. Three samples start with a gain error over 3% (worst 3.58%, sample 29), inside the reach of p1 + p2 but over the `gain_before_trim` row.
 
 ## Curves
 
-The plots are made by `make plots` from the run folders of `signoff run signoff/kenthal.toml` in the CI run of this version, and come from simulations at tt with the drawn buffer and bias. The search plots end where the search state repeats, and the rest of the 96 iterations repeats that state.
+The spectra and the search plots are drawn by `make plots` from the run folder of `signoff run signoff/kenthal.toml` in the CI run of this version. They show the thru and sfdr benches on the extracted buffer and bias with the other cells from schematics, and the model's held samples from Icarus at the same codes. Each spectrum holds 64 samples of a 242.1875 MHz input, taken 20 ps before each track phase, at reset codes (thru) and at the trimmed codes (sfdr). The third harmonic folds to 226.6 MHz.
 
-![Spectrum of 64 held samples at reset codes](thru_spectrum_tt.png)
+![Spectrum before and after trim, tt](spectrum_tt.png)
 
-![Spectrum of 64 held samples after trim](sfdr_spectrum_tt.png)
+![Spectrum before and after trim, ss_cold](spectrum_ss_cold.png)
 
-![Codes over the search, nominal devices](trim_codes_tt.png)
+![Spectrum before and after trim, ff_hot](spectrum_ff_hot.png)
 
-![Codes over the search, mismatch sample 1](trim_codes_tt_sample_1.png)
+The search plots show the codes of each round of the search on the model, from reset codes, as the sfdr bench's trim prints them. The second line of each title gives the gain error and offset that the sweep of the whole path on transistors confirmed at the final codes. A plot ends where the search state repeats, and the rest of the 96 iterations repeats that state.
+
+![Codes over the search, tt](search_tt.png)
+
+![Codes over the search, ss_cold](search_ss_cold.png)
+
+![Codes over the search, ff_hot](search_ff_hot.png)
+
+The mismatch plot comes from `make mismatch` (the trim over 30 samples at tt on the extracted buffer and bias) and shows the gain error and offset after trim of every sample, confirmed on transistors, with the model's figures at the same codes. The dashed lines are the specification's limits.
+
+![Trimmed gain error and offset over 30 mismatch samples at tt](mismatch_tt.png)
+
+The model's SFDR over input frequency comes from `make sfdr_frequency`, which runs the model's thru bench in Icarus at 16 coherent input frequencies from 7.8 to 242.2 MHz, on the parameters and trimmed codes that the sfdr runs of this version at the three corners wrote into their folders (`make sfdr_frequency SFDR_RUNS=...` with those folders). The stars give the transistors' SFDR of the same runs near Nyquist. The switches of the model are fitted on the near-Nyquist sine's trajectory, and no transistor run checks the lower frequencies. At every corner and frequency the third harmonic sets the SFDR, which moves by under 2.3 dB over the band.
+
+![SFDR of the model over input frequency at the trimmed codes](sfdr_frequency.png)
+
+The layout pictures are drawn from the GDS that `make layout` builds, by `make doc/buffer_layout.png doc/bias_layout.png`.
 
 ![Buffer layout, 237 × 392 µm](buffer_layout.png)
 
-![Bias layout](bias_layout.png)
+![Bias layout, 72 × 67 µm](bias_layout.png)
