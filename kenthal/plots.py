@@ -136,7 +136,7 @@ def search_plot(folder, corner, output):
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
     start = 0
     for number, codes in enumerate(found.rounds, 1):
-        # each round starts from reset codes, drawn at its iteration 0
+        # draw each round from the reset codes at its iteration 0
         steps = np.arange(start, start + len(codes) + 1)
         codes = np.vstack([np.full(len(LEVERS), search.RESET_CODE), codes])
         for lever, name in enumerate(LEVERS):
