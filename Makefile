@@ -12,7 +12,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(or $(PYTHON_E
 BLOCK_BENCHES := boot_switch cal_switch buffer_dc test_dac bypass startup
 CROSSED := ss_hot,ff_hot_low,ss_bcs,ff_wcs
 
-.PHONY: all netlist layout extract typical test check corners crossed mismatch plots clean logic flow record
+.PHONY: all netlist layout extract typical test check corners crossed mismatch plots clean logic flow record cosim
 
 all: typical
 
@@ -94,6 +94,10 @@ SAMPLES ?= 0
 record: netlist
 	@mkdir -p build/record
 	signoff sim benches/record.toml record --corner $(CORNER) --samples $(SAMPLES) --out build/record_run
+
+# the logic drives the transistor channel through one self-measurement at tt (d_cosim)
+cosim: netlist extract
+	signoff sim benches/cosim.toml cosim --corner tt --out build/cosim_run | tee build/cosim.txt
 
 # datasheet plots from the runs of signoff run
 plots:
