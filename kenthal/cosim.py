@@ -68,8 +68,12 @@ def reference_codes(x, y):
 
 def errors_uv(instants, trace_time, trace, settled):
     """Largest difference in uV between the transient at each reading's instant and the settled level."""
-    if trace_time.size < 2 or np.any(np.diff(trace_time) <= 0):
-        raise measure.MeasurementError("the transient's time axis is empty or not increasing")
+    if trace_time.size < 2 or np.any(np.diff(trace_time) < 0) or trace_time[-1] <= trace_time[0]:
+        raise measure.MeasurementError("the transient's time axis is empty or runs backwards")
+
+    # keep the last of the points that an event iteration writes at one instant
+    last = np.append(np.diff(trace_time) > 0, True)
+    trace_time, trace = trace_time[last], trace[last]
     if np.max(instants) > trace_time[-1] or np.min(instants) < trace_time[0]:
         raise measure.MeasurementError("a reading lies after the end of the transient")
     return float(np.max(np.abs(np.interp(instants, trace_time, trace) - settled))) * 1e6

@@ -91,3 +91,11 @@ def test_settle_cycles_read_from_the_source(tmp_path):
 
 def test_run_length_grows_with_the_wait():
     assert cosim.run_length(200) - cosim.run_length(100) == pytest.approx(128 * 100 * 10e-9)
+
+
+def test_errors_keep_the_last_point_at_a_repeated_instant():
+    time = np.array([0.0, 1e-6, 1e-6, 2e-6])
+    trace = np.array([0.0, 5.0, 1.0, 1.0])
+    assert cosim.errors_uv(np.array([1e-6]), time, trace, np.array([1.0])) == pytest.approx(0.0)
+    with pytest.raises(measure.MeasurementError):
+        cosim.errors_uv(np.array([1e-6]), time[::-1], trace, np.array([1.0]))
