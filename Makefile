@@ -12,7 +12,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(or $(PYTHON_E
 BLOCK_BENCHES := boot_switch cal_switch buffer_dc test_dac bypass startup
 CROSSED := ss_hot,ff_hot_low,ss_bcs,ff_wcs
 
-.PHONY: all netlist layout extract typical test check corners crossed mismatch plots clean logic flow record
+.PHONY: all netlist layout extract typical test check corners crossed mismatch plots clean logic flow record settle_full
 
 all: typical
 
@@ -77,6 +77,10 @@ crossed: netlist
 mismatch: netlist extract
 	-signoff sim $(CONFIG) trim --corner tt --samples 30 --out build/mismatch | tee build/mismatch.txt
 	$(PYTHON) -m kenthal.spread build/mismatch/spec/trim | tee build/mismatch_spread.txt
+
+# the whole sequence of one iteration at the three corners, against which the settle bench's subset is checked, outside CI
+settle_full: netlist extract
+	-signoff sim benches/settle_full.toml settle_full --corner tt,ss_cold,ff_hot --samples 0 --out build/settle_full | tee build/settle_full.txt
 
 clean:
 	rm -rf build

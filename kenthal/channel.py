@@ -16,7 +16,6 @@ REFP, REFN, VCM = 1.0, 0.7, 0.85
 SAME_SAMPLE_UV = 100
 RESET_CODE = 128
 UNIT_STEPS = 8
-ENABLE_AT = 10e-9
 AC_FREQUENCY = 1e9
 # A 1e12 ohm shunt on every node holds the extracted buffer's floating wiring nets, which cut a
 # buffer sweep from about 7 s to 2 s and moved the levels by under 1 uV. The first plain Newton
@@ -88,9 +87,8 @@ def buffer_bench(volts, hold_levels):
     vcode_<lever>, or follows vunit through the unit codes while vselect_<lever> is high. Each
     bit ramps between two points of vunit, so that the sweep converges from one point to the next.
     """
-    lines = [f"vdd vdd 0 {volts}", f"vddb vddb 0 {volts}", "vindex index 0 0", "vunit unit 0 0",
-             f"voff off 0 dc 0 pwl(0 {volts} {ENABLE_AT} {volts} {ENABLE_AT + 1e-10} 0)",
-             f"voffb offb 0 dc {volts} pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 1e-10} {volts})"]
+    lines = [f"vdd vdd 0 {volts}", f"vddb vddb 0 {volts}", "vindex index 0 0", "vunit unit 0 0", "voff off 0 0",
+             f"voffb offb 0 {volts}"]
     for side, levels, phase in zip("pn", hold_levels, (0, 180)):
         table = ", ".join(f"{code}, {level:.9f}" for code, level in enumerate(levels))
         lines.append(f"vshift{side} shift{side} 0 dc 0 ac 0.5 {phase}")
@@ -270,18 +268,6 @@ class Channel:
                              AC_FREQUENCY))
         self.charge("small-signal runs", started)
         return np.array(found)
-
-    def enable_transient(self, codes, index, stop=1e-6):
-        """outp - outn after the buffer is switched on at ENABLE_AT, hold level index fixed."""
-        started = time.process_time()
-        self.load_buffer(codes)
-        self.session.alter("vindex", index)
-        self.session.command(f"tran 1n {stop:.4g} 0 5n")
-        found = self.session.vector("time"), self.session.vector("outp") - self.session.vector("outn")
-        self.charge("enable transient", started)
-        if found[0][-1] < stop * 0.999:
-            raise ngspice.SimulationError("the enable transient stopped short")
-        return found
 
 
 def lag(response, frequency):

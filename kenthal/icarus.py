@@ -83,6 +83,17 @@ class BridgeSearch:
             raise ModelError(f"the search bench exited with {self.process.returncode}, see {self.log.name}")
 
 
+def bridge_levels(folder, codes, settle_cycles):
+    """The levels that one iteration of the bridge converts at these codes with waits of settle_cycles."""
+    bridge = BridgeSearch(folder, settle_cycles)
+    try:
+        bridge.measure(codes)
+    finally:
+        bridge.close()
+    _, _, _, levels = read_record(bridge.record)
+    return levels[0]
+
+
 def run_search(folder, levers, log=None):
     """search.py on the model. Returns its state and the readings of every iteration."""
     bridge = BridgeSearch(folder)
@@ -101,34 +112,41 @@ def run_search(folder, levers, log=None):
 
 
 def read_record(path):
-    """Readings, codes after each update and the done flag of a search bench's record, per iteration."""
+    """Readings, the levels they were converted from, codes after each update and the done flag, per iteration."""
     path = Path(path)
     if not path.exists():
         raise ModelError(f"{path} is missing: the search bench wrote no record")
     readings, updates, done = {}, [], []
     for line in path.read_text().splitlines():
         words = line.split()
-        if words[:1] == ["reading"] and len(words) == 5:
-            iteration, bypass, level, code = map(int, words[1:])
-            readings.setdefault(iteration, ({}, {}))[0 if bypass else 1][level] = code
-        elif words[:1] == ["update"] and len(words) == 7:
-            updates.append([int(word) for word in words[2:6]])
-            done.append(int(words[6]))
-        elif words:
+        try:
+            if words[:1] == ["reading"] and len(words) == 6:
+                iteration, bypass, level, code = map(int, words[1:5])
+                readings.setdefault(iteration, ({}, {}))[0 if bypass else 1][level] = (code, float(words[5]))
+                continue
+            if words[:1] == ["update"] and len(words) == 7:
+                updates.append([int(word) for word in words[2:6]])
+                done.append(int(words[6]))
+                continue
+        except ValueError:
+            pass
+        if words:
             raise ModelError(f"{path}: cannot read the line '{line}'")
-    found = []
+    found, levels = [], []
     for iteration in range(len(updates)):
-        x, y = readings.get(iteration, ({}, {}))
-        if sorted(x) != list(range(LEVELS)) or sorted(y) != list(range(LEVELS)):
+        phases = readings.get(iteration, ({}, {}))
+        if any(sorted(phase) != list(range(LEVELS)) for phase in phases):
             raise ModelError(f"{path}: iteration {iteration + 1} lacks readings")
-        found.append((np.array([x[level] for level in range(LEVELS)]), np.array([y[level] for level in range(LEVELS)])))
-    return found, updates, done
+        found.append(tuple(np.array([phase[level][0] for level in range(LEVELS)]) for phase in phases))
+        levels.append(tuple(np.array([phase[level][1] for level in range(LEVELS)]) for phase in phases))
+    return found, updates, done, levels
 
 
-def run_logic(folder, logic_source, iterations=search.ITERATIONS):
+def run_logic(folder, logic_source, iterations=search.ITERATIONS, settle_cycles=None):
     """The calibration logic around the model for a number of iterations, and its record."""
+    settle = () if settle_cycles is None else (f"SETTLE_CYCLES={settle_cycles}",)
     program = compile_bench(folder, "search_bench", [*SOURCES, Path(logic_source), MODEL / "search_bench.sv"],
-                            defines=("KENTHAL_LOGIC",), parameters=(f"ITERATIONS={iterations}",))
+                            defines=("KENTHAL_LOGIC",), parameters=(f"ITERATIONS={iterations}", *settle))
     record = Path(folder).resolve() / "search_record.txt"
     done = subprocess.run(["vvp", "-n", str(program), f"+record={record}"], cwd=folder, capture_output=True, text=True)
     (Path(folder) / "search_bench.log").write_text(done.stdout + done.stderr)

@@ -17,6 +17,15 @@ BENCH = ROOT / "tb" / "kenthal_cal_tb.sv"
 RESET_BENCH = ROOT / "tb" / "kenthal_cal_reset_tb.sv"
 CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^(\w+) = (-?\d+)$", re.MULTILINE)
+SETTLE = re.compile(r"^\s*parameter integer SETTLE_CYCLES = (\d+),?$", re.MULTILINE)
+
+
+def settle_cycles(path=RTL):
+    """The default of SETTLE_CYCLES in the logic's source."""
+    found = SETTLE.findall(Path(path).read_text())
+    if len(found) != 1:
+        raise ValueError(f"{path} sets SETTLE_CYCLES {len(found)} times")
+    return int(found[0])
 
 
 def load_case(path):

@@ -7,12 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import channel, levermap, measure, sampler, settling
+from . import channel, levermap, measure, sampler, settle, settling
 
 LEVERS = channel.LEVERS
 TAU_INDICES = (0, (channel.CODES - 1) / 2, channel.CODES - 1)
 MOST_NODES = 16
-ENABLE_INDEX = 0
 
 
 SCALE = {"u": 1.0, "n": 1e-3, "m": 1e3, "": 1e6}
@@ -80,6 +79,7 @@ class Parameters:
     timing: settling.Settling
     common_slope: np.ndarray = None
     switches: sampler.Side = None
+    events: list = None           # settle-bench results that the timing was fitted from
 
     @property
     def axis(self):
@@ -112,13 +112,12 @@ def characterise(device, reset, report=print):
     common = (positive + negative) / 2
     taus = device.output_time_constants(reset, TAU_INDICES)
     levels = np.interp(TAU_INDICES, np.arange(channel.CODES), positive - negative)
-    enable = device.enable_transient(reset, ENABLE_INDEX)
-    found = settling.fit(settling.run(device, reset), enable)
-    report(f"settling: hold {1e9 * found.hold_end:.1f} to {1e9 * found.hold_mid:.1f} ns, bypass "
-           f"{1e9 * found.bypass_end:.1f} to {1e9 * found.bypass_mid:.1f} ns, turn-on {100 * found.enable_share:.1f} % "
-           f"with {1e9 * found.enable_tau:.1f} ns, output {1e12 * taus.min():.1f} to {1e12 * taus.max():.1f} ps")
+    events = [result for trace in settle.run(device, reset, settle.MODEL) for result in settle.measure_trace(trace)]
+    found = settling.fit(events)
+    report(f"sequence: {', '.join(f'{result.kind} into {result.after} {1e9 * result.settle:.0f} ns' for result in events)}")
+    report(f"settling: {found.describe()}, output {1e12 * taus.min():.1f} to {1e12 * taus.max():.1f} ps")
     return Parameters(np.array(device.hold_levels), np.array(device.bypass_levels), lever_map, common, levels, taus,
-                      found)
+                      found, events=events)
 
 
 def add_sampler(parameters, device, codes, report=print):
@@ -141,6 +140,13 @@ def static_output(parameters, codes, held_p, held_n):
         y = y + ((held_p + held_n) / 2 - parameters.table_common) * at_level(parameters.axis, parameters.common_slope,
                                                                               level)
     return y
+
+
+def settled_readings(parameters, codes):
+    """x and y that the model reads at these codes once every node has settled."""
+    x = parameters.bypass_levels[0] - parameters.bypass_levels[1]
+    y = np.array([static_output(parameters, codes, held_p, held_n) for held_p, held_n in parameters.hold_levels.T])
+    return x, y
 
 
 def at_level(axis, table, level):
@@ -197,11 +203,10 @@ def include_text(parameters, title):
     put("output_level", parameters.output_levels[order])
     put("output_tau", parameters.output_taus[order])
     timing = parameters.timing
-    for name, value in (("hold_tau_end", timing.hold_end), ("hold_tau_mid", timing.hold_mid),
-                        ("bypass_tau_end", timing.bypass_end), ("bypass_tau_mid", timing.bypass_mid),
-                        ("enable_share", timing.enable_share), ("enable_tau", timing.enable_tau)):
+    for name, value in (("hold_tau_end", timing.hold_end), ("hold_tau_peak", timing.hold_peak),
+                        ("bypass_tau_end", timing.bypass_end), ("bypass_tau_peak", timing.bypass_peak),
+                        ("recharge_tau", timing.recharge), ("entry_tau", timing.entry)):
         lines.append(f"{name} = {_real(value)};")
-    lines.append(f"tap_mid = {_real(settling.MID_CODE + 1)};")
     side = parameters.switches
     lines.append(f"sampler_known = {int(side is not None)};")
     if side is not None:

@@ -1,143 +1,96 @@
-"""Settling of the calibration path: DAC steps, bypass and the buffer's turn-on"""
+"""Settling of the model's calibration path, fitted from the settle bench's events"""
 
 import dataclasses
-import time
 
 import numpy as np
 
 from . import channel, measure
 
 CODES = channel.CODES
-START = 50e-9
-SPAN = 0.8e-6
-MID_CODE = 21
-# code and bypass from each instant on: a one-code step in bypass, bypass off with the code back
-# to 0 as in the logic's sequence, a long step, then a one-code step through the buffer
-EVENTS = ((0.0, MID_CODE, True), (START, MID_CODE + 1, True), (START + SPAN, 0, False),
-          (START + 2 * SPAN, MID_CODE, False), (START + 3 * SPAN, MID_CODE + 1, False))
-FLOOR = 3e-6
-TOP = 0.05
+# half an LSB of the bench digitizer
+TOLERANCE = 30e-6
 
 
-def weight(tap):
-    """Thevenin shape of a tap of the string, u (1 - u)."""
-    share = tap / (CODES - 1)
-    return share * (1 - share)
+def shape(tap):
+    """Source resistance of a tap for a step that moves it and its mirror tap apart, 1 at the quarter taps.
 
-
-def _pwl(values):
-    points = [f"0 {values[0]}"]
-    for (_, _, _), (instant, _, _), old, new in zip(EVENTS[:-1], EVENTS[1:], values[:-1], values[1:]):
-        points += [f"{instant:.5e} {old}", f"{instant + 1e-10:.5e} {new}"]
-    return "pwl(" + " ".join(points) + ")"
-
-
-def deck_lines(volts, codes):
-    dac = [f"vdac{bit} dac_{bit} 0 " + _pwl([volts * (code >> bit & 1) for _, code, _ in EVENTS]) for bit in range(6)]
-    return [
-        # the switches and their clock stay off in calibration, and their floating nodes slow every step
-        *channel.derived_subckt("kenthal_calpath", ("xclock", "xswitchp", "xswitchn", "xwiretrk", "xwiretrkb"), ()),
-        f"vdd vdd 0 {volts}", f"vrefp refpsrc 0 {channel.REFP}", f"vrefn refnsrc 0 {channel.REFN}",
-        "rrefp refpsrc refp 50", "rrefn refnsrc refn 50",
-        f"vinp sinp 0 {channel.VCM}", f"vinn sinn 0 {channel.VCM}", "rinp sinp inp 50", "rinn sinn inn 50",
-        "vclk clk 0 0", f"vcal cal 0 {volts}",
-        "vbypass bypass 0 " + _pwl([volts * bypass for _, _, bypass in EVENTS]),
-        *dac, *channel.code_sources(codes, volts),
-        "xchannel inp inn outp outn clk cal bypass refp refn " + " ".join(f"dac_{bit}" for bit in range(6))
-        + f" {channel.tail_ports()} vdd 0 kenthal_calpath",
-        *channel.LOADS, channel.PATH_OPTIONS,
-    ]
-
-
-def run(device, codes):
-    """The transient of EVENTS through the DAC, calibration switch, buffer and bypass: time, holds and pins."""
-    started = time.process_time()
-    device.load("calpath", deck_lines(device.volts, codes))
-    stop = EVENTS[-1][0] + SPAN
-    device.session.command(f"tran 1n {stop:.5e} 0 10n")
-    found = [device.session.vector(name) for name in ("time", "xchannel.holdp", "xchannel.holdn", "outp", "outn")]
-    device.charge("settling transient", started)
-    if found[0][-1] < stop * 0.999:
-        raise measure.MeasurementError("the settling transient stopped short")
-    return found
-
-
-def exponential_tail(time, error):
-    """Time constant and amplitude at the start of an exponential tail, from the points between FLOOR and TOP.
-
-    The amplitude keeps the sign of the tail. Where the error crosses zero, as after a large
-    step when the string's own charge comes back slowly, only the points before the crossing
-    that stand ten times above the returning part count. A tail of fewer than 4 points fails.
+    With u the nearer of tap/63 and 1 - tap/63, that is 8 u (1 - 2u): the tap's own Thevenin
+    resistance u (1 - u) less the u^2 that it shares with the mirror tap.
     """
-    time, error = np.asarray(time, dtype=float), np.asarray(error, dtype=float)
-    inside = np.flatnonzero((np.abs(error) > FLOOR) & (np.abs(error) < TOP * np.abs(error).max()))
-    if inside.size:
-        crossing = np.flatnonzero(np.sign(error[inside[0]:]) == -np.sign(error[inside[0]]))
-        if crossing.size:
-            returning = np.abs(error[inside[0] + crossing[0]:]).max()
-            inside = inside[(inside < inside[0] + crossing[0]) & (np.abs(error[inside]) > 10 * returning)]
-    if inside.size < 4:
-        raise measure.MeasurementError(f"a settling tail has {inside.size} points between {FLOOR:g} V and "
-                                       f"{TOP:g} of its step")
-    chosen = inside
-    signs = np.sign(error[chosen])
-    slope, intercept = np.polyfit(time[chosen], np.log(np.abs(error[chosen])), 1)
-    if not slope < 0:
-        raise measure.MeasurementError("a settling tail does not decay")
-    return float(-1 / slope), float(signs[0] * np.exp(intercept))
+    share = min(tap, CODES - 1 - tap) / (CODES - 1)
+    return 8 * share * (1 - 2 * share)
+
+
+def effective_tau(settle, step):
+    """Time constant with which a first-order step of this size comes within TOLERANCE after settle."""
+    if not abs(step) > TOLERANCE:
+        raise measure.MeasurementError(f"a step of {1e6 * step:.1f} uV cannot give a settling time constant")
+    return settle / np.log(abs(step) / TOLERANCE)
 
 
 @dataclasses.dataclass
 class Settling:
-    """Time constants per tap as tau_end + (tau_mid - tau_end) w(tap) / w(MID_CODE + 1), and the turn-on.
+    """Time constants of the calibration path in seconds.
 
-    After bypass falls, y follows its static value times 1 - share exp(-t / enable_tau).
+    One-code steps settle with end + (peak - end) shape(tap), the hold nodes through the buffer and
+    the pins in bypass each with their own pair. The hold nodes recharge from vss after bypass falls
+    with recharge, which carries the buffer's turn-on too, and the pins reach the DAC levels after
+    bypass rises with entry, until dac next changes.
     """
 
     hold_end: float
-    hold_mid: float
+    hold_peak: float
     bypass_end: float
-    bypass_mid: float
-    enable_share: float
-    enable_tau: float
+    bypass_peak: float
+    recharge: float
+    entry: float
 
     def hold_tau(self, tap):
-        return self.hold_end + (self.hold_mid - self.hold_end) * weight(tap) / weight(MID_CODE + 1)
+        return self.hold_end + (self.hold_peak - self.hold_end) * shape(tap)
 
     def bypass_tau(self, tap):
-        return self.bypass_end + (self.bypass_mid - self.bypass_end) * weight(tap) / weight(MID_CODE + 1)
+        return self.bypass_end + (self.bypass_peak - self.bypass_end) * shape(tap)
+
+    def describe(self):
+        return (f"hold {1e9 * self.hold_end:.1f} to {1e9 * self.hold_peak:.1f} ns, bypass {1e9 * self.bypass_end:.1f} "
+                f"to {1e9 * self.bypass_peak:.1f} ns, recharge {1e9 * self.recharge:.1f} ns, entry "
+                f"{1e9 * self.entry:.1f} ns")
 
 
-def _event(found, index):
-    time = found[0]
-    start, stop = EVENTS[index][0], EVENTS[index][0] + SPAN
-    window = (time > start) & (time <= stop)
-    return time[window] - start, [trace[window] for trace in found[1:]]
+def end_and_peak(steps):
+    """End and peak time constants of the line through the step nearest an end and the slowest other step."""
+    if len(steps) < 2:
+        raise measure.MeasurementError(f"{len(steps)} one-code steps cannot give an end and a peak")
+    lowest = min(steps, key=lambda result: shape(result.after.code))
+    slowest = max((result for result in steps if result is not lowest), key=lambda result: result.settle)
+    low, high = shape(lowest.after.code), shape(slowest.after.code)
+    if not high > low:
+        raise measure.MeasurementError(f"the steps into codes {lowest.after.code} and {slowest.after.code} lie "
+                                       "equally far from the quarter taps")
+    at_low, at_high = (effective_tau(result.settle, result.step) for result in (lowest, slowest))
+    slope = (at_high - at_low) / (high - low)
+    end = at_low - slope * low
+    if not end > 0:
+        raise measure.MeasurementError(f"the steps give an end time constant of {1e9 * end:.2f} ns")
+    return end, end + slope
 
 
-def _tail(time, trace):
-    """Time constant of a trace against its last value, refined once for what is left of the tail at the end."""
-    tau, amplitude = exponential_tail(time, trace - trace[-1])
-    left = amplitude * np.exp(-(time[-1] - time[0]) / tau)
-    return exponential_tail(time, trace - trace[-1] + left)[0]
+def fit(results):
+    """Time constants from settle-bench results, each making a first-order step of the event's own size
+    settle in the measured time.
 
-
-def fit(found, enable):
-    """Settling from the transient of run() and the buffer's enable transient, differential where steps are small.
-
-    Each side alone also carries a slow common-mode tail of the string, which the digitizer does not see.
+    The recharge is taken against the hold nodes' differential step, because the hold nodes start
+    from vss and the buffer's output follows their difference. The entry is the slower of the start
+    and the restart where both were measured.
     """
-    time, (_, _, outp, outn) = _event(found, 1)
-    bypass_mid = _tail(time, outp - outn)
-    # the hold nodes recharge from vss, each side at its own end of the string
-    time, (holdp, holdn, _, _) = _event(found, 2)
-    hold_end = np.mean([_tail(time, holdp), _tail(time, holdn)])
-    time, (holdp, holdn, _, _) = _event(found, 4)
-    hold_mid = _tail(time, holdp - holdn)
-
-    # turn-on of the buffer alone, its hold level fixed
-    time, y = enable
-    after = time > channel.ENABLE_AT
-    enable_tau, amplitude = exponential_tail(time[after] - channel.ENABLE_AT, y[after] / y[-1] - 1)
-    share = -amplitude
-    return Settling(hold_end, hold_mid, hold_end * bypass_mid / hold_mid, bypass_mid, share, enable_tau)
+    kinds = {}
+    for result in results:
+        kinds.setdefault(result.kind, []).append(result)
+    missing = [name for name in ("start", "x_step", "fall", "y_step") if name not in kinds]
+    if missing:
+        raise measure.MeasurementError(f"the fit needs events of kind {', '.join(missing)}")
+    bypass_end, bypass_peak = end_and_peak(kinds["x_step"])
+    hold_end, hold_peak = end_and_peak(kinds["y_step"])
+    recharge = max(effective_tau(result.settle, result.hold_step) for result in kinds["fall"])
+    entry = max(effective_tau(result.settle, result.step) for result in kinds["start"] + kinds.get("restart", []))
+    return Settling(hold_end, hold_peak, bypass_end, bypass_peak, recharge, entry)

@@ -2,13 +2,15 @@
 
 import argparse
 import dataclasses
+import math
 import os
 import time
 from pathlib import Path
 
 import numpy as np
 
-from . import channel, command, icarus, levermap, measure, model, search
+from . import channel, command, icarus, levermap, measure, model, search, settle
+from . import logic as logic_module
 from .levers import LEVERS
 
 NAMES = channel.LEVERS
@@ -39,16 +41,44 @@ def search_on_model(folder, parameters, title, report):
 
 
 def logic_on_model(folder, logic, iterations, report):
-    """The calibration logic on the same model, and the iterations at which search.py on its readings ends elsewhere.
+    """The calibration logic on the same model, the levels it converted, and the iterations at which search.py on
+    its readings ends elsewhere.
 
     The logic runs until the reference has settled and QUIET iterations twice over, because its
-    register-level run costs about 0.3 CPU-s an iteration.
+    register-level run costs about 1 CPU-s an iteration.
     """
     count = min(search.ITERATIONS, iterations + 2 * search.QUIET)
-    readings, updates, done = icarus.run_logic(folder, logic, count)
+    readings, updates, done, levels = icarus.run_logic(folder, logic, count)
     for number, codes in enumerate(updates, 1):
         report(f"  iteration {number:2d}: codes {codes} from {logic}")
-    return updates, done, icarus.differences(readings, updates, LEVERS)
+    return updates, done, levels, icarus.differences(readings, updates, LEVERS)
+
+
+def reading_error(parameters, levels, updates):
+    """Largest distance in volts of the levels that the model converted from their settled values.
+
+    Iteration i reads at the codes of update i - 1, the first at reset codes.
+    """
+    error = 0.0
+    for number, (x, y) in enumerate(levels):
+        codes = updates[number - 1] if number else [search.RESET_CODE] * 4
+        settled_x, settled_y = model.settled_readings(parameters, codes)
+        error = max(error, float(np.abs(x - settled_x).max()), float(np.abs(y - settled_y).max()))
+    return error
+
+
+def waits_on_model(folder, parameters, logic, levels, updates, report):
+    """Reading errors of the logic on the model with its own wait, and of one iteration of the bridge, which
+    converts exactly its wait after every change, with one cycle less than the transistors need."""
+    settle_cycles = logic_module.settle_cycles(logic)
+    error = reading_error(parameters, levels, updates)
+    needed = max(result.settle for result in parameters.events)
+    short = math.ceil(needed / settle.CYCLE - 1e-9) - 1
+    short_error = reading_error(parameters, [icarus.bridge_levels(folder, [search.RESET_CODE] * 4, short)], [])
+    report(f"the model read every level within {1e6 * error:.2f} uV of its settled value with waits of "
+           f"{settle_cycles} cycles, and up to {1e6 * short_error:.1f} uV off with {short} cycles, one short of the "
+           f"{1e9 * needed:.0f} ns that the transistors need")
+    return error, short_error, short
 
 
 def trim(folder, report=print, logic=None):
@@ -112,14 +142,16 @@ def trim(folder, report=print, logic=None):
                                                    parameters.lever_map.transfer(codes))
     report(f"after trim: gain error {gain_after:+.4f} % (model {model_gain:+.4f} %), offset {offset_after:+.4f} mV "
            f"(model {model_offset:+.4f} mV), {took()}")
+    waits = None
     if logic is None:
         differing = 0
         report("logic differences: 0, because kenthal/search.py itself drives the model; no logic is hooked (--logic)")
     else:
         report(f"the logic on the model: {logic}")
-        updates, _, differing = logic_on_model(folder, logic, iterations, report)
+        updates, _, levels, differing = logic_on_model(folder, logic, iterations, report)
         report(f"logic differences: search.py on the logic's readings ends at other codes in {differing} of "
                f"{len(updates)} iterations; the logic ends at {updates[-1]}, search.py at {codes}")
+        waits = waits_on_model(folder, parameters, logic, levels, updates, report)
 
     # CPU of each kind of run
     icarus_cpu = icarus.children_cpu() - children
@@ -146,8 +178,13 @@ def trim(folder, report=print, logic=None):
         "codes_moved": shift if number > 1 else 0,
         "logic_differences": differing,
         **{f"step_error_{name}_lsb": step for name, step in zip(channel.LEVERS, steps)},
-        "cpu_s": time.process_time() - started + icarus_cpu,
+        "sequence_wait_ns": 1e9 * max(result.settle for result in parameters.events),
     }
+    if waits is not None:
+        error, short_error, short = waits
+        figures.update({"model_reading_error_uv": 1e6 * error, "model_short_wait_error_uv": 1e6 * short_error,
+                        "model_short_wait_cycles": short})
+    figures["cpu_s"] = time.process_time() - started + icarus.children_cpu() - children
     return Trimmed(figures, parameters, device)
 
 

@@ -24,7 +24,7 @@ module kenthal_channel #(
   localparam int MOST_NODES = 16;
   localparam int TAUS = 3;
   localparam real SECOND = 1.0e12;
-  localparam real SETTLED = 1.0e-7;
+  localparam real SETTLED = 1.0e-9;
   localparam real STEPS_PER_TAU = 4;
   localparam real SHORTEST_STEP = 1.0e-12;
 
@@ -48,8 +48,7 @@ module kenthal_channel #(
   real anchor[LEVERS];
   real output_level[TAUS];
   real output_tau[TAUS];
-  real hold_tau_end, hold_tau_mid, bypass_tau_end, bypass_tau_mid, tap_mid;
-  real enable_share, enable_tau;
+  real hold_tau_end, hold_tau_peak, bypass_tau_end, bypass_tau_peak, recharge_tau, entry_tau;
   bit  sampler_known;
   real track_tau;
   real instant[3];
@@ -63,11 +62,14 @@ module kenthal_channel #(
   real hold[2];
   real out[2];
   real last_time;
-  real enable_time;
   real source[2];
   real source_rate[2];
   real source_time;
   bit  tracking[2];
+  bit  recharging, entering;
+  real mode_time;
+  logic in_cal = 0, in_bypass = 0;
+  logic [5:0] in_dac = LEVELS - 1;
   real opened_hold[2];
   real opened_source[2];
   real held_last[2];
@@ -191,14 +193,15 @@ module kenthal_channel #(
     return output_tau[TAUS - 1];
   endfunction
 
-  // DAC settling at a tap of the string, end value plus the Thevenin shape u (1 - u)
-  function automatic real tap_tau(input real at_end, input real at_mid, input int tap);
-    real share = tap / real'(LEVELS - 1), middle = tap_mid / real'(LEVELS - 1);
-    return at_end + (at_mid - at_end) * share * (1 - share) / (middle * (1 - middle));
+  // One-code step at a tap of the string, against the mirror tap: u (1 - u) less the shared u^2
+  function automatic real tap_tau(input real at_end, input real at_peak, input int tap);
+    real share = tap / real'(LEVELS - 1);
+    if (share > 0.5) share = 1 - share;
+    return at_end + (at_peak - at_end) * 8 * share * (1 - 2 * share);
   endfunction
 
   function automatic int tap(input int side);
-    return side == 0 ? dac : LEVELS - 1 - dac;
+    return side == 0 ? in_dac : LEVELS - 1 - in_dac;
   endfunction
 
   // Sampling instant after Shi and Redfern, section 2.1, equation (9), and the pedestal
@@ -216,31 +219,24 @@ module kenthal_channel #(
     return source[side] + source_rate[side] * (at - source_time);
   endfunction
 
-  // The fitted turn-on holds for its tail, so the factor is clipped at zero before it
-  function automatic real enable_factor(input real now);
-    if (enable_share == 0) return 1;
-    return larger(0, 1 - enable_share * $exp(-(now - enable_time) / enable_tau));
-  endfunction
-
   // Targets of the hold nodes and the pins at this instant
   function automatic real hold_target(input int side, input real now);
-    if (cal) return bypass ? 0 : hold_level[side][dac];
+    if (in_cal) return in_bypass ? 0 : hold_level[side][in_dac];
     if (tracking[side]) return input_at(side, now);
     return opened_hold[side] + feedthrough * (input_at(side, now) - opened_source[side]);
   endfunction
 
   real pin_goal[2];
+  real pin_lag[2] = '{0.0, 0.0};
 
-  function automatic void pin_targets(input real now);
-    real level;
-    if (bypass) begin
-      for (int side = 0; side < 2; side++) pin_goal[side] = bypass_level[side][dac];
+  function automatic void pin_targets();
+    if (in_bypass) begin
+      for (int side = 0; side < 2; side++) pin_goal[side] = bypass_level[side][in_dac];
       return;
     end
     buffer_output(hold[0], hold[1]);
-    level = buffer_level * enable_factor(now);
-    pin_goal[0] = buffer_common + level / 2;
-    pin_goal[1] = buffer_common - level / 2;
+    pin_goal[0] = buffer_common + buffer_level / 2;
+    pin_goal[1] = buffer_common - buffer_level / 2;
   endfunction
 
   function automatic real magnitude(input real a);
@@ -255,21 +251,38 @@ module kenthal_channel #(
     return a < b ? a : b;
   endfunction
 
+  // Controls as the nodes have seen them
+  // A change of dac ends a recharge or an entry, unless it comes at the instant of the change of bypass
+  // that began it.
+  task automatic take_controls(input real now);
+    if (in_bypass === 1'b1 && bypass !== 1'b1) begin
+      {recharging, entering} = 2'b10;
+      mode_time = now;
+    end else if (in_bypass !== 1'b1 && bypass === 1'b1) begin
+      {recharging, entering} = 2'b01;
+      mode_time = now;
+    end else if (dac !== in_dac && now > mode_time) {recharging, entering} = '0;
+    in_cal = cal;
+    in_bypass = bypass;
+    in_dac = dac;
+  endtask
+
   // Move every node from the last instant to now, then note how far each still has to go
   real pending;
   real next_step;
 
   task automatic advance(input real now);
-    real step = now - last_time, decay, target, tau, remaining, turn_on;
-    real pin_tau[2], hold_tau[2];
+    real step = now - last_time, decay, target, tau, remaining;
+    real pin_tau[2], hold_tau[2], previous[2];
     for (int side = 0; side < 2; side++) begin
-      hold_tau[side] = cal ? tap_tau(hold_tau_end, hold_tau_mid, tap(side)) : track_tau;
-      pin_tau[side] = bypass ? tap_tau(bypass_tau_end, bypass_tau_mid, tap(side)) : time_constant(out[0] - out[1]);
+      hold_tau[side] = !in_cal ? track_tau : recharging ? recharge_tau : tap_tau(hold_tau_end, hold_tau_peak, tap(side));
+      pin_tau[side] = !in_bypass ? time_constant(out[0] - out[1]) :
+        entering ? entry_tau : tap_tau(bypass_tau_end, bypass_tau_peak, tap(side));
     end
     if (step > 0) begin
       for (int side = 0; side < 2; side++) begin
-        if (cal && bypass) hold[side] = 0;
-        else if (cal) begin
+        if (in_cal && in_bypass) hold[side] = 0;
+        else if (in_cal) begin
           target = hold_target(side, now);
           hold[side] = target + (hold[side] - target) * $exp(-step / hold_tau[side]);
         end else if (tracking[side]) begin
@@ -279,30 +292,31 @@ module kenthal_channel #(
             (hold[side] - input_at(side, last_time) + track_tau * source_rate[side]) * decay;
         end else hold[side] = hold_target(side, now);
       end
-      pin_targets(now);
-      for (int side = 0; side < 2; side++)
+      for (int side = 0; side < 2; side++) previous[side] = pin_goal[side];
+      pin_targets();
+      for (int side = 0; side < 2; side++) begin
         out[side] = pin_goal[side] + (out[side] - pin_goal[side]) * $exp(-step / pin_tau[side]);
+        pin_lag[side] = magnitude(pin_goal[side] - previous[side]) / step * pin_tau[side];
+      end
       last_time = now;
-    end else pin_targets(now);
+    end else pin_targets();
     outp = out[0];
     outn = out[1];
 
     pending = 0;
     next_step = 1.0e-6;
     for (int side = 0; side < 2; side++) begin
+      // In calibration a pin that trails a goal moving with the hold nodes by about its lag follows them at
+      // their pace, because stepping at its own picoseconds would cost a hundred thousand steps a recharge.
       remaining = magnitude(pin_goal[side] - out[side]);
       pending = larger(pending, remaining);
-      if (remaining > SETTLED) next_step = smaller(next_step, pin_tau[side]);
-      if (cal || tracking[side]) begin
+      if (remaining > SETTLED && !(in_cal && remaining <= 2 * pin_lag[side] + SETTLED))
+        next_step = smaller(next_step, pin_tau[side]);
+      if (in_cal || tracking[side]) begin
         remaining = magnitude(hold_target(side, now) - hold[side]);
         pending = larger(pending, remaining);
         if (remaining > SETTLED) next_step = smaller(next_step, hold_tau[side]);
       end
-    end
-    if (!bypass && enable_share != 0) begin
-      turn_on = magnitude(enable_share) * $exp(-(now - enable_time) / enable_tau);
-      pending = larger(pending, turn_on);
-      if (turn_on > SETTLED) next_step = smaller(next_step, enable_tau);
     end
     next_step = larger(next_step / STEPS_PER_TAU, SHORTEST_STEP);
   endtask
@@ -314,7 +328,8 @@ module kenthal_channel #(
   initial begin
     `include "kenthal_parameters.svh"
     last_time = 0;
-    enable_time = -1;
+    mode_time = -1;
+    {recharging, entering} = '0;
     source_time = 0;
     for (int side = 0; side < 2; side++) begin
       source[side] = VCM;
@@ -325,8 +340,9 @@ module kenthal_channel #(
       opened_source[side] = VCM;
       held_last[side] = VCM;
     end
+    take_controls(0);
     update_table();
-    pin_targets(0);
+    pin_targets();
     for (int side = 0; side < 2; side++) out[side] = pin_goal[side];
     advance(0);
     forever begin
@@ -352,18 +368,11 @@ module kenthal_channel #(
     -> changed;
   end
 
-  always @(dac, cal) begin
+  // Controls, taken once the nodes have moved up to now under the ones before
+  always @(dac, cal, bypass) begin
     advance($realtime / SECOND);
-    -> changed;
-  end
-
-  // The buffer turns on only when bypass falls from high, never at the start
-  bit bypass_was = 0;
-
-  always @(bypass) begin
+    take_controls($realtime / SECOND);
     advance($realtime / SECOND);
-    if (bypass_was && bypass === 1'b0) enable_time = $realtime / SECOND;
-    bypass_was = bypass === 1'b1;
     -> changed;
   end
 

@@ -4,7 +4,7 @@
 
 module search_bench;
 
-  parameter int SETTLE_CYCLES = 100;
+  parameter int SETTLE_CYCLES = 147;
   parameter int ITERATIONS = 96;
 
   logic clock = 0;
@@ -37,7 +37,12 @@ module search_bench;
     .tester_p4(8'd128), .p1, .p2, .p3, .p4, .dac, .cal, .bypass, .done, .updated
   );
 
-  // Record every reading and every update of the codes
+  // The level that the digitizer converts on the edge that sees a request
+  real converted;
+
+  always @(posedge clock) if (request) converted <= outp - outn;
+
+  // Record every reading, with the level it was converted from, and every update of the codes
   initial begin
     string path;
     if (!$value$plusargs("record=%s", path)) path = "search.txt";
@@ -47,7 +52,7 @@ module search_bench;
   end
 
   always @(posedge clock) begin
-    if (valid && request) $fdisplay(record, "reading %0d %0d %0d %0d", iteration, bypass, dac, code);
+    if (valid && request) $fdisplay(record, "reading %0d %0d %0d %0d %.9e", iteration, bypass, dac, code, converted);
     if (updated) begin
       iteration++;
       $fdisplay(record, "update %0d %0d %0d %0d %0d %0d", iteration, p1, p2, p3, p4, done);

@@ -3,7 +3,7 @@
 `timescale 1ps/1fs
 
 module search_bridge #(
-  parameter int SETTLE_CYCLES = 100
+  parameter int SETTLE_CYCLES = 147
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -36,10 +36,10 @@ module search_bridge #(
   int y[LEVELS];
   string line;
 
-  // Wait the settling time, then take the code at the first edge that sees both request and valid
+  // Convert SETTLE_CYCLES edges after the change, as kenthal_cal does, and take the code once it is valid
   task automatic read_level(input int level, output int reading);
     dac <= 6'(level);
-    repeat (SETTLE_CYCLES) @(posedge clk);
+    repeat (SETTLE_CYCLES - 1) @(posedge clk);
     sample_request <= 1;
     do @(posedge clk); while (!sample_valid);
     reading = sample_code;

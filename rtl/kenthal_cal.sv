@@ -1,7 +1,7 @@
 // Kenthal calibration logic
 
 module kenthal_cal #(
-  parameter integer SETTLE_CYCLES = 100,
+  parameter integer SETTLE_CYCLES = 147,
   parameter integer GAIN_POLARITY = 1,
   parameter integer OFFSET_POLARITY = 1,
   parameter integer ODD_POLARITY = -1,

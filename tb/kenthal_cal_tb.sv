@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module kenthal_cal_tb #(
-  parameter integer SETTLE_CYCLES = 100,
+  parameter integer SETTLE_CYCLES = 147,
   parameter integer GAIN_POLARITY = 1,
   parameter integer OFFSET_POLARITY = 1,
   parameter integer ODD_POLARITY = -1,

@@ -2,6 +2,7 @@
 
 import json
 import re
+import tomllib
 from fractions import Fraction
 from pathlib import Path
 
@@ -53,7 +54,27 @@ def test_logic_defaults_are_the_levers_of_the_reference():
     defaults = rtl_defaults()
     for name, value in logic.parameters(LEVERS).items():
         assert defaults[name] == value, name
-    assert defaults["SETTLE_CYCLES"] == 100
+    assert defaults["SETTLE_CYCLES"] == logic.settle_cycles()
+
+
+def test_every_copy_of_the_settling_wait_is_the_logics():
+    cycles = logic.settle_cycles()
+    assert cycles >= 100
+    for path in ("tb/kenthal_cal_tb.sv", "model/search_bench.sv", "model/search_bridge.sv"):
+        text = (logic.ROOT / path).read_text()
+        assert re.findall(r"parameter (?:integer|int) SETTLE_CYCLES = (\d+)", text) == [str(cycles)], path
+    config = tomllib.loads((logic.ROOT / "signoff/kenthal.toml").read_text())
+    rows = [row for row in config["spec"] if row["name"] == "settle_wait"]
+    assert len(rows) == 1 and rows[0]["figure"] == "settle.wait_ns" and rows[0]["max"] == 10 * cycles
+
+
+@pytest.mark.parametrize("text", ["module kenthal_cal;", "  parameter integer SETTLE_CYCLES = 147,\n" * 2,
+                                  "  parameter integer SETTLE_CYCLES = many,\n"])
+def test_settle_cycles_fails_on_a_missing_or_garbled_default(tmp_path, text):
+    path = tmp_path / "logic.sv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        logic.settle_cycles(path)
 
 
 def test_reference_follows_the_search_on_a_recorded_case():

@@ -1,12 +1,13 @@
 """The model's equations in Python and in Icarus, on parameters with known answers"""
 
+import math
 import shutil
 import subprocess
 
 import numpy as np
 import pytest
 
-from kenthal import channel, icarus, levermap, measure, model, sampler, settling
+from kenthal import channel, icarus, levermap, measure, model, sampler, settling, trim
 from kenthal.levers import LEVERS
 
 IDEAL = measure.ideal_levels(1.0, 0.7)
@@ -25,7 +26,7 @@ def parameters(transfer=lambda level: level, timing=None, switches=None):
     lever_map.corners = [[flat] * 4, [flat] * 4]
     return model.Parameters(hold, hold.copy(), lever_map, np.full(IDEAL.size, 0.9),
                             np.array([-0.3, 0.0, 0.3]), np.full(3, 30e-12),
-                            timing or settling.Settling(30e-9, 80e-9, 20e-9, 50e-9, 0.0, 40e-9),
+                            timing or settling.Settling(30e-9, 80e-9, 20e-9, 50e-9, 40e-9, 30e-9),
                             switches=switches)
 
 
@@ -111,7 +112,7 @@ def test_search_bench_reads_the_settled_levels_that_python_computes(tmp_path):
 
 def test_short_waits_read_levels_that_have_not_settled(tmp_path):
     needs_icarus()
-    slow = settling.Settling(400e-9, 900e-9, 300e-9, 700e-9, 0.0, 40e-9)
+    slow = settling.Settling(400e-9, 900e-9, 300e-9, 700e-9, 400e-9, 300e-9)
     model.write_include(parameters(timing=slow), tmp_path, "test")
     bridge = icarus.BridgeSearch(tmp_path, settle_cycles=20)
     try:
@@ -121,6 +122,26 @@ def test_short_waits_read_levels_that_have_not_settled(tmp_path):
     assert not np.array_equal(x, measure.digitize(IDEAL))
     # each reading lags the last level by about one code step, so the slope comes out short
     assert measure.line_fit(IDEAL, x * measure.LSB)[0] < 0.999
+
+
+def test_a_wait_one_cycle_short_of_the_recharge_reads_an_error(tmp_path):
+    needs_icarus()
+    # the hold nodes recharge from vss to the 0.3 V of code 0 in 95 ns ln(0.3 V / 30 uV), 875 ns, and every
+    # other event settles within 200 ns
+    found = parameters(timing=settling.Settling(10e-9, 20e-9, 10e-9, 20e-9, 95e-9, 20e-9))
+    model.write_include(found, tmp_path, "test")
+    needed = 95e-9 * math.log(0.3 / 30e-6)
+    # the model moves its nodes a quarter time constant at a time, so a reading can lag by that much
+    short, enough = math.ceil(needed / 10e-9) - 1, math.ceil((needed + 95e-9 / 4) / 10e-9) + 1
+    errors = [trim.reading_error(found, [icarus.bridge_levels(tmp_path, [128] * 4, cycles)], []) for cycles in
+              (short, enough)]
+    assert 30e-6 < errors[0] < 60e-6 and errors[1] < 30e-6
+
+
+def test_settled_readings_are_the_bypass_levels_and_the_table():
+    found = parameters(lambda level: 1.002 * level + 3e-4)
+    x, y = model.settled_readings(found, [128] * 4)
+    assert np.allclose(x, IDEAL, atol=1e-12) and np.allclose(y, 1.002 * IDEAL + 3e-4, atol=1e-12)
 
 
 def test_thru_bench_gives_the_third_harmonic_of_a_known_cubic(tmp_path):
@@ -147,7 +168,7 @@ def test_bench_needs_its_parameters(tmp_path):
 
 
 STUB = """
-module kenthal_cal #(parameter int SETTLE_CYCLES = 100) (
+module kenthal_cal #(parameter int SETTLE_CYCLES = 147) (
   input logic clk, rst_n, input logic signed [13:0] sample_code, input logic sample_valid,
   output logic sample_request, input logic freeze, override,
   input logic [7:0] tester_p1, tester_p2, tester_p3, tester_p4,
@@ -182,9 +203,11 @@ def test_logic_hook_records_readings_and_counts_where_search_py_differs(tmp_path
     model.write_include(parameters(lambda level: 1.01 * level), tmp_path, "test")
     stub = tmp_path / "stub_cal.sv"
     stub.write_text(STUB)
-    readings, updates, done = icarus.run_logic(tmp_path, stub, iterations=3)
+    readings, updates, done, levels = icarus.run_logic(tmp_path, stub, iterations=3)
     assert updates == [[128] * 4] * 3 and done == [0, 0, 0]
     assert np.array_equal(readings[0][0], measure.digitize(IDEAL))
+    assert np.allclose(levels[0][0], IDEAL, atol=1e-6) and np.allclose(levels[2][1], 1.01 * IDEAL, atol=1e-6)
+    assert trim.reading_error(parameters(lambda level: 1.01 * level), levels, updates) < 1e-6
     # search.py lowers both gain codes at once from a 1 % gain error, where the stub holds them
     assert icarus.differences(readings, updates, LEVERS) == 3
     assert icarus.differences(readings[:1], [[96, 96, 128, 128]], LEVERS) == 0
@@ -196,6 +219,9 @@ def test_record_with_a_garbled_line_or_missing_readings_fails(tmp_path):
     with pytest.raises(icarus.ModelError):
         icarus.read_record(record)
     record.write_text("reading 0 1 0 12\nsomething else\n")
+    with pytest.raises(icarus.ModelError):
+        icarus.read_record(record)
+    record.write_text("reading 0 1 0 12 not-a-level\nupdate 1 128 128 128 128 0\n")
     with pytest.raises(icarus.ModelError):
         icarus.read_record(record)
     with pytest.raises(icarus.ModelError):
@@ -225,6 +251,6 @@ def test_calibration_logic_follows_search_py_on_the_model(tmp_path):
     if not logic.exists():
         pytest.fail("rtl/kenthal_cal.sv is missing")
     model.write_include(parameters(lambda level: 1.004 * level - 2e-4 + 0.02 * level ** 3), tmp_path, "test")
-    readings, updates, _ = icarus.run_logic(tmp_path, logic, iterations=3)
+    readings, updates, _, _ = icarus.run_logic(tmp_path, logic, iterations=3)
     assert len(updates) == 3 and updates[0] != [128] * 4
     assert icarus.differences(readings, updates, LEVERS) == 0
