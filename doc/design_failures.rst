@@ -188,3 +188,12 @@ The first bench digitizer answered a request after one to four cycles, so a read
 Magnitude taken from the wrong result
 -------------------------------------
 In the two-word engine the operation that forms −b·\|v\| takes the sign of v from the result of the operation before it, because the sign of a two-word source arrives only with its high word. Before the odd and even tests that operation was the zone scale rather than the estimate, so the odd test read its zone against a wrong sign, and tt sample 8 moved p3 to 96 where the reference moved it to 80 in iteration 3. The program now loads the estimate into P once more before each test.
+
+Recharge after bypass falls slower than the wait
+------------------------------------------------
+The logic waited 1 µs after every change. The settle bench, which runs the logic's own sequence on the extracted buffer and bias, found that at ss_cold outp − outn takes 1.22 µs to come within 30 µV after ``bypass`` falls, so the first y of every iteration would have been read about 0.5 mV short. In bypass both hold nodes sit at vss, and when ``bypass`` falls the p side recharges to tap 0 (0.7 V) through the DAC tree, whose transmission gates have little overdrive near 0.7 V at the slow corner. The node slews at about 1 mV/ns for its first 400 ns before it settles. ``SETTLE_CYCLES`` is now 147 (1.47 µs), and the row ``settle_wait`` fails if the longest settling grows past it.
+
+A model that had recharged before the fall
+------------------------------------------
+The model moved its nodes up to each change of ``cal``, ``bypass`` or ``dac`` under the controls that had just been set. After an idle wait in bypass it therefore let the hold nodes recharge over the whole wait before the instant at which ``bypass`` fell, so the recharge from vss never showed in its readings. The model now takes a change only after it has moved every node up to that instant under the controls before it, and the recharge has its own time constant from the settle bench's sequence.
+

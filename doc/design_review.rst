@@ -96,7 +96,7 @@ First review
      - When ``bypass`` falls the hold nodes recharge from vss through the string, which takes an estimated 1.2 to 1.4 µs at codes 20 to 24, so a 1 µs wait leaves y up to 4.6 LSB short.
      - high
      - All 64 x are read with ``bypass`` high and then all 64 y, and each wait comes from a bench of the logic's own sequence on the real loads.
-     - The logic reads in this order with a wait of ``SETTLE_CYCLES`` (100 cycles, 1 µs), and the ``logic`` bench checks the order and the wait before every reading (row ``logic_bench``). The model's settling comes from a transient of that sequence's steps on the real loads (``kenthal/settling.py``), and ``tests/test_model.py`` shows that short waits misread on the model. The sequence bench that is to set the wait is not built yet and is on the pending list
+     - The ``settle`` bench runs the logic's own sequence on the real loads at the three corners and sets ``SETTLE_CYCLES`` to 147 cycles (1.47 µs), 20% over the 1.22 µs that the recharge takes at ss_cold (row ``settle_wait``). The ``logic`` bench checks the order and the wait before every reading (row ``logic_bench``). The model's settling is fitted from the same sequence (``kenthal/settle.py``, ``kenthal/settling.py``), and the trim shows that the model reads settled levels with the logic's wait (row ``model_reads_settled``) and misreads with one cycle less than the transistors need
 
 Second review
 -------------
@@ -119,7 +119,7 @@ Second review
      - The DAC needs about 240 ns to settle to half a 14-bit LSB after a code step, and the logic has no wait.
      - high
      - The logic waits at least 1 µs after each change of ``dac``, ``cal`` or ``bypass`` before it accepts a reading.
-     - ``logic`` bench, the wait before every reading (row ``logic_bench``), and the planted fault ``settle_one_short``. The ``test_dac`` bench gives the settling time (row ``dac_settling``)
+     - ``logic`` bench, the wait before every reading (row ``logic_bench``), and the planted fault ``settle_one_short``. The ``test_dac`` bench gives the settling time (row ``dac_settling``), and the ``settle`` bench the longest settling of the logic's sequence (row ``settle_wait``)
    * - R2-3
      - At the floor step the gain and offset estimates are never exactly zero, so p1 or p2 moves by 2 LSB at every iteration and never stays within 1 LSB.
      - high

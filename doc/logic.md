@@ -27,7 +27,7 @@ A reading is taken on the rising edge of `clk` at which both `sample_request` an
 
 ## One iteration
 
-With `cal` high the logic sets `bypass` high and reads x at DAC codes 0 to 63, then sets `bypass` low and reads y at codes 0 to 63, so the hold nodes recharge from vss once an iteration, at code 0 (DR16). Every reading waits `SETTLE_CYCLES` cycles (100, or 1 µs) after the last change of `dac`, `cal` or `bypass`. The estimates then take about 800 cycles, the codes are updated with a pulse on `updated`, and the next iteration starts at once. An iteration takes about 14,000 cycles (140 µs), most of it in the waits, and the 96 iterations of the search bench take 13.5 ms.
+With `cal` high the logic sets `bypass` high and reads x at DAC codes 0 to 63, then sets `bypass` low and reads y at codes 0 to 63, so the hold nodes recharge from vss once an iteration, at code 0 (DR16). Every reading waits `SETTLE_CYCLES` cycles (147, or 1.47 µs) after the last change of `dac`, `cal` or `bypass`. The estimates then take about 800 cycles, the codes are updated with a pulse on `updated`, and the next iteration starts at once. An iteration takes about 19,800 cycles (198 µs), most of it in the waits, and the 96 iterations of the search bench take 19.0 ms (the search bench on the model in Icarus).
 
 | Phase | Readings | `cal` | `bypass` | `dac` |
 |---|---|---|---|---|
@@ -36,6 +36,38 @@ With `cal` high the logic sets `bypass` high and reads x at DAC codes 0 to 63, t
 | Estimates and update | none | 1 | 0 | 63 |
 
 In normal mode, which holds after reset and while `freeze` or `override` is asserted, `cal` and `bypass` are low and `dac` is parked at 63.
+
+## Settling wait
+
+`SETTLE_CYCLES` is set by the settle bench (`kenthal/settle.py`, bench `settle` of `signoff/kenthal.toml`). The bench drives the calibration path (test DAC, calibration switch, hold capacitors, buffer with its four tail arrays at code 128, bypass mux and the 200 fF loads) with the logic's own changes of `cal`, `bypass` and `dac`, and measures after each change the time from which outp − outn stays within 30 µV (half an LSB of the bench digitizer) of the level that the new state settles to. Each state runs for a window of 0.8 µs after an x step, 1.2 µs after a y step, 1.5 µs after the start and the restart and 2 µs after the fall of `bypass`. The level at the end of the window counts as final only if the trace moved less than 10 µV over the window's last quarter and less than 1 µV is judged to be left, and otherwise the run fails, as it does on a failed operating point or a missing trace. The sampling switches are off in calibration and are left out, so ideal 70 Ω switches hold the hold nodes at the input common mode in normal mode.
+
+The bench runs seven segments of one iteration's sequence, each from the operating point of the state before it, which is the state that the logic leaves settled when it makes the change:
+
+| Segment | Changes |
+|---|---|
+| Start | Normal mode to x at code 0 (`cal` and `bypass` rise, `dac` steps from 63 to 0), then x from 0 to 1 |
+| x at the quarter taps | x into codes 14 to 16, and into 47 to 49 |
+| Fall | x at code 63 to y at code 0 (`bypass` falls, `dac` steps from 63 to 0), then y from 0 to 1 |
+| y at the quarter taps | y into codes 12 to 16, and into 45 to 49 |
+| Restart | y at code 63, held through the estimates, to x at code 0 of the next iteration |
+
+A one-code step moves dacp and dacn one tap apart, because dacp takes tap i and dacn the mirror tap 63 − i. Each tap sees the string's Thevenin resistance R u(1 − u) (u = i/63), and the two taps share R u² of it, so the step that the digitizer sees is driven through R u(1 − 2u) below the middle and R (1 − u)(2u − 1) above it. That resistance vanishes at the ends and at the middle, where the steps are fastest, and peaks at the quarter taps (codes 16 and 47). A step that carries through several tree levels also moves their inner nodes and is slower than its neighbours (the y step into code 16 by 11 to 38% over the three corners). The subset therefore holds the steps around both quarter taps, including the carries 11 → 12, 15 → 16 and 47 → 48. The x steps follow the same shape into the 200 fF loads rather than the 660 fF hold capacitors and the buffer's input, so the subset holds fewer of them, and none came within 25% of the slowest y step at any corner. `make settle_full` runs the whole sequence of 129 changes at the three corners (`kenthal/settle.py --full`). There no step outside the subset came within 6% of the subset's slowest x step or within 8% of its slowest y step, and the slowest change of each kind was the one that the subset found.
+
+The figures below are in ns, from `signoff sim signoff/kenthal.toml settle --corner X --samples 0` with the extracted buffer and bias and the other cells from their schematics.
+
+| Change | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Start from normal mode | 368.7 | 767.7 | 181.9 |
+| Slowest x step (into code 16) | 394.7 | 468.6 | 363.4 |
+| Fall of `bypass`, recharge from vss | 585.4 | 1222.3 | 403.2 |
+| Slowest y step (into code 16) | 575.6 | 709.0 | 513.6 |
+| Restart | 287.8 | 643.9 | 167.0 |
+| Slowest change (`settle.wait_ns`) | 585.4 | 1222.3 | 513.6 |
+| CPU of the run, s | 79 | 83 | 66 |
+
+The slowest change is the fall of `bypass` at tt and ss_cold and the y step 15 → 16 at ff_hot. At ss_cold the fall takes 1.22 µs, more than the 1 µs minimum, because the p-side hold node recharges from vss to tap 0 (0.7 V) through the DAC tree, whose transmission gates have little overdrive near 0.7 V at the slow corner. It slews at about 1 mV/ns for its first 400 ns. A wait of 1 µs would have read the first y of every iteration about 0.5 mV short there. `SETTLE_CYCLES` is 147 (1.47 µs), the 1222 ns at ss_cold with a 20% margin, rounded up to whole cycles. The margin also covers what is left of earlier changes at a reading. The row `settle_wait` holds `settle.wait_ns` under `SETTLE_CYCLES` × 10 ns at every corner, so a wait that grows past the logic's fails CI, and `tests/test_logic.py` checks that the row and every copy of the parameter (`tb/`, `model/`) follow the RTL. The bench runs at sample 0 only, because its waits are set by the string's resistance against the hold, load and tree capacitances, which mismatch moves by far less than the margin.
+
+The model's calibration time constants are fitted from the same sequence (`doc/model.md`), and the trim checks on the model that the logic reads settled levels with this wait and misreads with one cycle less than the transistors need.
 
 ## Estimates and update
 
@@ -53,7 +85,7 @@ Both pins and `rst_n` pass through two-stage synchronisers, so the outputs follo
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| SETTLE_CYCLES | 100 | Cycles from a change of `dac`, `cal` or `bypass` to the first edge at which a reading can be taken, at least 100 (1 µs). It is to be set from a bench of the logic's own sequence on the real loads |
+| SETTLE_CYCLES | 147 | Cycles from a change of `dac`, `cal` or `bypass` to the first edge at which a reading can be taken, at least 100 (1 µs). Set by the settle bench (section Settling wait) |
 | GAIN_POLARITY, OFFSET_POLARITY, ODD_POLARITY, EVEN_POLARITY | 1, 1, −1, −1 | Lever polarities, as in `kenthal/levers.py` |
 | GAIN_ZONE_NUM / _DEN | 3 / 10000 | Gain dead zone, a fraction of unity gain |
 | OFFSET_ZONE_NUM / _DEN | 3 / 1 | Offset dead zone in digitizer LSB |
@@ -86,4 +118,4 @@ A small engine forms the sums as the readings arrive and the estimates after the
 
 The transistor cases were written by `signoff sim benches/record.toml record --corner CORNER --samples N` (`make record`), which runs `kenthal/record.py` on the schematic channel. The reset test holds reset with every other input unknown, releases it, runs two iterations with a digitizer whose code is unknown whenever it is not valid, and resets again in the y phase. It counts every unknown output bit in every cycle after reset as `reset_unknowns`.
 
-The planted fault `tests/faults/settle_one_short.patch` compares the settle count one short, so every reading comes 99 cycles after a change. The logic bench catches it.
+The planted fault `tests/faults/settle_one_short.patch` compares the settle count one short, so every reading comes 146 cycles after a change. The logic bench catches it.

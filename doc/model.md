@@ -31,10 +31,11 @@ The unit currents come from the buffer's supply at codes 128 and 127 and at 127 
 
 | Part | Model | Fitted from |
 |---|---|---|
-| Hold nodes in calibration | First order toward the DAC level, time constant `t_end + (t_mid − t_end) u(1 − u) / u_mid(1 − u_mid)` of the tap u = i/63 | One-code steps, and the recharge from vss when `bypass` falls to code 0, in a transient of the DAC, calibration switch, bypass and buffer |
-| Pins in bypass | First order toward the bypass level, the same shape | The one-code step in bypass of the same transient |
+| Hold nodes in calibration | First order toward the DAC level, time constant `t_end + (t_peak − t_end) 8u(1 − 2u)` with u the nearer of i/63 and 1 − i/63 | The y steps 0 to 1 and 15 to 16 of the settle bench's sequence |
+| Recharge after `bypass` falls | First order from 0 V toward the DAC level, until `dac` next changes, time constant `t_recharge`. It carries the buffer's turn-on too | The fall of `bypass` in the same sequence |
+| Pins in bypass | First order toward the bypass level, the same shape with their own pair | The x steps 0 to 1 and 15 to 16 |
+| Entry after `bypass` rises | First order toward the bypass level, until `dac` next changes, time constant `t_entry` | The start from normal mode |
 | Pull-down in bypass | Hold nodes at 0 V at once | (faster than any wait) |
-| Buffer turn-on | y times `1 − share exp(−t / tau)`, clipped at zero | A transient of the buffer alone as `off` falls |
 | Output | First order toward the buffer's output, time constant tau(y) | Small-signal phase at 1 GHz at three hold levels |
 | Tracking | First order from the input, the input linear between its updates | The switches' hold nodes during track |
 | Sampling instant | `dt = A(x) (1 − c x')`, `A(x) = a0 + a1 u + a2 u²` | Ramps on the near-Nyquist sine's trajectory |
@@ -42,18 +43,22 @@ The unit currents come from the buffer's supply at codes 128 and 127 and at 127 
 
 The sampling instant follows *Digital Compensation of Sampling Instant Errors in the Track-and-Hold Portion of an ADC* (Shi and Redfern), section 2.1, equation (9), in which A(x) stands for (V_c − V_th − x) T_ct / V_c. It is quadratic here because a bootstrapped gate follows its input. The switch bench is the channel without its test DAC (whose trees idle in normal mode), driven like the thru bench through 50 Ω, with both switches fitted as one, because separate fits differ by their fitting noise alone.
 
-The DAC string's distributed capacitance makes each side settle with a slow common-mode tail after large steps, which the digitizer does not see, so the calibration time constants are fitted on differential levels where the steps are small. Charge sharing when `bypass` changes and the string's slow tail are left out.
+Each calibration time constant is the one with which a first-order step of the event's own size (one code, or the 0.3 V of the hold nodes' difference after the fall) reaches 30 µV in the time that the settle bench's transient measured, so the model needs the same wait as the transistors at the fitted events (`doc/logic.md`, section Settling wait). The trim and the sfdr bench run that transient's start, fall and end and quarter steps at their own corner and sample, from `kenthal/settle.py`. A one-code step moves dacp and dacn one tap apart, so its source resistance is the tap's Thevenin resistance u(1 − u) less the u² that it shares with the mirror tap, which gives the shape 8u(1 − 2u), zero at the ends and the middle and 1 at the quarter taps. The time constants at tt were 31.7 to 99.9 ns for the hold nodes, 18.0 to 68.5 ns in bypass, 63.6 ns for the recharge and 40.0 ns for the entry (trim at tt, samples 0, extracted buffer and bias). The model leaves out the carries through the DAC tree, which make the y step into code 16 slower than its neighbours by 11 to 38% (`make settle_full`), and the recharge's slewing at ss_cold.
+
+The model takes a change of `cal`, `bypass` or `dac` only after it has moved every node up to that instant under the controls before it, and it moves its nodes a quarter of the shortest pending time constant at a time, so a reading can lag the continuous response by that much. In calibration the pins follow the hold nodes at the hold nodes' pace once they trail them by no more than their lag, because stepping at the buffer's picosecond output time constant would cost about 10^5 steps per recharge.
 
 ## Runs
 
 | Bench | Runs the model | Figures |
 |---|---|---|
-| trim | `model/search_bench.sv` with `model/search_bridge.sv`, through which `kenthal/search.py` sets the codes of each iteration and reads its 64 x and 64 y. Each reading waits 1 µs after a change of `dac`, `cal` or `bypass` | `iterations`, `done`, `model_gain_error_pct`, `model_offset_mv`, `model_error_uv`, `rounds`, `codes_moved`, `logic_differences` |
+| trim | `model/search_bench.sv` with `model/search_bridge.sv`, through which `kenthal/search.py` sets the codes of each iteration and reads its 64 x and 64 y. Each level is converted `SETTLE_CYCLES` cycles after a change of `dac`, `cal` or `bypass`, as the logic does | `iterations`, `done`, `model_gain_error_pct`, `model_offset_mv`, `model_error_uv`, `rounds`, `codes_moved`, `logic_differences`, `sequence_wait_ns`, `model_reading_error_uv`, `model_short_wait_error_uv` |
 | sfdr | `model/thru_bench.sv`, the thru bench's sine at 242.1875 MHz and its 64 samples 20 ps before each track phase, at the trimmed codes | `model_sfdr_db`, `model_delta_db` |
 
 The trim searches on the model from reset codes and sweeps the buffer at the converged codes. Where the signs of the four estimates on that sweep differ from the model's, it matches the model to the sweep (e0 above), and from the second round on also to sweeps 8 codes either side along each lever that moved in the last round (g_k), then searches again from reset. It stops when the signs agree, when no code moves by more than 1 LSB, or after three rounds, and then confirms the gain error and offset with one sweep of the whole calibration path. `iterations` is taken from the last search on the model.
 
-The calibration logic runs on the same model once the rounds are done, in place of the bridge, when the trim is given `--logic rtl/kenthal_cal.sv` (as `signoff/kenthal.toml` does). The search bench is then compiled with `KENTHAL_LOGIC` defined and records every reading and every update of the codes, and the trim replays `kenthal/search.py` on the same readings and prints how many iterations end at other codes (`logic_differences`). The logic runs until the reference has settled and eight iterations more, because its register-level run costs about 0.3 CPU-s an iteration. The logic must have the bridge's ports, and a reading is taken on the clock edge that sees both `sample_request` and `sample_valid`.
+The calibration logic runs on the same model once the rounds are done, in place of the bridge, when the trim is given `--logic rtl/kenthal_cal.sv` (as `signoff/kenthal.toml` does). The search bench is then compiled with `KENTHAL_LOGIC` defined and records every reading and every update of the codes, and the trim replays `kenthal/search.py` on the same readings and prints how many iterations end at other codes (`logic_differences`). The logic runs until the reference has settled and eight iterations more, because its register-level run costs about 1 CPU-s an iteration. The logic must have the bridge's ports, and a reading is taken on the clock edge that sees both `sample_request` and `sample_valid`.
+
+The trim then compares every level that the model converted for the logic with its settled value (`model_reading_error_uv`, row `model_reads_settled`, at most 30 µV), and runs one iteration of the bridge with waits one cycle shorter than the slowest change of its own transient needs (`model_short_wait_error_uv`), which must read an error over 30 µV if the waits matter on the model. The bridge converts exactly its wait after every change, while the logic also waits for its estimate engine, which holds a reading back only with waits under about 120 cycles (the search bench on the model with a 30-cycle wait, where the first y came 116 cycles after the fall). With the trim at samples 0 on the extracted buffer and bias, the model read every level within 0.005 µV of its settled value with 147 cycles and up to 34.9 µV off with 58 cycles at tt (the transistors need 585 ns), and within 4.2 µV with 147 cycles and up to 31.4 µV off with 122 cycles at ss_cold (1222 ns).
 
 The parameters are written to `kenthal_parameters.svh` in the run folder and compiled into each run. They are never committed.
 
