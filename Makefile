@@ -12,7 +12,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(or $(PYTHON_E
 BLOCK_BENCHES := boot_switch cal_switch buffer_dc test_dac bypass startup
 CROSSED := ss_hot,ff_hot_low,ss_bcs,ff_wcs
 
-.PHONY: all netlist layout extract typical test check corners crossed mismatch sfdr_frequency plots clean logic flow record cosim
+.PHONY: all netlist layout extract typical test check corners crossed mismatch sfdr_frequency plots clean logic flow record cosim settle_full
 
 all: typical
 
@@ -85,6 +85,10 @@ SFDR_RUNS ?= $(addprefix build/signoff/kenthal/spec/sfdr/,tt ss_cold ff_hot)
 sfdr_frequency:
 	$(PYTHON) -m kenthal.frequency build/sfdr_frequency $(SFDR_RUNS) | tee build/sfdr_frequency.txt
 	$(PYTHON) -m kenthal.plots doc --frequency build/sfdr_frequency
+
+# the whole sequence of one iteration at the three corners, against which the settle bench's subset is checked, outside CI
+settle_full: netlist extract
+	-signoff sim benches/settle_full.toml settle_full --corner tt,ss_cold,ff_hot --samples 0 --out build/settle_full | tee build/settle_full.txt
 
 clean:
 	rm -rf build

@@ -198,3 +198,12 @@ In the two-word engine the operation that forms −b·\|v\| takes the sign of v 
 Switch transient of the sfdr bench at ss_cold
 ---------------------------------------------
 The sfdr bench fits the model's switches from a transient of the channel without its test DAC at the trimmed codes. At ss_cold the trim ends at codes 40, 40, 0 and 0, and there the operating point of that transient failed through dynamic gmin, true gmin and source stepping, and ngspice fell back to a transient operating point with the hold nodes at 0.73 V in track, so the run failed. At reset codes, or with only p3 and p4 at 0, it converged by dynamic gmin stepping, and the thru deck with its DAC converged at the same codes. The transient now sets the hold nodes to the input common mode with a ``.nodeset``, and the operating point converges by dynamic gmin stepping to hold nodes at 0.8496 V.
+
+Recharge after bypass falls slower than the wait
+------------------------------------------------
+The logic waited 1 µs after every change. The settle bench, which runs the logic's own sequence on the extracted buffer and bias, found that at ss_cold outp − outn takes 1.22 µs to come within 30 µV after ``bypass`` falls, so the first y of every iteration would have been read about 0.5 mV short. In bypass both hold nodes sit at vss, and when ``bypass`` falls the p side recharges to tap 0 (0.7 V) through the DAC tree, whose transmission gates have little overdrive near 0.7 V at the slow corner. The node slews at about 1 mV/ns for its first 400 ns before it settles. ``SETTLE_CYCLES`` is now 147 (1.47 µs), and the row ``settle_wait`` fails if the longest settling grows past it.
+
+A model that had recharged before the fall
+------------------------------------------
+The model moved its nodes up to each change of ``cal``, ``bypass`` or ``dac`` under the controls that had just been set. After an idle wait in bypass it therefore let the hold nodes recharge over the whole wait before the instant at which ``bypass`` fell, so the recharge from vss never showed in its readings. The model now takes a change only after it has moved every node up to that instant under the controls before it, and the recharge has its own time constant from the settle bench's sequence.
+
