@@ -151,7 +151,7 @@ A degenerated pair's cubic term grows with its current as I/(1 + L)⁴, where L 
 
 Odd polarity reversed, attempt not taken
 ----------------------------------------
-The lever map of the drawn buffer reads the odd lever at constant gain as +1.9 to +6.3 ppm per LSB at tt and +7.2 to +9.4 at ss_cold, against the search's polarity of −1, and the model-based trim at tt ends with p3 and p4 at 255. With the polarity set to +1 the trims (``signoff sim signoff/kenthal.toml trim --samples 0``, drawn buffer) ended with p3 and p4 at 0 at tt and ff_hot and at 255 at ss_cold, so the odd estimate kept one sign over the whole lever at every corner either way. The search's odd estimate is the least-squares cubic of y against x over the 64 DAC levels, while the row is the third harmonic of a full-scale sine, and the two part when the fifth-order term is large. A fifth-order fit of the model's readings at codes 128 gives a3 = +33300 ppm and a5 = −24000 ppm of the fundamental at full scale at tt, +70100 and −77400 ppm at ss_cold, and +8300 and −1400 ppm at ff_hot. At tt the sine's h3 (+816 ppm) is small only because a3 and a5 cancel, and the least-squares cubic (+5800 ppm) does not cross zero anywhere on the odd lever. At ss_cold the fifth harmonic alone is −46.3 dBc, so no code of p3 and p4 can bring that corner to 50 dB. The polarity stays −1, which at tt leaves the fifth harmonic smaller (−61.5 dBc at p3 = p4 = 255 against −52.4 dBc at 0).
+The lever map of the drawn buffer reads the odd lever at constant gain as +1.9 to +6.3 ppm per LSB at tt and +7.2 to +9.4 at ss_cold, against the search's polarity of −1, and the model-based trim at tt ends with p3 and p4 at 255. With the polarity set to +1 the trims (``signoff sim signoff/kenthal.toml trim --samples 0``, drawn buffer) ended with p3 and p4 at 0 at tt and ff_hot and at 255 at ss_cold, so the odd estimate kept one sign over the whole lever at every corner either way. The search's odd estimate is the least-squares cubic of y against x over the 64 DAC levels, while the row is the third harmonic of a full-scale sine, and the two part when the fifth-order term is large. A fifth-order fit of the model's readings at codes 128 gives a3 = +33300 ppm and a5 = −24000 ppm of the fundamental at full scale at tt, +70100 and −77400 ppm at ss_cold, and +8300 and −1400 ppm at ff_hot. At tt the sine's h3 (+816 ppm) is small only because a3 and a5 cancel, and the least-squares cubic (+5800 ppm) does not cross zero anywhere on the odd lever. At ss_cold the fifth harmonic alone is −46.3 dBc, so no code of p3 and p4 can bring that corner to 50 dB. With +1 the ``sfdr`` bench (``signoff sim signoff/kenthal.toml sfdr --samples 0``) read 52.4 dB at tt, where the fifth harmonic sets it, and 57.0 dB at ff_hot, against 57.8 and 71.0 dB with −1. At ss_cold its model read 43.1 dB against 39.0 dB with −1, and the transistors' thru run at the codes 88, 88, 255 and 255 failed its operating point, so no transistor figure exists there. Either polarity leaves ss_cold under 50 dB, and +1 costs 5.4 dB at tt, so the polarity stays −1.
 
 The size of a3 and a5 follows from the topology. At unity gain the load drop of about 0.24 V, which the 0.9 V output common mode leaves at 1.14 V, makes the main pair swing about 62% of its tail current at full scale, and its cubic (about −22600 ppm at tt, −33600 at ss_cold and −16000 at ff_hot) is cancelled by a cross pair near weak inversion, whose cubic and fifth order follow the thermal voltage rather than the main pair's overdrive. A buffer whose main pair carries a smaller share of its current at full scale, for example with a cascoded pair or a higher load drop from a different output common mode, would need far less cancellation. That is a change of architecture and is not made here.
 
