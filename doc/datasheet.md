@@ -36,16 +36,16 @@ For calibration you hold `cal` high, which turns the main switches off and conne
 
 In bypass the calibration switch opens and pulls both hold nodes to vss, so the disabled input pair cannot leak between the outputs while x is read, and the hold nodes recharge from vss once an iteration, at code 0 of the y phase. A least-squares line through (x_i, y_i) gives the gain and offset estimates, and the residual gives the odd and even estimates of Harpe's equations (4) to (7). Each estimate moves its lever by a step that starts at 32 LSB and halves at each sign change down to 1 LSB, and an estimate inside its dead zone holds its codes. After 96 iterations you return `cal` and `bypass` low and keep the codes.
 
-Every reading must wait at least 1 µs after a change of the DAC code, `cal` or `bypass`, because the DAC needs up to 0.6 µs to settle to 30 µV after a code step. The timing of a calibration with `kenthal_cal` at 100 MHz is:
+Every reading must wait 1.47 µs after a change of the DAC code, `cal` or `bypass`. The slowest change is the fall of `bypass` at ss_cold, after which the hold nodes recharge from vss through the DAC tree and outp − outn takes 1.22 µs to come within 30 µV (0.59 µs at tt and 0.40 µs at ff_hot, `settle` bench, row `settle_wait`). A one-code step takes up to 0.71 µs. The timing of a calibration with `kenthal_cal` at 100 MHz is:
 
 | Step | Time |
 |---|---|
-| Wait before each reading | 1 µs (100 cycles) |
-| One iteration (128 readings, the estimates and the update) | about 140 µs (14,000 cycles) |
+| Wait before each reading | 1.47 µs (147 cycles) |
+| One iteration (128 readings, the estimates and the update) | about 198 µs (19,770 cycles) |
 | Iterations until every code stays within 1 LSB of its final value, nominal devices | 9 at tt, 5 at ss_cold, 12 at ff_hot |
-| Whole search (96 iterations) | 13.5 ms |
+| Whole search (96 iterations) | 19.0 ms |
 
-The codes therefore settle within about 1.7 ms, and the rest of the search holds them. The iteration counts come from the sfdr runs in the results below. Note that `done` stayed low at the end of every search of this version, because p3 or p4 ends at a rail (0 or 255) while the odd or even estimate still asks for more, so you should run the 96 iterations rather than stop at `done`.
+The codes therefore settle within about 2.4 ms, and the rest of the search holds them. The iteration counts come from the sfdr runs in the results below. Note that `done` stayed low at the end of every search of this version, because p3 or p4 ends at a rail (0 or 255) while the odd or even estimate still asks for more, so you should run the 96 iterations rather than stop at `done`.
 
 ## Calibration logic
 
@@ -71,9 +71,11 @@ The logic has no register interface. Its outputs are registers with these reset 
 | dac | 63 | Parked code in normal mode |
 | cal, bypass, done, updated | 0 | Normal mode, search not settled |
 | Steps of the four levers | 32 | Halve at each sign change of their estimate, down to 1 |
-| SETTLE_CYCLES | 100 | Cycles from a change of `dac`, `cal` or `bypass` to the first reading, at least 100 (1 µs) |
+| SETTLE_CYCLES | 147 | Cycles from a change of `dac`, `cal` or `bypass` to the first reading, set by the `settle` bench |
 | GAIN_POLARITY to EVEN_POLARITY | 1, 1, −1, −1 | Lever polarities of `kenthal/levers.py` |
 | GAIN_ZONE to EVEN_ZONE (numerator and denominator) | 3/10000, 3/1, 1/503316480000, 1/122880000 | Dead zones of the four estimates |
+
+In a mixed-signal run (`make cosim`, ngspice with `kenthal_cal` in Icarus through d_cosim, at tt) the logic drove the whole transistor channel through one self-measurement with its own 147-cycle waits and a successive-approximation bench digitizer. Every one of its 128 readings lay within 0.41 µV of the level that a DC sweep of the same channel gives at that code, every code equalled the DC sweep's, and its first update (160, 160, 160 and 160 at 215.7 µs) matched `kenthal/search.py` on the same readings. The run took 9.3 CPU-minutes.
 
 `freeze` and `override` abort the iteration in progress, and `freeze` wins when both are asserted. Both pass through two-stage synchronisers, and you must hold the tester's codes steady while `override` is asserted.
 
