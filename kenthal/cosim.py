@@ -161,8 +161,8 @@ def main():
     # compare each reading with the settled level at its code
     readings, (updated_at, codes, done) = parse(text)
     x, y = split(readings)
-    trace = np.loadtxt(data)
-    if trace.ndim != 2 or trace.shape[1] < 2:
+    trace = measure.read_table(data, "the mixed-signal run wrote no waveform")
+    if trace.shape[1] < 2:
         raise measure.MeasurementError(f"{data} holds no time and voltage columns")
     # judge each level where the conversion starts, its first comparison
     started_at = CONVERSION_CYCLES * CLOCK

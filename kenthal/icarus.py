@@ -185,13 +185,7 @@ def run_thru(folder, codes, cycles=None, output="thru_model.txt"):
 
 def read_samples(path):
     """outp - outn of the 64 held samples that the model's thru bench wrote."""
-    path = Path(path)
-    if not path.exists():
-        raise measure.MeasurementError(f"{path} is missing: the model's thru bench wrote no samples")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise measure.MeasurementError(f"{path} cannot be read: {error}") from None
+    table = measure.read_table(path, "the model's thru bench wrote no samples")
     if table.shape != (64, 2):
         raise measure.MeasurementError(f"{path} holds {table.shape} values, not 64 pairs")
     return table[:, 0] - table[:, 1]

@@ -1,5 +1,7 @@
 """Bench digitizer and the channel's figures"""
 
+from pathlib import Path
+
 import numpy as np
 
 BITS = 14
@@ -10,6 +12,17 @@ LEVELS = 64
 
 class MeasurementError(RuntimeError):
     """A measurement that found nothing to measure."""
+
+
+def read_table(path, missing):
+    """The numbers of a whitespace-separated table as rows, failing on a missing or unreadable file."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"{path} is missing: {missing}")
+    try:
+        return np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path} cannot be read: {error}") from None
 
 
 def digitize(volts):

@@ -24,13 +24,7 @@ def sample_times(count=SAMPLES, first=FIRST_HOLD):
 
 def read_wrdata(path, columns):
     """ngspice wrdata output as (time, [column, ...])."""
-    path = Path(path)
-    if not path.exists():
-        raise measure.MeasurementError(f"{path} is missing: the transient wrote no waveform")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise measure.MeasurementError(f"{path} cannot be read: {error}") from None
+    table = measure.read_table(path, "the transient wrote no waveform")
     if table.shape[1] != 2 * columns or table.shape[0] < 10:
         raise measure.MeasurementError(f"{path} has {table.shape} values, not {columns} waveforms")
     return table[:, 0], [table[:, 2 * index + 1] for index in range(columns)]
