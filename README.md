@@ -13,21 +13,25 @@ Kenthal is one channel of the track-and-hold front end of a time-interleaved ADC
 
 ## Results
 
-Every figure below is an ngspice simulation, except the logic's two rows, which come from Icarus. The buffer and the bias are drawn (`layout/`), and every bench that holds them simulates Magic's capacitance extraction of their layouts, with the buffer's parallel fingers merged into multiplied devices by `kenthal/reduce.py` (an exact merge, which the buffer's benches read to nine digits against the flat extraction). Every other cell is simulated from its schematic with the PDK's junction areas and its cparasitic wire loads, and no model exists yet. The figures come from `signoff run signoff/kenthal.toml` in the CI run of this version (`bash .ci/run` on a clean clone, which ended SIGNOFF OPEN). The Netlist column says what each row's bench simulates: the extracted buffer and bias with the other cells from schematics, schematics alone, or the logic's RTL. Each cell gives the worst value at that corner, over eight fixed-seed mismatch samples where the row has them, and a row with `at` names the supply or temperature it ran at.
+Every figure below is an ngspice simulation, except the logic's rows, which come from Icarus and the stock OpenROAD flow. The buffer and the bias are drawn (`layout/`), and every bench that holds them simulates Magic's capacitance extraction of their layouts, with the buffer's parallel fingers merged into multiplied devices by `kenthal/reduce.py` (an exact merge, which the buffer's benches read to nine digits against the flat extraction). Every other cell is simulated from its schematic with the PDK's junction areas and its cparasitic wire loads. The search runs on the real-number model, whose parameters come from block simulations of the same corner and sample, and the trimmed gain error and offset are confirmed on transistors. The figures come from `signoff run signoff/kenthal.toml` in the CI run of this version (`bash .ci/run` on a clean clone, which ended SIGNOFF OPEN). The Netlist column says what each row's bench simulates. Each cell gives the worst value at that corner, over eight fixed-seed mismatch samples where the row has them, and a row with `at` names the supply or temperature it ran at.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| channel_typ | ≥ 45 | 56.31 | – | – | dB | extracted buffer and bias |
-| channel | ≥ 40 | 56.31 | 43.8 | 57.48 | dB | extracted buffer and bias |
+| channel_typ | ≥ 45 | 56.35 | – | – | dB | extracted buffer and bias |
+| channel | ≥ 40 | 56.35 | 43.74 | 57.48 | dB | extracted buffer and bias |
 | bias_startup | ≤ 5 | 0 | 0 | 0 | us | extracted buffer and bias |
-| sfdr_trimmed | ≥ 50 | 57.77 | 38.56 | 71.02 | dB | extracted buffer and bias |
-| sfdr_trimmed_typ | ≥ 58 | 57.77 | – | – | dB | extracted buffer and bias |
-| gain_error_trimmed | ≤ 0.1 | 0.05388 (8 samples) | 0.111 (8 samples) | 0.1045 (8 samples) | % | extracted buffer and bias |
-| offset_trimmed | ≤ 0.8 | 0.1548 (8 samples) | 0.3424 (8 samples) | 0.1736 (8 samples) | mV | extracted buffer and bias |
-| power | ≤ 10 | 5.391 | – | – | mW | extracted buffer and bias |
-| search_converges | ≤ 48 | 28 (8 samples) | 11 (8 samples) | 18 (8 samples) |  | extracted buffer and bias |
+| sfdr_trimmed | ≥ 50 | 58.21 | 38.55 | 71.11 | dB | extracted buffer and bias |
+| sfdr_trimmed_typ | ≥ 58 | 58.21 | – | – | dB | extracted buffer and bias |
+| gain_error_trimmed | ≤ 0.1 | 0.05388 (8 samples) | 0.111 (8 samples) | 0.1025 (8 samples) | % | extracted buffer and bias |
+| offset_trimmed | ≤ 0.8 | 0.1548 (8 samples) | 0.3424 (8 samples) | 0.2 (8 samples) | mV | extracted buffer and bias |
+| power | ≤ 10 | 5.395 | – | – | mW | extracted buffer and bias |
+| search_converges | ≤ 48 | 28 (8 samples) | 11 (8 samples) | 16 (8 samples) |  | model of the extracted buffer and bias |
+| model_agreement | ≤ 3 | 1.299 | – | – | dB | model and extracted buffer and bias |
 | logic_bench | ≤ 0 | 0 | – | – |  | RTL in Icarus |
 | logic_reset | ≤ 0 | 0 | – | – |  | RTL in Icarus |
+| flow_setup_slack | ≥ 0 | 0.8969 | – | – | ns | RTL through the stock flow |
+| flow_hold_slack | ≥ 0 | 0.0525 | – | – | ns | RTL through the stock flow |
+| flow_route_violations | ≤ 0 | 0 | – | – |  | RTL through the stock flow |
 | buffer_headroom | ≥ 40 | 68.11 | 60.33 | 41.95 | mV | extracted buffer and bias |
 | buffer_output_common_mode | ≥ 0.9 | 0.9437 | 0.9237 | 0.9062 | V | extracted buffer and bias |
 | buffer_input_capacitance | ≤ 132 | 125.1 | 123.9 | 128.7 | fF | extracted buffer and bias |
@@ -46,12 +50,17 @@ Every figure below is an ngspice simulation, except the logic's two rows, which 
 | gain_before_trim | ≤ 3 | 3.156 (8 samples) | 6.972 (8 samples) | 3.689 (8 samples) | % | extracted buffer and bias |
 | offset_before_trim | ≤ 12.9 | 4.02 (8 samples) | 3.731 (8 samples) | 4.008 (8 samples) | mV | extracted buffer and bias |
 | dac_span | ≤ 0.02 | 0.00541 (8 samples) | 0.0056 (8 samples) | 0.01927 (8 samples) | % | extracted buffer and bias |
+| logic_differences | ≤ 0 | 0 (8 samples) | 0 (8 samples) | 0 (8 samples) |  | model of the extracted buffer and bias, RTL in Icarus |
+| settle_wait | ≤ 1470 | 585.4 | 1222 | 513.6 | ns | extracted buffer and bias |
+| model_reads_settled | ≤ 30 | 0.004954 (8 samples) | 9.584 (8 samples) | 0.001906 (8 samples) | uV | model of the extracted buffer and bias |
+| array_step_error | ≤ 0.5 | 0.09107 | 0.08757 | 0.1664 | LSB | extracted buffer and bias |
 | buffer_headroom_slow_hot | ≥ 40 | – | -8.512 at temp=85 | – | mV | extracted buffer and bias |
 | buffer_output_common_mode_fast_low | ≥ 0.9 | – | – | 0.7832 at vdd=1.14 | V | extracted buffer and bias |
 | bypass_level_fast_low | ≤ 30 | – | – | 4.864 at vdd=1.14 | uV | extracted buffer and bias |
 | switch_edge_slow_hot | ≤ 40 | – | 36.79 at temp=85 | – | ps | schematic |
+| logic_cells | ≤ 10000 | 9107 | – | – |  | RTL through the stock flow |
 
-With the drawn buffer and bias the channel meets its SFDR row before trim at every corner (56.3, 43.8 and 57.5 dB at tt, ss_cold and ff_hot), draws 5.4 mW at tt, and after trim reaches 57.8 dB at tt and 71.0 dB at ff_hot. Every tt sample trims its gain error under 0.1% and every sample at every corner its offset under 0.8 mV, and every search settles within 28 iterations. Two of 24 trims end just over 0.1% of gain error (0.111% at ss_cold sample 4, where p2 reaches 0, and 0.1045% at ff_hot sample 3). The untrimmed h3 at ss_cold, near −7000 ppm, is still beyond the odd lever, so the trimmed SFDR there is 38.6 dB, and the odd lever at constant gain changes sign between the corners. The calibration logic `kenthal_cal` passes its replay bench and reset test, and the planted faults `boot_cap_bottom_plate` (caught by `switch_on_resistance`) and `settle_one_short` (caught by `logic_bench`) were caught in the same run. The rows that are not met stand in `signoff/pending` with their causes, the review's cases with their fixes in `doc/design_review.rst`, and the design failures and the attempts behind each open row in `doc/design_failures.rst`. The model is not built yet, and the logic's flow met its rows in one `signoff sim` run (setup slack 0.853 ns at the slow corner, hold slack 0.061 ns at the fast corner, no routing violations) but is not yet run in CI.
+With the drawn buffer and bias the channel meets its SFDR row before trim at every corner (56.3, 43.7 and 57.5 dB at tt, ss_cold and ff_hot), draws 5.4 mW at tt, and after trim reaches 58.2 dB at tt and 71.1 dB at ff_hot. The 58.2 dB at tt lies within the thru transient's integration error of the 58 dB stretch row (`doc/design_failures.rst`). Every tt sample trims its gain error under 0.1% and every sample at every corner its offset under 0.8 mV, and every search settles within 28 iterations on the model, where `kenthal_cal` and `kenthal/search.py` reach the same codes at every iteration. Two of 24 trims end just over 0.1% of gain error (0.111% at ss_cold sample 4, where p2 and the odd lever reach 0, and 0.103% at ff_hot sample 3). At ss_cold the odd lever works against the search's polarity, so the trim lowers the SFDR there from 43.7 to 38.6 dB, and the buffer's fifth harmonic (−46 dBc at reset codes) would keep that corner under 50 dB at any odd code. The model's SFDR lies 1.3 dB under the transistors' at tt. The logic passes its replay bench and reset test and the stock flow (setup slack 0.90 ns at the slow corner, hold slack 0.05 ns at the fast corner, no routing violations), and the planted faults `boot_cap_bottom_plate` (caught by `switch_on_resistance`), `tail_unit_width` (caught by `array_step_error`) and `settle_one_short` (caught by `logic_bench`) were caught in the same run. The rows that are not met stand in `signoff/pending` with their causes, the review's cases with their fixes in `doc/design_review.rst`, and the design failures and the attempts behind each open row in `doc/design_failures.rst`.
 
 ## Layout
 
@@ -70,25 +79,29 @@ The buffer measures 237 × 392 µm and the bias 72 × 67 µm. These figures come
 
 ## Model
 
-`model/kenthal_channel.sv` is a real-number model of the channel in SystemVerilog, run in Icarus, with the bench digitizer and the benches beside it in `model/`. Each trim and sfdr run builds its parameters from block simulations at its own corner and sample (a lever map of 25 buffer sweeps, unit sweeps of the four arrays, a settling transient of the calibration path, the buffer's turn-on and output time constant, and in sfdr a transient of the switches), writes them into the run folder and searches on the model. `doc/model.md` describes the equations, the fits and the hook for the calibration logic.
+`model/kenthal_channel.sv` is a real-number model of the channel in SystemVerilog, run in Icarus, with the bench digitizer and the benches beside it in `model/`. Each trim and sfdr run builds its parameters from block simulations at its own corner and sample (a lever map of 25 buffer sweeps, unit sweeps of the four arrays, a transient of the logic's own sequence on the calibration path, the buffer's output time constant, and in sfdr a transient of the switches), writes them into the run folder and searches on the model. `kenthal_cal` then runs on the same model, and the trim prints how many of its iterations `kenthal/search.py` ends at other codes on the logic's readings (row `logic_differences`). `doc/model.md` describes the equations, the fits and the hook for the calibration logic.
 
-The figures below come from `signoff sim signoff/kenthal.toml trim --samples 0` at each corner and `sfdr` at tt, on this version, with the drawn buffer and bias extracted. The step errors come from the `arrays` bench.
+The figures below come from the sfdr runs of the same CI run (nominal devices), with the drawn buffer and bias extracted. The step errors come from the `arrays` bench.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| Gain error after trim (transistors) | −0.0139 | −0.0259 | −0.0749 | % |
-| Gain error at the same codes (model) | −0.0167 | −0.0328 | −0.0750 | % |
-| Offset after trim | 0.00006 | 0.00001 | 0.0007 | mV |
-| Search iterations on the model | 9 | 5 | 12 | |
-| Iterations at which kenthal_cal differs from kenthal/search.py | 0 of 17 | 0 of 13 | 0 of 20 | |
+| Gain error after trim, transistors (model) | −0.0139 (−0.0167) | −0.0259 (−0.0328) | −0.0749 (−0.0750) | % |
+| Offset after trim | −0.0001 | 0.0000 | −0.0007 | mV |
+| Search iterations on the model | 9 | 5 | 4 | |
 | Rounds on transistors | 1 | 1 | 1 | |
-| Model against the buffer at the converged codes | 23.8 | 40.9 | 0 | µV |
+| Model against the buffer at the converged codes | 23.8 | 40.9 | 0.0 | µV |
 | Largest step error of an array (row array_step_error) | 0.091 | 0.088 | 0.166 | LSB |
-| SFDR, model and transistors at the trimmed codes | 56.91 and 57.77 | – | – | dB |
+| SFDR after trim, transistors (model) | 58.21 (56.91) | 38.55 (38.97) | 71.11 (74.49) | dB |
 
-At every corner the transistors' estimate signs at the model's converged codes agree with the model's, so one round suffices. At ff_hot the search ends on codes that the lever map tabulates, where the model holds the buffer's sweep exactly. Two mismatch samples at tt trimmed to 0.008% and 0.019% of gain error and 0.002 and 0.15 mV of offset in one round each, and their arrays step by up to 3.6 LSB (the cross units of 0.3 µm), which the search absorbs. At tt the model's SFDR at the trimmed codes is 0.86 dB below the transistors' (row `model_agreement`, at most 3 dB). On the first drawn buffer, before its source-node wiring was cut, the transistors read 50.35 dB against the model's 56.69 dB, because the buffer's output was still settling at the strobe after steps to the ends of the range.
+At every corner the transistors' estimate signs at the model's converged codes agree with the model's, so one round suffices. At tt the model's SFDR at the trimmed codes is 1.3 dB below the transistors' (row `model_agreement`, at most 3 dB). With the logic's 147-cycle wait the model reads every level within 9.6 µV of its settled value at every corner and sample (row `model_reads_settled`), and with 58 cycles at tt it read up to 34.9 µV off, so the wait matters in the model.
 
-The planted fault `tests/faults/tail_unit_width.patch` gives bit 0 of every tail array two fingers in the schematic and the layout alike, so LVS passes. The trim still reaches 0.032% of gain error at tt, and the `arrays` bench reads a step error of 1.008 LSB, which fails `array_step_error`.
+The planted fault `tests/faults/tail_unit_width.patch` gives bit 0 of every tail array two fingers in the schematic and the layout alike, so LVS passes and the trim absorbs it. The `arrays` bench reads a step error of 1.00 to 1.16 LSB with it, which fails `array_step_error` at every corner.
+
+## Calibration logic
+
+`rtl/kenthal_cal.sv` runs the search in hardware from a 100 MHz clock (`doc/logic.md`). It reads all 64 x with `bypass` high and then all 64 y, and waits `SETTLE_CYCLES` = 147 cycles (1.47 µs) after every change of `dac`, `cal` or `bypass`. The wait comes from the `settle` bench, which runs the logic's own sequence on the real loads: at ss_cold outp − outn takes 1.22 µs to come within 30 µV after `bypass` falls and the hold nodes recharge from vss, against 0.59 µs at tt and 0.51 µs at ff_hot, where a one-code step is the slowest (row `settle_wait`). `make settle_full` runs all 129 changes of one iteration and found no change slower than the bench's subset at any corner. The flow builds the logic in 9,107 cells.
+
+`make cosim` runs the logic in the transistor channel through one self-measurement at tt: ngspice holds the whole channel with the extracted buffer and bias, and `kenthal_cal` runs in Icarus through d_cosim with a successive-approximation bench digitizer (`tb/kenthal_cosim.sv`). In its run on this version every one of the 128 readings lay within 0.41 µV of the level that a DC sweep of the same channel gives at that code, every code equalled the DC sweep's, and the first update (160, 160, 160, 160 at 215.7 µs) matched `kenthal/search.py` on the same readings. The run took 9.3 CPU-minutes.
 
 ## Crossed corners
 
@@ -96,41 +109,31 @@ The planted fault `tests/faults/tail_unit_width.patch` gives bit 0 of every tail
 
 ## Run time
 
-The CI run on a clean clone with an empty HOME took 17 minutes on 8 cores and 111 CPU-minutes (`bash .ci/run` on this version), against 43 minutes and 329 CPU-minutes for the first cut. The costs below are CPU time on one core, measured from the run logs of `signoff sim` and `signoff run` on this version while other runs shared the machine, with the drawn buffer and bias.
+The CI run of this version on a clean clone with an empty HOME took CI_WALL minutes on 8 cores and CI_CPU CPU-minutes (`bash .ci/run`), against 43 minutes and 329 CPU-minutes for the first cut. The stock flow, the longest single run, is the first run that `signoff run` starts, because the logic's size row comes first in the configuration. The costs below are CPU time on one core, from the run logs of that CI run, where eight runs shared the machine, and from `signoff sim` runs of single benches on this version.
 
 | Run | CPU | Runs in CI |
 |---|---|---|
-| Path sweep, 64 DAC codes through the whole calibration path | 11 to 16 s | 3 per trim |
-| Buffer sweep, 64 hold levels | about 1.2 s | 1 per search iteration, 8 to 33 a trim |
-| `trim` | 1.0 to 2.3 min | 24, and 3 inside `sfdr` |
-| `thru` (161 ns, 50 ps step) | 8 to 11 min | 3, and 3 inside `sfdr` |
+| `trim`: 3 path sweeps, 26 or 27 buffer sweeps, 4 unit sweeps, one sequence transient and the searches in Icarus | 116 to 197 s in CI, 115 to 143 s alone | 24, and 3 inside `sfdr` |
+| Of which path sweeps, 64 DAC codes through the whole calibration path | 24 to 42 s a trim | |
+| Of which buffer sweeps, 64 hold levels | 22 to 44 s a trim | |
+| Of which unit sweeps of the four arrays | 11 to 49 s a trim | |
+| Of which the sequence transient of the calibration path | 26 to 42 s a trim | |
+| `thru` (161 ns, trapezoidal rule, 100 ps step limit) | 4.3 to 6.1 min | 3, and 3 inside `sfdr` |
+| `sfdr` (trim, switch transient, thru, model's thru) | 8.2 to 9.7 min alone | 3 |
+| `settle` (seven pieces of the logic's sequence) | 61 to 83 s | 3 |
 | `lever_map` (27 buffer sweeps) | about 1.5 min | 3, and 8 samples at tt |
 | `buffer_dc` on the extracted buffer | about 0.8 min | 3 runs of three supplies or temperatures each, and 3 in `signoff/buffer.toml` |
-| `logic` (replay bench and reset test in Icarus) | 3.4 to 3.9 min | 1, and 1 for the planted logic fault |
-| `flow` (stock OpenROAD flow of `kenthal_cal`) | 17.6 min | none yet (`make flow`) |
+| `logic` (replay bench and reset test in Icarus) | 3.5 to 4.0 min | 1, and 1 for the planted logic fault |
+| `flow` (stock OpenROAD flow of `kenthal_cal`) | 14 to 18 min | 1 |
+| `make cosim` (d_cosim run of one self-measurement) | 9.3 min | none |
 
-Merging the extracted buffer's 1,900 fingers into 261 multiplied devices cut a `buffer_dc` run from 3.9 to 0.8 CPU-minutes with the same figures. The trim meets its 2-minute budget at tt and ff_hot and reaches 2.3 minutes at ss_cold on a loaded machine. A thru run takes 8 to 11 CPU-minutes with the drawn buffer on a shared machine, against 5.0 with schematics on a quiet one, so it misses its 8-minute budget. Most of a transient's time is the evaluation of the idle DAC and tail-switch devices. `make` runs its four benches side by side.
+The thru transient integrates with the trapezoidal rule under a 100 ps step limit, which takes a quarter fewer iterations than gear under 50 ps and meets the 8-minute budget at every corner. ngspice evaluates every device at every Newton iteration, so the idle test DAC still costs about half of a thru run. The trim meets the 3-minute budget when it runs alone (115 to 143 s), but four of the 27 trims of the CI run took 184 to 197 s while eight runs shared the machine, where a buffer sweep costs 1.6 s against 0.9 s alone. Merging the extracted buffer's 1,900 fingers into 261 multiplied devices cut a `buffer_dc` run from 3.9 to 0.8 CPU-minutes with the same figures. `make` runs its four benches side by side.
 
-With the model and the drawn buffer each trim prints its CPU by kind of run. These runs of this version shared the machine with others (seconds on one core):
-
-| Run | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Path sweep | 3 × 8.9 | 3 × 9.8 | 3 × 8.5 |
-| Buffer sweep, the lever map and the check at the converged codes | 26 × 0.87 | 26 × 1.11 | 26 × 0.86 |
-| Unit sweep of one array | 4 × 1.6 | 4 × 6.2 | 4 × 1.4 |
-| Settling transient of the calibration path | 13.0 | 14.2 | 12.5 |
-| Buffer turn-on transient | 3.2 | 3.6 | 2.9 |
-| Small-signal runs | 1.1 | 2.3 | 1.0 |
-| Icarus: search.py on the model, then kenthal_cal | 6.0 | 5.4 | 7.4 |
-| `trim` in all | 79 | 108 | 77 |
-
-Each further round adds one buffer sweep, and from the second round two per lever that moved. The `sfdr` bench adds the switches' transient (about 78 s) and the model's thru run in Icarus (about 6 s) to a trim and the transistors' thru run, and took 12 minutes at tt.
-
-`make mismatch` ran the trim over 30 fixed-seed samples at tt with the drawn buffer before its source-node wiring was reworked (the trim is a sequence of DC sweeps, on which `signoff/buffer.toml` reads the same figures for both layouts). Every sample trims its gain error under 0.1% (worst −0.049%, sample 26, sigma 0.024%) and its offset under 0.8 mV (worst −0.17 mV, sample 14, sigma 0.071 mV), and every search settles within 34 iterations. Four of the 30 samples start with a gain error over 3% (worst 3.55%, sample 29), inside the reach of p1 + p2 but over the `gain_before_trim` row.
+`make mismatch` ran the trim over 30 fixed-seed samples at tt on the extracted buffer and bias, each searched on its own model and confirmed on transistors in one round, while the logic still waited 100 cycles (the wait enters only the model's readings, and the trim at tt gave the same figures with 147 cycles). Every sample trims its gain error under 0.1% (worst −0.054%, sample 3, sigma 0.023%) and its offset under 0.8 mV (worst +0.160 mV, sample 18, sigma 0.082 mV), and every search settles within 28 iterations. `kenthal_cal` reached the codes of `kenthal/search.py` at every iteration of every sample. Three samples start with a gain error over 3% (worst 3.58%, sample 29), inside the reach of p1 + p2 but over the `gain_before_trim` row. The run took 59 CPU-minutes on 3 cores.
 
 ## Set-up
 
-The project needs the `signoff` command (the project's sign-off tool, installed on the machine), ngspice with its shared library, xschem, Icarus Verilog (`iverilog` and `vvp`) and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list `signoff/pending`.
+The project needs the `signoff` command (the project's sign-off tool, installed on the machine), ngspice with its shared library and its Icarus bridge for d_cosim, xschem, Icarus Verilog (`iverilog` and `vvp`), Magic, Netgen, KLayout's Python module, Yosys, OpenROAD with the stock flow under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -139,7 +142,7 @@ Two commands do all the set-up on a fresh machine:
 | `make` | Netlists the cells and runs the main job at typical side by side (trim, the trimmed and untrimmed thru runs, start-up), then prints the results table from the run folders. The rows still pending are printed as missed, and a figure that no run printed fails the job |
 | `make check` | Runs the tests (`python3 -m pytest -q tests`) and `signoff run` on every configuration in `signoff/` |
 
-`bash .ci/run` installs what it uses and runs `make check`, as CI does, and prints its wall and CPU time. Longer runs are make targets whose results are recorded: `make corners` runs every deck bench at the three corners without mismatch, `make crossed` the block benches at the crossed corners, `make mismatch` the trim over 30 fixed-seed samples at tt with the spread of the trimmed gain error and offset, `make logic` and `make flow` the logic's two benches outside signoff, `make record CORNER=ff_hot SAMPLES=0` a search case from transistor sweeps into `build/record`, and `make plots` redraws the datasheet plots from the last `signoff run` (it needs matplotlib).
+`bash .ci/run` installs what it uses and runs `make check`, as CI does, and prints its wall and CPU time. Longer runs are make targets whose results are recorded: `make corners` runs every deck bench at the three corners without mismatch, `make crossed` the block benches at the crossed corners, `make mismatch` the trim over 30 fixed-seed samples at tt on `JOBS` cores (default 3) with the spread of the trimmed gain error and offset and its plot, `make settle_full` the whole sequence of one iteration against the settle bench's subset, `make cosim` the logic in the transistor channel through one self-measurement, `make sfdr_frequency SFDR_RUNS=...` the model's SFDR over input frequency from sfdr run folders, `make logic` and `make flow` the logic's two benches outside signoff, and `make record CORNER=ff_hot SAMPLES=0` a search case from transistor sweeps into `build/record`. `make plots RUN=folder` redraws the spectra and search plots and rewrites the datasheet's results table from a `signoff run` folder (it needs matplotlib).
 
 ## Repository
 
@@ -147,10 +150,10 @@ Two commands do all the set-up on a fresh machine:
 |---|---|
 | xschem/ | Leaf cells and their symbols |
 | spice/ | The top level `kenthal_channel` |
-| benches/ | ngspice decks of the block and channel benches, `blocks.toml` with the block benches and their rows, `logic.toml` with the logic's benches and planted fault, `crossed.toml` for the crossed corners and `record.toml` for recording search cases |
+| benches/ | ngspice decks of the block and channel benches, `blocks.toml` with the block benches and their rows, `logic.toml` with the logic's benches, its size row and planted fault, `crossed.toml` for the crossed corners, and `record.toml`, `settle_full.toml` and `cosim.toml` for the runs outside CI |
 | kenthal/ | Digitizer, estimates, search, trim and SFDR benches, the model's parameters and fits, the logic bench, operating-point and steady-state checks, spectra and plots |
 | model/ | The real-number model of the channel, the bench digitizer, the search bridge and the model's search and thru benches |
-| rtl/, tb/ | The calibration logic `kenthal_cal` and its Icarus testbenches |
+| rtl/, tb/ | The calibration logic `kenthal_cal`, its Icarus testbenches and its wrapper for the mixed-signal run |
 | flow/ | The logic's configuration of the stock OpenROAD flow and the script that runs it |
 | layout/ | KLayout scripts that draw the buffer and the bias from the PDK's PCells, and the configuration that Magic's extraction uses |
 | signoff/ | The configuration, the copy of the locked limits and the pending list |

@@ -101,46 +101,46 @@ The corners are tt (1.2 V, 27 °C), ss_cold (1.14 V, 0 °C, wcs passives) and ff
 
 <!-- results: written by kenthal/datasheet.py (make plots) from a run's values.csv -->
 
-The figures below come from runs of this version. The SFDR before trim comes from `signoff sim signoff/kenthal.toml thru --corner X` at each corner, the rows of the sfdr bench from `signoff sim signoff/kenthal.toml sfdr --corner X --samples 0` at each corner, and the trim rows at tt from `make mismatch` (30 samples). The start-up and logic rows come from the last `signoff run signoff/kenthal.toml` before the model was merged, whose benches and cells this version leaves unchanged. The trim rows at ss_cold and ff_hot, which that run takes over eight samples, were not run on this version.
+The figures come from `signoff run signoff/kenthal.toml` in the CI run of this version.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit | Source |
 |---|---|---|---|---|---|---|
-| channel_typ | ≥ 45 | 56.31 | – | – | dB | extracted buffer and bias |
-| channel | ≥ 40 | 56.31 | 43.8 | 57.48 | dB | extracted buffer and bias |
+| channel_typ | ≥ 45 | 56.35 | – | – | dB | extracted buffer and bias |
+| channel | ≥ 40 | 56.35 | 43.74 | 57.48 | dB | extracted buffer and bias |
 | bias_startup | ≤ 5 | 0 | 0 | 0 | us | extracted buffer and bias |
-| sfdr_trimmed | ≥ 50 | 57.77 | 38.56 | 71.02 | dB | extracted buffer and bias |
-| sfdr_trimmed_typ | ≥ 58 | 57.77 | – | – | dB | extracted buffer and bias |
-| gain_error_trimmed | ≤ 0.1 | 0.05388 (30 samples) | not run | not run | % | extracted buffer and bias |
-| offset_trimmed | ≤ 0.8 | 0.1602 (30 samples) | not run | not run | mV | extracted buffer and bias |
-| power | ≤ 10 | 5.391 | – | – | mW | extracted buffer and bias |
-| search_converges | ≤ 48 | 28 (30 samples) | not run | not run |  | model, parameters from the extracted buffer and bias |
-| model_agreement | ≤ 3 | 0.856 | – | – | dB | model against the extracted buffer and bias |
+| sfdr_trimmed | ≥ 50 | 58.21 | 38.55 | 71.11 | dB | extracted buffer and bias |
+| sfdr_trimmed_typ | ≥ 58 | 58.21 | – | – | dB | extracted buffer and bias |
+| gain_error_trimmed | ≤ 0.1 | 0.05388 (8 samples) | 0.111 (8 samples) | 0.1025 (8 samples) | % | extracted buffer and bias |
+| offset_trimmed | ≤ 0.8 | 0.1548 (8 samples) | 0.3424 (8 samples) | 0.2 (8 samples) | mV | extracted buffer and bias |
+| power | ≤ 10 | 5.395 | – | – | mW | extracted buffer and bias |
+| search_converges | ≤ 48 | 28 (8 samples) | 11 (8 samples) | 16 (8 samples) |  | model, parameters from the extracted buffer and bias |
+| model_agreement | ≤ 3 | 1.299 | – | – | dB | model against the extracted buffer and bias |
 | logic_bench | ≤ 0 | 0 | – | – |  | RTL in Icarus |
 | logic_reset | ≤ 0 | 0 | – | – |  | RTL in Icarus |
-| flow_setup_slack | ≥ 0 | not run | – | – | ns | RTL through the OpenROAD flow |
-| flow_hold_slack | ≥ 0 | not run | – | – | ns | RTL through the OpenROAD flow |
-| flow_route_violations | ≤ 0 | not run | – | – |  | RTL through the OpenROAD flow |
+| flow_setup_slack | ≥ 0 | 0.8969 | – | – | ns | RTL through the OpenROAD flow |
+| flow_hold_slack | ≥ 0 | 0.0525 | – | – | ns | RTL through the OpenROAD flow |
+| flow_route_violations | ≤ 0 | 0 | – | – |  | RTL through the OpenROAD flow |
 
 <!-- end of results -->
 
-The trim at nominal devices reads as follows at each corner, from the sfdr runs of this version (`signoff sim signoff/kenthal.toml sfdr --corner X --samples 0`). The search runs on the real-number model, and the gain error and offset after trim are confirmed by one sweep of the whole calibration path on transistors.
+The trim at nominal devices reads as follows at each corner, from the sfdr runs of the same CI run. The search runs on the real-number model, and the gain error and offset after trim are confirmed by one sweep of the whole calibration path on transistors.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
 | Gain error before trim | −0.245 | +4.33 | +2.78 | % |
 | Codes after trim (p1, p2, p3, p4) | 170, 170, 255, 255 | 40, 40, 0, 0 | 128, 128, 255, 255 | |
-| Search iterations on the model | 9 | 5 | 12 | |
+| Search iterations on the model | 9 | 5 | 4 | |
 | Rounds on transistors | 1 | 1 | 1 | |
 | Model against the buffer at the converged codes | 23.8 | 40.9 | 0.0 | µV |
 | Gain error after trim, transistors (model) | −0.0139 (−0.0167) | −0.0259 (−0.0328) | −0.0749 (−0.0750) | % |
 | Offset after trim | −0.0001 | 0.0000 | −0.0007 | mV |
-| SFDR after trim, transistors | 57.77 | 38.56 | 71.02 | dB |
+| SFDR after trim, transistors | 58.21 | 38.55 | 71.11 | dB |
 | SFDR after trim, model | 56.91 | 38.97 | 74.49 | dB |
 | Power | 5.39 | 3.61 | 7.90 | mW |
 
-At every corner the transistors' estimate signs at the model's converged codes agree with the model's, so one round suffices. At ss_cold the odd lever works against its polarity (row `odd_lever_sign`), so the search runs p3 and p4 to 0 and the trimmed SFDR (38.6 dB) falls below the untrimmed one (43.8 dB). At ff_hot the model reads 3.5 dB more SFDR than the transistors, and the specification compares the two at tt alone (row `model_agreement`).
+At every corner the transistors' estimate signs at the model's converged codes agree with the model's, so one round suffices. At ss_cold the odd lever works against its polarity (row `odd_lever_sign`), so the search runs p3 and p4 to 0 and the trimmed SFDR (38.6 dB) falls below the untrimmed one (43.8 dB). At tt the model reads 1.3 dB less SFDR than the transistors (row `model_agreement`, at most 3 dB). At ff_hot it reads 3.4 dB more, and the specification compares the two at tt alone. The 58.2 dB at tt lies within the thru transient's integration error of the 58 dB stretch row: the same deck read 58.00 dB with gear and 58.07 dB with the trapezoidal rule at ten times the accuracy (`doc/design_failures.rst`).
 
-`make mismatch` runs the trim over 30 fixed-seed mismatch samples at tt, each searched on a model of its own sample and confirmed on transistors. Its figures, from the run of this version, are:
+`make mismatch` runs the trim over 30 fixed-seed mismatch samples at tt, each searched on a model of its own sample and confirmed on transistors. Its figures come from a run made while the logic still waited 100 cycles. The wait enters only the model's readings, and the trim at tt gave the same figures with 147 cycles.
 
 | Figure over 30 samples | Worst | Sample | Mean | Sigma | Unit |
 |---|---|---|---|---|---|
