@@ -109,11 +109,11 @@ The planted fault `tests/faults/tail_unit_width.patch` gives bit 0 of every tail
 
 ## Run time
 
-The CI run of this version on a clean clone with an empty HOME took CI_WALL minutes on 8 cores and CI_CPU CPU-minutes (`bash .ci/run`), against 43 minutes and 329 CPU-minutes for the first cut. The stock flow, the longest single run, is the first run that `signoff run` starts, because the logic's size row comes first in the configuration. The costs below are CPU time on one core, from the run logs of that CI run, where eight runs shared the machine, and from `signoff sim` runs of single benches on this version.
+The CI run of this version on a clean clone with an empty HOME took 36 minutes on 8 cores and 168 CPU-minutes (`bash .ci/run`), against 43 minutes and 329 CPU-minutes for the first cut. `signoff run` starts its runs in the order of the locked rows, so the stock flow, the longest single run (17.6 CPU-minutes on one thread), starts only after the trims and sets the end of the run, which misses the 25-minute aim. The costs below are CPU time on one core, from the run logs of that CI run, where eight runs shared the machine, and from `signoff sim` runs of single benches on this version.
 
 | Run | CPU | Runs in CI |
 |---|---|---|
-| `trim`: 3 path sweeps, 26 or 27 buffer sweeps, 4 unit sweeps, one sequence transient and the searches in Icarus | 116 to 197 s in CI, 115 to 143 s alone | 24, and 3 inside `sfdr` |
+| `trim`: 3 path sweeps, 26 or 27 buffer sweeps, 4 unit sweeps, one sequence transient and the searches in Icarus | 119 to 187 s in CI, 115 to 143 s alone | 24, and 3 inside `sfdr` |
 | Of which path sweeps, 64 DAC codes through the whole calibration path | 24 to 42 s a trim | |
 | Of which buffer sweeps, 64 hold levels | 22 to 44 s a trim | |
 | Of which unit sweeps of the four arrays | 11 to 49 s a trim | |
@@ -124,10 +124,10 @@ The CI run of this version on a clean clone with an empty HOME took CI_WALL minu
 | `lever_map` (27 buffer sweeps) | about 1.5 min | 3, and 8 samples at tt |
 | `buffer_dc` on the extracted buffer | about 0.8 min | 3 runs of three supplies or temperatures each, and 3 in `signoff/buffer.toml` |
 | `logic` (replay bench and reset test in Icarus) | 3.5 to 4.0 min | 1, and 1 for the planted logic fault |
-| `flow` (stock OpenROAD flow of `kenthal_cal`) | 14 to 18 min | 1 |
+| `flow` (stock OpenROAD flow of `kenthal_cal`) | 14.4 to 17.6 min | 1 |
 | `make cosim` (d_cosim run of one self-measurement) | 9.3 min | none |
 
-The thru transient integrates with the trapezoidal rule under a 100 ps step limit, which takes a quarter fewer iterations than gear under 50 ps and meets the 8-minute budget at every corner. ngspice evaluates every device at every Newton iteration, so the idle test DAC still costs about half of a thru run. The trim meets the 3-minute budget when it runs alone (115 to 143 s), but four of the 27 trims of the CI run took 184 to 197 s while eight runs shared the machine, where a buffer sweep costs 1.6 s against 0.9 s alone. Merging the extracted buffer's 1,900 fingers into 261 multiplied devices cut a `buffer_dc` run from 3.9 to 0.8 CPU-minutes with the same figures. `make` runs its four benches side by side.
+The thru transient integrates with the trapezoidal rule under a 100 ps step limit, which takes a quarter fewer iterations than gear under 50 ps and meets the 8-minute budget at every corner. ngspice evaluates every device at every Newton iteration, so the idle test DAC still costs about half of a thru run. The trim meets the 3-minute budget when it runs alone (115 to 143 s), but two of the 27 trims of the CI run took up to 187 s while eight runs shared the machine, where a buffer sweep costs up to 1.6 s against 0.9 s alone. Merging the extracted buffer's 1,900 fingers into 261 multiplied devices cut a `buffer_dc` run from 3.9 to 0.8 CPU-minutes with the same figures. `make` runs its four benches side by side.
 
 `make mismatch` ran the trim over 30 fixed-seed samples at tt on the extracted buffer and bias, each searched on its own model and confirmed on transistors in one round, while the logic still waited 100 cycles (the wait enters only the model's readings, and the trim at tt gave the same figures with 147 cycles). Every sample trims its gain error under 0.1% (worst −0.054%, sample 3, sigma 0.023%) and its offset under 0.8 mV (worst +0.160 mV, sample 18, sigma 0.082 mV), and every search settles within 28 iterations. `kenthal_cal` reached the codes of `kenthal/search.py` at every iteration of every sample. Three samples start with a gain error over 3% (worst 3.58%, sample 29), inside the reach of p1 + p2 but over the `gain_before_trim` row. The run took 59 CPU-minutes on 3 cores.
 
