@@ -212,3 +212,8 @@ Thru transient over its CPU budget
 The ``thru`` run took 7.3 CPU-minutes at tt and 7.9 at ss_cold, and ``sfdr`` 10.3 at tt (``signoff sim signoff/kenthal.toml thru`` and ``sfdr``, extracted buffer and bias, the other cells from schematics, each run side by side with the new version), against budgets of 8 and 11 minutes. About 80% of a transient is device evaluation, and ngspice evaluates every OSDI device at every Newton iteration whether its terminals move or not. A 20 ns run of the thru deck at tt without the test DAC took 31 s against 58 s with the same iteration count, so the idle DAC trees cost nearly half of the run and the way their bias is held costs nothing. Three attempts failed on the way. The KLU solver cut the run by about 8%, but the ss_cold operating point then failed every stepping method and fell back to a transient one. Twice the truncation-error tolerance (``trtol=14``, with KLU) cut the iterations by 17% and moved the tt SFDR by 0.37 dB. DAC switch cells without the NMOS of the transmission gate cut the run by about 16%, but with MA and MB left at 1.5 and 1 µm the gate charges of a flipping bit no longer cancelled, and the ``test_dac`` bench (schematic) settled in 930 ns at ss_cold against 600 ns. With both devices at 1.5 µm the DAC settled in 526 ns, but a path sweep that raises a bit then leaves the newly selected node without a device driven by the bit itself, and three or four points of every pair of path sweeps at ss_cold and ff_hot needed gmin stepping (the failure of the single-device trees above). The DAC was left as it is. The thru deck now integrates with the trapezoidal rule under a 100 ps step limit instead of gear under 50 ps, which takes 26% fewer Newton iterations. The thru SFDR moved by +0.04, −0.06 and 0.00 dB at tt, ss_cold and ff_hot. The same runs took 5.8 CPU-minutes at tt and at ss_cold and 4.3 at ff_hot, and ``sfdr`` took 8.2, 9.7 and 8.7.
 
 The trimmed SFDR at tt moved further, from 57.77 to 58.21 dB, because the residual third harmonic after trim is small. Reference runs of the same deck with ``reltol=1e-5`` read 58.00 dB with gear and 58.07 dB with the trapezoidal rule, so both settings lie within about 0.3 dB of the converged figure, on either side of it, and the 58 dB stretch row at tt is within that error.
+
+Mixed-signal run of the logic in the channel
+--------------------------------------------
+The first ``make cosim`` quantized outp − outn with behavioural sources that took the floor of the level per bit. A level that sat on a code boundary within ngspice's tolerance flipped its bits between Newton iterations, and 6 µs of the channel took over 15 CPU-minutes. The bench digitizer is now a successive approximation in the logic's wrapper against one comparator, whose reference does not feed back into the channel. The channel's operating point then failed every stepping method, for two causes. ngspice reads the wrapper's outputs as 0 before the first event, which put every code and the DAC at 0, and with the clock low in normal mode the hold nodes had no DC path. The wrapper now presents each output as its change from the reset state, and the clock pin is held in track, so the operating point is that of reset and converges by dynamic gmin stepping. The run also stopped short of the first update at first, and the repeated instants that an event iteration writes were refused as a time axis that does not increase; the run length now allows 2,000 cycles for the estimates and the reader keeps the last point of each instant.
+

@@ -99,7 +99,7 @@ The planted fault `tests/faults/tail_unit_width.patch` gives bit 0 of every tail
 
 ## Calibration logic
 
-`rtl/kenthal_cal.sv` runs the search in hardware from a 100 MHz clock (`doc/logic.md`). It reads all 64 x with `bypass` high and then all 64 y, and waits `SETTLE_CYCLES` = 147 cycles (1.47 µs) after every change of `dac`, `cal` or `bypass`. The wait comes from the `settle` bench, which runs the logic's own sequence on the real loads: at ss_cold outp − outn takes 1.22 µs to come within 30 µV after `bypass` falls and the hold nodes recharge from vss, against 0.59 µs at tt and 0.51 µs at ff_hot, where a one-code step is the slowest (row `settle_wait`). `make settle_full` runs all 129 changes of one iteration and found no change slower than the bench's subset at any corner. The flow builds the logic in 9,107 cells.
+`rtl/kenthal_cal.sv` runs the search in hardware from a 100 MHz clock (`doc/logic.md`). It reads all 64 x with `bypass` high and then all 64 y, and waits `SETTLE_CYCLES` = 147 cycles (1.47 µs) after every change of `dac`, `cal` or `bypass`. The wait comes from the `settle` bench, which runs the logic's own sequence on the real loads: at ss_cold outp − outn takes 1.22 µs to come within 30 µV after `bypass` falls and the hold nodes recharge from vss, against 0.59 µs at tt and 0.51 µs at ff_hot, where a one-code step is the slowest (row `settle_wait`). The bench drops the sampling switches and holds the hold nodes with two ideal 70 Ω switches while `cal` is low, which is listed in `signoff/pending`. `make settle_full` runs all 129 changes of one iteration and found no change slower than the bench's subset at any corner. The flow builds the logic in 9,107 cells.
 
 `make cosim` runs the logic in the transistor channel through one self-measurement at tt: ngspice holds the whole channel with the extracted buffer and bias, and `kenthal_cal` runs in Icarus through d_cosim with a successive-approximation bench digitizer (`tb/kenthal_cosim.sv`). In its run on this version every one of the 128 readings lay within 0.41 µV of the level that a DC sweep of the same channel gives at that code, every code equalled the DC sweep's, and the first update (160, 160, 160, 160 at 215.7 µs) matched `kenthal/search.py` on the same readings. The run took 9.3 CPU-minutes.
 
