@@ -12,7 +12,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(or $(PYTHON_E
 BLOCK_BENCHES := boot_switch cal_switch buffer_dc test_dac bypass startup
 CROSSED := ss_hot,ff_hot_low,ss_bcs,ff_wcs
 
-.PHONY: all netlist layout extract typical test check corners crossed mismatch sfdr_frequency plots clean logic flow record cosim settle_full
+.PHONY: all netlist layout extract typical test check corners crossed crossed_trim mismatch sfdr_frequency plots clean logic flow record cosim settle_full
 
 all: typical
 
@@ -72,6 +72,11 @@ crossed: netlist
 	{ echo "# Blocks at crossed corners"; echo; \
 	  echo "Written by \`make crossed\` from the schematics (signoff sim benches/crossed.toml, corners $(CROSSED))."; echo; \
 	  cat build/crossed/spec/table.md; } > doc/crossed_corners.md
+
+# the trim at the twelve crossings of typical, slow and fast devices with 1.14 and 1.26 V and 0 and 85 C, nominal devices,
+# on JOBS cores, outside CI; misses are recorded too
+crossed_trim: netlist extract
+	-$(SIGNOFF_SIM) trim --corner tt,ss_cold,ff_hot --at vdd=1.14,1.26 --at temp=0,85 --samples 0 -j $(JOBS) --out build/crossed_trim | tee build/crossed_trim.txt
 
 # 30 fixed-seed mismatch samples at tt through trim and confirmation, on JOBS cores, outside CI
 JOBS ?= 3

@@ -217,3 +217,23 @@ Mixed-signal run of the logic in the channel
 --------------------------------------------
 The first ``make cosim`` quantized outp − outn with behavioural sources that took the floor of the level per bit. A level that sat on a code boundary within ngspice's tolerance flipped its bits between Newton iterations, and 6 µs of the channel took over 15 CPU-minutes. The bench digitizer is now a successive approximation in the logic's wrapper against one comparator, whose reference does not feed back into the channel. The channel's operating point then failed every stepping method, for two causes. ngspice reads the wrapper's outputs as 0 before the first event, which put every code and the DAC at 0, and with the clock low in normal mode the hold nodes had no DC path. The wrapper now presents each output as its change from the reset state, and the clock pin is held in track, so the operating point is that of reset and converges by dynamic gmin stepping. The run also stopped short of the first update at first, and the repeated instants that an event iteration writes were refused as a time axis that does not increase; the run length now allows 2,000 cycles for the estimates and the reader keeps the last point of each instant.
 
+
+Gain of slow devices at 85 °C and 1.14 V
+----------------------------------------
+With slow devices and wcs passives at 85 °C and 1.14 V the untrimmed gain of the path was 1.150, about twice as far from unity as p1 + p2 reach, and the trim ran p1 and p2 to 0 and ended 4.27% high (``signoff sim signoff/kenthal.toml trim --corner ss_cold --at temp=85 --samples 0``, extracted buffer and bias). On the schematic at nominal devices the buffer's gain at codes 128 spread from 0.949 to 1.151 over typical, slow and fast devices at 1.14 and 1.26 V and 0 and 85 °C. Two causes added up. Each thick-oxide header was a fifth of its load, and its resistance rose from 24 Ω (fast devices, 1.26 V, 0 °C) to 47 Ω (slow devices, 1.14 V, 85 °C). The constant-gm bias raised the tail current about 40% from 0 to 85 °C, and the 0.13 µm pair's gm·R rose with it, because the 0.39 µm bias devices do not track it. The locked corners never cross slow devices with the hot end, so no row saw it.
+
+Five designs were tried, each with DC sweeps of the schematic buffer and bias at those crossings and ``buffer_dc`` runs.
+
+1. Headers of 2240 µm, loads retuned, and bias devices at 0.13 µm at the pair's current density. The gain spread fell to ±1.8%, but the ss_cold tail current fell to 0.72 of tt, and the static h3 there grew to −15200 ppm against −6700 ppm before (``buffer_dc``, schematic), which would have failed ``channel`` at ss_cold. Not taken.
+2. Headers of 2240 µm, loads of 6 × 5 units, the 0.39 µm bias, and RB of 10 rppd units in series with five rsil segments of 1 × 29 µm, which lower the current when hot. The gain spread was ±1.1%, but the headers' drain capacitance put 836 fF of the disabled buffer on each pin in bypass against 246 fF, and at ss, 85 °C and 1.14 V a one-code x step of the DAC took about 850 ns to 30 µV, beyond the 800 ns window of the trim's sequence transient. Not taken.
+3. The same bias with headers of 1120 µm and loads of 8 × 7 units. The gain spread was ±1.6%, and the trim met 0.1% at nominal devices at all twelve crossings. In ``signoff run signoff/kenthal.toml`` the headers' off leakage in bypass (9 nA each at ff_hot) compressed the DAC span that x reads by 0.036 to 0.039% at every ff_hot sample against the 0.02% of ``dac_span``, where 560 µm headers give 0.017%. ss_cold sample 7 started 6.4% high and its trim ran p1, p2, p3 and p4 to 0, which left 0.155% of gain error and 0.98 mV of offset. Not taken.
+4. Headers of 560 µm and the buffer scaled to half its devices and currents and twice its resistances, so that the header is a tenth of the load at the same load drop. The gain spread was ±1.8%, but the half-size pair raised the offset sigma from 3.9 to 5.0 mV at tt (16 seeds, schematic), and in ``signoff run`` ss_cold sample 7 (gain +5.6%, offset −10.2 mV) trimmed to 1.99% and 2.7 mV with p2 at 0, tt sample 8 ended 0.82% low with p1 and p2 at 255, and ``channel`` at ss_cold fell from 43.7 to 40.6 dB. Not taken.
+5. The buffer as it was, with a bias resistor that follows the headers. RB is 7 rppd units, six rsil segments of 1 × 20 µm and MRB, a 12.7/0.45 µm thick-oxide NMOS whose gate sits at vdd (42%, 41% and 17% of RB at tt). The rsil part lowers the current when hot, and MRB's resistance rises at the low supply and at the slow corner as the headers' does, so the current falls where the headers raise the gain. MDM and MDX are 57.2 and 69 µm, for the tail and cross currents of before. This is the present design. On the schematic at nominal devices the buffer's gain at codes 128 lies between 0.982 and 1.018 at the thirteen crossings, and its mismatch sigma is 1.5% at tt and 2.5% at ss_cold against 1.7% and 2.6% before (16 seeds, DC sweeps of the schematic). The tail margin at ss, 85 °C and 1.14 V rose from −8.5 to 43 mV, which meets ``buffer_headroom_slow_hot``.
+
+A variant of the fifth design with MDX at 62 µm carried 11% more cross current than before, and in ``signoff run`` the search of ff_hot sample 4 ended in a cycle of two states with p3 at 255 and p4 stepping between 172 and 174, so ``search_converges`` read 96 there. With the cross current of before, every search of ``signoff run signoff/kenthal.toml`` on this design settles within 12 iterations, every one of the 24 samples trims its gain under 0.1% (worst 0.076%, ff_hot sample 8) and its offset under 0.8 mV, and ss at 85 °C and 1.14 V starts 1.08% high and trims to 0.022%.
+
+With this bias the trimmed SFDR at tt fell from 58.21 to 57.86 dB (``signoff run signoff/kenthal.toml``, sfdr bench), under the 58 dB stretch goal: p1 and p2 trim to 185 against 170, and p3 and p4 stay at 255. Three variants ran the sfdr bench at tt. MDM at 55.8 µm, for a tt gain near the old one, trimmed p1 and p2 to 154 and read 57.74 dB, and its tail margin at ss, 85 °C and 1.14 V fell to 36.8 mV (``buffer_dc``). MDX at 66 µm, for 4% more cross current, read 57.70 dB. MDX at 72 µm, for 4% less, read 58.45 dB, but ff_hot sample 8 then trimmed to 0.118% of gain error against 0.076% with 69 µm (``signoff sim signoff/kenthal.toml trim --corner ff_hot --samples 8``). MDX stays at 69 µm, and the stretch goal stands unmet in ``signoff/pending``.
+
+The trim ran at the twelve crossings of typical, slow and fast devices with 1.14 and 1.26 V and 0 and 85 °C (the command of ``make crossed_trim``, extracted buffer and bias, nominal devices). The untrimmed gain error lay between 0.10 and 1.87%, and the trimmed one under 0.1% at all twelve, at most 0.095% with fast devices at 85 °C and 1.14 V, where the search ends with the gain estimate inside its dead zone. Three fixes of the benches came with it, and before the change the trim stopped at two of these crossings too. With slow devices at 1.26 V and 0 °C a one-code step has a 120 ns tail and the fall of bypass takes 1.42 µs to 30 µV, within the logic's 1.47 µs wait but beyond the settle windows, so a segment whose state does not settle runs again with windows 1.5 times as long. The first version of that retry kept the deck of the same name loaded, so the stretched run repeated the first windows' events while the measurement read the stretched ones, and the fall at 1.26 V and 0 °C failed as unsettled; each stretch now loads its own deck, and that crossing trims to 0.005%. With slow devices at 1.26 V and 85 °C the first point of a buffer sweep at p1 = p2 = 255 failed dynamic and true gmin stepping under the 50 iterations that ngspice allows a sweep point, where a plain operating point of the same deck converged, so buffer sweeps allow 200. At ss_cold the switch transient of the sfdr bench at codes 87, 87, 0 and 0 needed more than 100 Newton iterations for its operating point and fell back to a transient one, so that deck allows 300.
+
+``make crossed`` on the schematics reads a tail margin of 42.8 mV at ss_hot (−8.6 mV before) and 30.6 mV with slow devices and bcs passives at 1.14 V and 0 °C (ss_bcs, 23.0 mV before), where the low resistors raise the bias current while the slow tails need the most overdrive.

@@ -165,8 +165,12 @@ RV2: gain and offset spread beyond the levers
      - Covered by
    * - The loads and Rs were single small rppd resistors with about 1% sigma each. The untrimmed gain reached 5.2% (ss_cold sample 6) against the ±3.2% of p1 + p2, and samples whose codes pinned at a rail lost their offset trim too.
      - high
-     - Loads, Rs, Rx and the bias resistor are built from one rppd unit of 4 × 1.75 µm. A breakdown with one mismatch group on at a time put the gain spread in the bias core (1.1 to 1.5% sigma) and the offset in the input pair (3.4 mV sigma). Not closed: the thick-oxide headers of RV5 raised the nominal gain at ss_cold to 1.051, so the untrimmed gain still reaches 10.3% (ss_cold sample 6) and every ss_cold sample pins its gain codes. A wider header with an rsil share in the bias resistor flattened the nominal gain to within 0.8% but brought singular Newton steps and a 0.079% span error at ff_hot, so it was not taken. One header common to both loads took the header out of the differential gain but left the same 5% at ff_hot instead of ss_cold (not taken). The main tails now switch 2 × 2 µm units, so p1 + p2 reach about +7.7% and −9.3% of gain, and the nominal trim sets the gain to 0.026% at ss_cold. Three attempts are in ``doc/design_failures.rst``.
+     - Loads, Rs, Rx and the bias resistor are built from one rppd unit of 4 × 1.75 µm. A breakdown with one mismatch group on at a time put the gain spread in the bias core (1.1 to 1.5% sigma) and the offset in the input pair (3.4 mV sigma). Not closed: the untrimmed gain still reaches 5.8% (ss_cold sample 8). A wider header with an rsil share in the bias resistor flattened the nominal gain to within 0.8% but brought singular Newton steps and a 0.079% span error at ff_hot, so it was not taken. One header common to both loads took the header out of the differential gain but left the same 5% at ff_hot instead of ss_cold (not taken). The main tails now switch 2 × 2 µm units, so p1 + p2 reach about +7.7% and −9.3% of gain, and the nominal trim sets the gain to 0.014% at ss_cold. Three attempts are in ``doc/design_failures.rst``.
      - ``buffer_dc`` lever-reach figures, ``trim`` bench ``gain_error_before_pct`` over eight samples at every corner (row ``gain_before_trim``)
+   * - At ss, 85 °C and 1.14 V the gain was 1.150, trimmed 4.27%.
+     - high
+     - rsil and a thick-oxide NMOS in RB make the current follow temperature and the headers. Untrimmed gain within 1.9% at every crossing.
+     - Rows ``gain_error_trimmed_slow_hot`` and ``gain_before_trim_slow_hot``
 
 RV3: odd lever sign over corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

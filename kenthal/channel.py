@@ -20,8 +20,11 @@ AC_FREQUENCY = 1e9
 # A 1e12 ohm shunt on every node holds the extracted buffer's floating wiring nets, which cut a
 # buffer sweep from about 7 s to 2 s and moved the levels by under 1 uV. The first plain Newton
 # solve of each operating point never converged from scratch, so it is skipped for gmin stepping.
+# The first point of a buffer sweep with both main tails at 255 failed gmin stepping at ss, 1.26 V and
+# 85 C under the default 50 iterations of a sweep point, where a plain operating point converged, so
+# buffer sweeps allow 200.
 PATH_OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12 noopiter"
-BUFFER_OPTIONS = ".option method=gear reltol=1e-5 vntol=1e-7 rshunt=1e12 noopiter"
+BUFFER_OPTIONS = ".option method=gear reltol=1e-5 vntol=1e-7 rshunt=1e12 noopiter itl2=200"
 LOADS = ["xloadp outp 0 cap_cmim w=11.55e-6 l=11.55e-6 m=1", "xloadn outn 0 cap_cmim w=11.55e-6 l=11.55e-6 m=1"]
 
 

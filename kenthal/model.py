@@ -112,7 +112,7 @@ def characterise(device, reset, report=print):
     common = (positive + negative) / 2
     taus = device.output_time_constants(reset, TAU_INDICES)
     levels = np.interp(TAU_INDICES, np.arange(channel.CODES), positive - negative)
-    events = [result for trace in settle.run(device, reset, settle.MODEL) for result in settle.measure_trace(trace)]
+    events = settle.measured(device, reset, settle.MODEL, report)
     found = settling.fit(events)
     report(f"sequence: {', '.join(f'{result.kind} into {result.after} {1e9 * result.settle:.0f} ns' for result in events)}")
     report(f"settling: {found.describe()}, output {1e12 * taus.min():.1f} to {1e12 * taus.max():.1f} ps")

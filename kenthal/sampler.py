@@ -22,7 +22,9 @@ HOLD_READS = (0.8e-9, STROBE)
 # 0.8 ns before the falling edge, from the hold level that the bench gives there.
 TURN_ON = 0.5e-9
 TRACK_FIT = (-0.45e-9, 0.12e-9)
-OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12"
+# At ss_cold with codes [87, 87, 0, 0] the plain Newton solve of the operating point needs more than the
+# default 100 iterations, and every stepping method after it failed, so the deck allows 300.
+OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12 itl1=300"
 # The operating point starts from the hold nodes at the input's common mode. At ss_cold with codes
 # [40, 40, 0, 0] every stepping failed without it, and the transient operating point left them at 0.73 V.
 NODESET = f".nodeset v(xchannel.holdp)={VCM} v(xchannel.holdn)={VCM}"

@@ -23,10 +23,19 @@ DRIFT = 10e-6
 RESIDUAL = 1e-6
 LEAST_POINTS = 20
 WINDOWS = {"start": 1.5e-6, "x_step": 0.8e-6, "fall": 2.0e-6, "y_step": 1.2e-6, "restart": 1.5e-6}
+# A segment whose state has not settled by the end of a window runs again with every window this many times
+# as long. With slow devices at 1.26 V and 0 C a one-code step has a 120 ns tail and the fall of bypass
+# takes 1.42 us to 30 uV, so the trim at that crossing needs the longer windows, where the locked corners
+# settle within the first.
+STRETCHES = (1.0, 1.5)
 KINDS = tuple(WINDOWS)
 # the switches and their clock stay off in calibration, and their floating nodes slow every step
 DROPPED = ("xclock", "xswitchp", "xswitchn", "xwiretrk", "xwiretrkb")
 TRACES = ("outp", "outn", "holdp", "holdn")
+
+
+class Unsettled(measure.MeasurementError):
+    """A state that did not settle inside its window."""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -97,15 +106,16 @@ MODEL = ((START, into_x(1)), (into_x(16), into_x(16)), (FALL, into_y(1)), (into_
 FULL = ((START, RESTART),)
 
 
-def schedule(segment):
-    """States of a segment, the first being the settled state before it, their start times and the stop time."""
+def schedule(segment, stretch=1.0):
+    """States of a segment, the first being the settled state before it, their start times and the stop time,
+    with every window stretch times as long."""
     first, last = segment
     states = sequence()[first:last + 2]
     kinds = [kind(before, after) for before, after in zip(states[:-1], states[1:])]
     times = [0.0, LEAD]
     for name in kinds[:-1]:
-        times.append(times[-1] + WINDOWS[name])
-    return states, times, times[-1] + WINDOWS[kinds[-1]]
+        times.append(times[-1] + stretch * WINDOWS[name])
+    return states, times, times[-1] + stretch * WINDOWS[kinds[-1]]
 
 
 def pwl_points(times, values):
@@ -164,14 +174,16 @@ class Trace:
     holdn: np.ndarray
 
 
-def run(device, codes, segments):
+def run(device, codes, segments, stretch=1.0):
     """One transient per segment, each from the operating point of the state before it, at these tail codes."""
     started = time.process_time()
     traces = []
     for first, last in segments:
-        states, times, stop = schedule((first, last))
-        # each segment loads its own deck, because ngspice cuts a long alter command short without an error
-        device.load(f"settle_{first}_{last}", deck_lines(device.volts, controls(device.volts, states, times)))
+        states, times, stop = schedule((first, last), stretch)
+        # each segment and stretch loads its own deck, because ngspice cuts a long alter command short without an
+        # error, and the device keeps a deck of the same name loaded
+        name = f"settle_{first}_{last}" if stretch == 1.0 else f"settle_{first}_{last}_stretch_{stretch:g}"
+        device.load(name, deck_lines(device.volts, controls(device.volts, states, times)))
         device.set_codes(codes)
         device.session.command("save " + " ".join(TRACES))
         device.session.command(f"tran 1n {stop:.12g} 0 {MAX_STEP:g}")
@@ -228,7 +240,7 @@ def settle_time(time, level, start, stop, tolerance=TOLERANCE):
     tau = settling.effective_tau(settle, step) if settle > 0 and abs(step) > 2 * tolerance else quarter
     left = drift / np.expm1(min(quarter / tau, 50.0))
     if drift > DRIFT or left > RESIDUAL:
-        raise measure.MeasurementError(f"the state from {1e9 * start:.1f} ns never settles inside its "
+        raise Unsettled(f"the state from {1e9 * start:.1f} ns never settles inside its "
                                        f"{1e9 * (stop - start):.0f} ns window: it moves {1e6 * drift:.2f} uV over "
                                        f"the last quarter, and about {1e6 * left:.2f} uV is left")
     return settle, float(final), float(step)
@@ -254,6 +266,23 @@ def measure_trace(trace):
         _, held, before = window(trace.time, holds, start, stop)
         states = trace.states[index], trace.states[index + 1]
         results.append(Result(kind(*states), *states, settle, step, held[-1] - before))
+    return results
+
+
+def measured(device, codes, segments, report=print):
+    """Results of every event of the segments, each segment run again with longer windows where a state did not
+    settle inside its window."""
+    results = []
+    for segment in segments:
+        for stretch in STRETCHES:
+            try:
+                results += measure_trace(run(device, codes, [segment], stretch)[0])
+                break
+            except Unsettled as error:
+                if stretch == STRETCHES[-1]:
+                    raise
+                report(f"segment {segment}: {error}, so it runs again with windows {STRETCHES[STRETCHES.index(stretch) + 1]:g} "
+                       "times as long")
     return results
 
 
@@ -293,10 +322,9 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     segments = FULL if arguments().full else SUBSET
     device = channel.Channel(folder)
-    traces = run(device, [channel.RESET_CODE] * 4, segments)
 
     # every event, then the worst of each kind
-    results = [result for trace in traces for result in measure_trace(trace)]
+    results = measured(device, [channel.RESET_CODE] * 4, segments)
     for result in results:
         print(f"{result.kind:8s} {str(result.before):18s} to {str(result.after):6s} {1e9 * result.settle:7.1f} ns, "
               f"step {1e3 * result.step:+9.3f} mV", flush=True)

@@ -20,13 +20,15 @@ PULLUP = ("st", "vss", "vdd", 0.15, 10)
 STARTUP = [("st", "vn", "vss", 1, 0.13), ("pg", "st", "vn", 0.5, 0.13)]
 
 # Diodes and replica: width, length, fingers
-MDM = (51.7, 2.0, 4)
-MDX = (62, 2.0, 42)
+MDM = (57.2, 2.0, 4)
+MDX = (69, 2.0, 46)
 MDX_ROWS = 2
 REPLICA = (3.5, 0.13)
 
-# RB: two strings of load units in series, joined at the top
-RB_STRING = 9
+# RB: two strings of load units in series, joined at the top, then rsil segments and a thick-oxide NMOS to vss
+RB_STRINGS = (4, 3)
+RB_SILICIDE = (1.0, 20, 6)
+RB_DEVICE = (12.7, 0.45)
 UNIT_WIDTH = 4.0
 UNIT_LENGTH = 1.75
 
@@ -101,6 +103,19 @@ def segment(length):
     if name in parts:
         return parts[name]
     device = pcell("rppd", w=microns(DIVIDER_WIDTH), l=microns(length), b="0")
+    low, high = boxes(device, "Metal1")
+    part = Part(name, [("b", low.center().x, low.center().y, False), ("t", high.center().x, high.center().y, True)])
+    part.cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
+    parts[name] = part
+    return part
+
+
+def silicide(width, length):
+    """One straight rsil of RB, with its heads as terminals."""
+    name = f"rsil_{width:g}_{length:g}".replace(".", "p")
+    if name in parts:
+        return parts[name]
+    device = pcell("rsil", w=microns(width), l=microns(length))
     low, high = boxes(device, "Metal1")
     part = Part(name, [("b", low.center().x, low.center().y, False), ("t", high.center().x, high.center().y, True)])
     part.cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
@@ -267,11 +282,21 @@ def mirror_row():
 
 
 def resistor_row():
-    """RB between dummy strings, the divider in alternating segments, then MR and MDM."""
+    """RB (two rppd strings between dummy strings, the rsil segments and MRB), the divider in alternating
+    segments, then MR and MDM."""
     ptap = (tap("ptap1"), dict(s="vss"))
-    shorted = (string(RB_STRING, True), dict(b="vss"))
-    entries = [ptap, shorted, (string(RB_STRING), dict(b="sb", t="rb")), (string(RB_STRING), dict(b="vss", t="rb")),
-               shorted]
+    shorted = (string(max(RB_STRINGS), True), dict(b="vss"))
+    first, second = RB_STRINGS
+    entries = [ptap, shorted, (string(first), dict(b="sb", t="rb")), (string(second), dict(b="rs0", t="rb")), shorted]
+
+    # the rsil part of RB, every other segment turned round
+    width, length, count = RB_SILICIDE
+    nodes = [f"rs{index}" for index in range(count + 1)]
+    for index in range(count):
+        ends = (nodes[index + 1], nodes[index]) if index % 2 == 0 else (nodes[index], nodes[index + 1])
+        entries.append((silicide(width, length), dict(t=ends[0], b=ends[1])))
+    width, length = RB_DEVICE
+    entries.append((mos("nmosHV", width, length, 1), dict(d=nodes[-1], g="vdd", s="vss")))
 
     # every other segment is turned round so that neighbours share a track
     nodes, lengths = [DIVIDER[0][0]], []

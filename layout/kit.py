@@ -101,7 +101,7 @@ def mos(kind, width, length, fingers):
     if finger < 0.3 and abs(finger * 100 - round(finger * 100)) > 1e-6:
         sys.exit(f"{name}: the PCell draws no contacts on a {finger:g} um finger, which is no multiple of 10 nm")
     device = pcell(kind, w=microns(width), l=microns(length), ng=str(fingers))
-    part = Part(name, [], well=kind != "nmos", thick=kind == "pmosHV")
+    part = Part(name, [], well=kind.startswith("pmos"), thick=kind.endswith("HV"))
     part.cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
 
     # source and drain strips alternate from the left

@@ -154,3 +154,68 @@ def test_controls_step_each_source_at_the_event_times():
     assert points["vtrack"][1] == 1.2 and points["vtrack"][-1] == 0.0
     assert points["vdac0"] == [0.0, 1.2, 50e-9, 1.2, 50e-9 + settle.EDGE, 0.0, 1.55e-6, 0.0, 1.55e-6 + settle.EDGE, 1.2]
     assert points["vdac5"][-1] == 0.0 and points["vbypass"][-1] == 1.2
+
+
+def test_schedule_stretches_every_window():
+    states, times, stop = settle.schedule(settle.MODEL[2])
+    stretched_states, stretched, stretched_stop = settle.schedule(settle.MODEL[2], 1.5)
+    assert stretched_states == states and stretched[1] == times[1] == settle.LEAD
+    assert stretched[2] - settle.LEAD == pytest.approx(1.5 * (times[2] - settle.LEAD))
+    assert stretched_stop - settle.LEAD == pytest.approx(1.5 * (stop - settle.LEAD))
+
+
+def fake_runs(monkeypatch, taus):
+    """settle.run replaced by one-event traces, slow or fast by the stretch it is called with."""
+    states = [settle.State(14, bypass=False), settle.State(15, bypass=False)]
+    calls = []
+
+    def run(device, codes, segments, stretch=1.0):
+        calls.append(stretch)
+        return [trace(states, [taus[stretch]])]
+
+    monkeypatch.setattr(settle, "run", run)
+    return calls
+
+
+def test_an_unsettled_segment_runs_again_with_longer_windows(monkeypatch):
+    calls = fake_runs(monkeypatch, {1.0: 250e-9, 1.5: 40e-9})
+    reports = []
+    results = settle.measured(None, [128] * 4, [(settle.into_y(15), settle.into_y(15))], reports.append)
+    assert calls == [1.0, 1.5] and len(reports) == 1 and "1.5 times as long" in reports[0]
+    assert results[0].settle == pytest.approx(40e-9 * math.log(STEP / 30e-6), abs=0.5e-9)
+
+
+def test_a_segment_that_never_settles_fails(monkeypatch):
+    calls = fake_runs(monkeypatch, {1.0: 250e-9, 1.5: 250e-9})
+    with pytest.raises(settle.Unsettled):
+        settle.measured(None, [128] * 4, [(settle.into_y(15), settle.into_y(15))], lambda text: None)
+    assert calls == [1.0, 1.5]
+
+
+def test_a_settled_segment_runs_once(monkeypatch):
+    calls = fake_runs(monkeypatch, {1.0: 40e-9})
+    reports = []
+    settle.measured(None, [128] * 4, [(settle.into_y(15), settle.into_y(15))], reports.append)
+    assert calls == [1.0] and not reports
+
+
+class LoadingDevice:
+    """A device that records the decks it is asked to load and stops at the transient."""
+
+    volts = 1.2
+
+    def __init__(self):
+        self.decks = []
+
+    def load(self, which, lines):
+        self.decks.append((which, lines))
+        raise StopIteration
+
+
+def test_a_stretched_run_loads_its_own_deck():
+    device = LoadingDevice()
+    for stretch in settle.STRETCHES:
+        with pytest.raises(StopIteration):
+            settle.run(device, [128] * 4, [settle.MODEL[2]], stretch)
+    (first, lines), (second, stretched) = device.decks
+    assert first != second and lines != stretched

@@ -17,50 +17,52 @@ Every figure below is an ngspice simulation, except the logic's rows, which come
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| channel_typ | ≥ 45 | 56.35 | – | – | dB | extracted buffer and bias |
-| channel | ≥ 40 | 56.35 | 43.74 | 57.48 | dB | extracted buffer and bias |
-| bias_startup | ≤ 5 | 0 | 0 | 0 | us | extracted buffer and bias |
-| sfdr_trimmed | ≥ 50 | 58.21 | 38.55 | 71.11 | dB | extracted buffer and bias |
-| sfdr_trimmed_typ | ≥ 58 | 58.21 | – | – | dB | extracted buffer and bias |
-| gain_error_trimmed | ≤ 0.1 | 0.05388 (8 samples) | 0.111 (8 samples) | 0.1025 (8 samples) | % | extracted buffer and bias |
-| offset_trimmed | ≤ 0.8 | 0.1548 (8 samples) | 0.3424 (8 samples) | 0.2 (8 samples) | mV | extracted buffer and bias |
-| power | ≤ 10 | 5.395 | – | – | mW | extracted buffer and bias |
-| search_converges | ≤ 48 | 28 (8 samples) | 11 (8 samples) | 16 (8 samples) |  | model of the extracted buffer and bias |
-| model_agreement | ≤ 3 | 1.299 | – | – | dB | model and extracted buffer and bias |
+| channel_typ | ≥ 45 | 56.42 | – | – | dB | extracted buffer and bias |
+| channel | ≥ 40 | 56.42 | 41.5 | 60.65 | dB | extracted buffer and bias |
+| bias_startup | ≤ 5 | 0 | 0.02702 | 0.0015 | us | extracted buffer and bias |
+| sfdr_trimmed | ≥ 50 | 57.86 | 38.35 | 71.63 | dB | extracted buffer and bias |
+| sfdr_trimmed_typ | ≥ 58 | 57.86 | – | – | dB | extracted buffer and bias |
+| gain_error_trimmed | ≤ 0.1 | 0.04634 (8 samples) | 0.03762 (8 samples) | 0.07563 (8 samples) | % | extracted buffer and bias |
+| offset_trimmed | ≤ 0.8 | 0.105 (8 samples) | 0.1701 (8 samples) | 0.1877 (8 samples) | mV | extracted buffer and bias |
+| power | ≤ 10 | 5.445 | – | – | mW | extracted buffer and bias |
+| search_converges | ≤ 48 | 11 (8 samples) | 11 (8 samples) | 12 (8 samples) |  | model of the extracted buffer and bias |
+| model_agreement | ≤ 3 | 1.026 | – | – | dB | model and extracted buffer and bias |
 | logic_bench | ≤ 0 | 0 | – | – |  | RTL in Icarus |
 | logic_reset | ≤ 0 | 0 | – | – |  | RTL in Icarus |
 | flow_setup_slack | ≥ 0 | 0.8969 | – | – | ns | RTL through the stock flow |
 | flow_hold_slack | ≥ 0 | 0.0525 | – | – | ns | RTL through the stock flow |
 | flow_route_violations | ≤ 0 | 0 | – | – |  | RTL through the stock flow |
-| buffer_headroom | ≥ 40 | 68.11 | 60.33 | 41.95 | mV | extracted buffer and bias |
-| buffer_output_common_mode | ≥ 0.9 | 0.9437 | 0.9237 | 0.9062 | V | extracted buffer and bias |
-| buffer_input_capacitance | ≤ 132 | 125.1 | 123.9 | 128.7 | fF | extracted buffer and bias |
-| buffer_time_constant | ≤ 115 | 27.8 | 38.66 | 20.99 | ps | extracted buffer and bias |
-| bypass_level | ≤ 30 | 0.03777 | 0.07584 | 3.532 | uV | extracted buffer and bias |
+| buffer_headroom | ≥ 40 | 70.44 | 67.33 | 58.51 | mV | extracted buffer and bias |
+| buffer_output_common_mode | ≥ 0.9 | 0.9465 | 0.9323 | 0.9322 | V | extracted buffer and bias |
+| buffer_input_capacitance | ≤ 132 | 124.9 | 123.5 | 128 | fF | extracted buffer and bias |
+| buffer_time_constant | ≤ 115 | 27.88 | 38.92 | 21.56 | ps | extracted buffer and bias |
+| bypass_level | ≤ 30 | 0.03776 | 0.07585 | 3.532 | uV | extracted buffer and bias |
 | hold_released_in_bypass | ≤ 1 | 0.0001443 | 3.566e-06 | 0.008853 | mV | schematic |
 | dac_settling | ≤ 1000 | 485.9 | 600.4 | 426.4 | ns | schematic |
 | switch_on_resistance | ≤ 160 | 67.98 | 93.26 | 57.53 | ohm | schematic |
 | switch_stress | ≤ 1.32 | 1.261 | 1.285 | 1.303 | V | schematic |
 | switch_edge | ≤ 40 | 27.89 | 32.69 | 26.62 | ps | schematic |
 | cal_switch_off_capacitance | ≤ 12.6 | 3.573 | 3.659 | 3.5 | fF | schematic |
-| odd_lever_sign | ≥ 1 | -6.332 | -9.403 | 1.995 | ppm/LSB | extracted buffer and bias |
-| even_lever_sign | ≥ 1 | 7.062 | 3.537 | 9.077 | ppm/LSB | extracted buffer and bias |
-| odd_lever_reach | ≤ 0.75 | 1.75 (8 samples) | – | – |  | extracted buffer and bias |
-| even_lever_reach | ≤ 0.75 | 1.454 (8 samples) | – | – |  | extracted buffer and bias |
-| gain_before_trim | ≤ 3 | 3.156 (8 samples) | 6.972 (8 samples) | 3.689 (8 samples) | % | extracted buffer and bias |
-| offset_before_trim | ≤ 12.9 | 4.02 (8 samples) | 3.731 (8 samples) | 4.008 (8 samples) | mV | extracted buffer and bias |
-| dac_span | ≤ 0.02 | 0.00541 (8 samples) | 0.0056 (8 samples) | 0.01927 (8 samples) | % | extracted buffer and bias |
+| odd_lever_sign | ≥ 1 | -6.256 | -9.79 | 0.9563 | ppm/LSB | extracted buffer and bias |
+| even_lever_sign | ≥ 1 | 7.165 | 3.458 | 8.871 | ppm/LSB | extracted buffer and bias |
+| odd_lever_reach | ≤ 0.75 | 1.379 (8 samples) | – | – |  | extracted buffer and bias |
+| even_lever_reach | ≤ 0.75 | 1.199 (8 samples) | – | – |  | extracted buffer and bias |
+| gain_before_trim | ≤ 3 | 2.637 (8 samples) | 5.805 (8 samples) | 1.073 (8 samples) | % | extracted buffer and bias |
+| offset_before_trim | ≤ 12.9 | 4.014 (8 samples) | 3.689 (8 samples) | 3.979 (8 samples) | mV | extracted buffer and bias |
+| dac_span | ≤ 0.02 | 0.005649 (8 samples) | 0.005818 (8 samples) | 0.01937 (8 samples) | % | extracted buffer and bias |
 | logic_differences | ≤ 0 | 0 (8 samples) | 0 (8 samples) | 0 (8 samples) |  | model of the extracted buffer and bias, RTL in Icarus |
-| settle_wait | ≤ 1470 | 585.4 | 1222 | 513.6 | ns | extracted buffer and bias |
-| model_reads_settled | ≤ 30 | 0.004954 (8 samples) | 9.584 (8 samples) | 0.001906 (8 samples) | uV | model of the extracted buffer and bias |
-| array_step_error | ≤ 0.5 | 0.09107 | 0.08757 | 0.1664 | LSB | extracted buffer and bias |
-| buffer_headroom_slow_hot | ≥ 40 | – | -8.512 at temp=85 | – | mV | extracted buffer and bias |
-| buffer_output_common_mode_fast_low | ≥ 0.9 | – | – | 0.7832 at vdd=1.14 | V | extracted buffer and bias |
+| settle_wait | ≤ 1470 | 583.1 | 1216 | 508.6 | ns | extracted buffer and bias |
+| model_reads_settled | ≤ 30 | 0.004951 (8 samples) | 5.691 (8 samples) | 0.001858 (8 samples) | uV | model of the extracted buffer and bias |
+| array_step_error | ≤ 0.5 | 0.09076 | 0.08571 | 0.1604 | LSB | extracted buffer and bias |
+| buffer_headroom_slow_hot | ≥ 40 | – | 42.87 at temp=85 | – | mV | extracted buffer and bias |
+| buffer_output_common_mode_fast_low | ≥ 0.9 | – | – | 0.8266 at vdd=1.14 | V | extracted buffer and bias |
+| gain_error_trimmed_slow_hot | ≤ 0.1 | – | 0.02159 at temp=85 | – | % | extracted buffer and bias |
+| gain_before_trim_slow_hot | ≤ 3 | – | 1.082 at temp=85 | – | % | extracted buffer and bias |
 | bypass_level_fast_low | ≤ 30 | – | – | 4.864 at vdd=1.14 | uV | extracted buffer and bias |
 | switch_edge_slow_hot | ≤ 40 | – | 36.79 at temp=85 | – | ps | schematic |
 | logic_cells | ≤ 10000 | 9107 | – | – |  | RTL through the stock flow |
 
-With the drawn buffer and bias the channel meets its SFDR row before trim at every corner (56.3, 43.7 and 57.5 dB at tt, ss_cold and ff_hot), draws 5.4 mW at tt, and after trim reaches 58.2 dB at tt and 71.1 dB at ff_hot. The 58.2 dB at tt lies within the thru transient's integration error of the 58 dB stretch row (`doc/design_failures.rst`). Every tt sample trims its gain error under 0.1% and every sample at every corner its offset under 0.8 mV, and every search settles within 28 iterations on the model, where `kenthal_cal` and `kenthal/search.py` reach the same codes at every iteration. Two of 24 trims end just over 0.1% of gain error (0.111% at ss_cold sample 4, where p2 and the odd lever reach 0, and 0.103% at ff_hot sample 3). At ss_cold the odd lever works against the search's polarity, so the trim lowers the SFDR there from 43.7 to 38.6 dB, and the buffer's fifth harmonic (−46 dBc at reset codes) would keep that corner under 50 dB at any odd code. The model's SFDR lies 1.3 dB under the transistors' at tt. The logic passes its replay bench and reset test and the stock flow (setup slack 0.90 ns at the slow corner, hold slack 0.05 ns at the fast corner, no routing violations), and the planted faults `boot_cap_bottom_plate` (caught by `switch_on_resistance`), `tail_unit_width` (caught by `array_step_error`) and `settle_one_short` (caught by `logic_bench`) were caught in the same run. The rows that are not met stand in `signoff/pending` with their causes, the review's cases with their fixes in `doc/design_review.rst`, and the design failures and the attempts behind each open row in `doc/design_failures.rst`.
+With the drawn buffer and bias the channel meets its SFDR row before trim at every corner (56.4, 41.5 and 60.6 dB at tt, ss_cold and ff_hot), draws 5.4 mW at tt, and after trim reaches 57.9 dB at tt and 71.6 dB at ff_hot, 0.14 dB under the 58 dB stretch row at tt (`signoff/pending`). Every sample at every corner trims its gain error under 0.1% (worst 0.076%, ff_hot sample 8) and its offset under 0.8 mV, and every search settles within 12 iterations on the model, where `kenthal_cal` and `kenthal/search.py` reach the same codes at every iteration. With slow devices at 85 °C and 1.14 V the gain starts 1.08% from unity and trims to 0.022% (rows `gain_before_trim_slow_hot` and `gain_error_trimmed_slow_hot`). At ss_cold the odd lever works against the search's polarity, so the trim lowers the SFDR there from 41.5 to 38.3 dB, and the buffer's fifth harmonic (−46.5 dBc at reset codes) would keep that corner under 50 dB at any odd code. The model's SFDR lies 1.0 dB under the transistors' at tt. The logic passes its replay bench and reset test and the stock flow (setup slack 0.90 ns at the slow corner, hold slack 0.05 ns at the fast corner, no routing violations), and the planted faults `boot_cap_bottom_plate` (caught by `switch_on_resistance`), `tail_unit_width` (caught by `array_step_error`) and `settle_one_short` (caught by `logic_bench`) were caught in the same run. The rows that are not met stand in `signoff/pending` with their causes, the review's cases with their fixes in `doc/design_review.rst`, and the design failures and the attempts behind each open row in `doc/design_failures.rst`.
 
 ## Layout
 
@@ -70,10 +72,10 @@ The buffer with its four tail arrays and the bias are drawn by `layout/buffer.py
 |---|---|---|---|---|---|
 | DRC (PDK's KLayout deck), buffer and bias | 0 errors | 0 | – | – | |
 | LVS, buffer and bias | match | match | – | – | |
-| buffer_headroom | ≥ 40 | 68.11 | 60.33 | 41.95 | mV |
-| buffer_input_capacitance | ≤ 132 | 125.1 | 123.9 | 128.7 | fF |
+| buffer_headroom | ≥ 40 | 70.44 | 67.33 | 58.51 | mV |
+| buffer_input_capacitance | ≤ 132 | 124.9 | 123.5 | 128 | fF |
 
-The buffer measures 237 × 392 µm and the bias 72 × 67 µm. These figures come from `signoff run signoff/buffer.toml` in the same CI run, which ended SIGNOFF PASS.
+The buffer measures 237 × 392 µm and the bias 77 × 62 µm. These figures come from `signoff run signoff/buffer.toml` in the same CI run, which ended SIGNOFF PASS.
 
 ![Buffer layout](doc/buffer_layout.png)
 
@@ -85,27 +87,29 @@ The figures below come from the sfdr runs of the same CI run (nominal devices), 
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| Gain error after trim, transistors (model) | −0.0139 (−0.0167) | −0.0259 (−0.0328) | −0.0749 (−0.0750) | % |
+| Gain error after trim, transistors (model) | +0.0240 (+0.0213) | −0.0135 (−0.0149) | −0.0452 (−0.0417) | % |
 | Offset after trim | −0.0001 | 0.0000 | −0.0007 | mV |
-| Search iterations on the model | 9 | 5 | 4 | |
+| Search iterations on the model | 10 | 8 | 8 | |
 | Rounds on transistors | 1 | 1 | 1 | |
-| Model against the buffer at the converged codes | 23.8 | 40.9 | 0.0 | µV |
-| Largest step error of an array (row array_step_error) | 0.091 | 0.088 | 0.166 | LSB |
-| SFDR after trim, transistors (model) | 58.21 (56.91) | 38.55 (38.97) | 71.11 (74.49) | dB |
+| Model against the buffer at the converged codes | 29.0 | 12.6 | 13.6 | µV |
+| Largest step error of an array (row array_step_error) | 0.091 | 0.086 | 0.160 | LSB |
+| SFDR after trim, transistors (model) | 57.86 (56.83) | 38.35 (38.77) | 71.63 (66.80) | dB |
 
-At every corner the transistors' estimate signs at the model's converged codes agree with the model's, so one round suffices. At tt the model's SFDR at the trimmed codes is 1.3 dB below the transistors' (row `model_agreement`, at most 3 dB). With the logic's 147-cycle wait the model reads every level within 9.6 µV of its settled value at every corner and sample (row `model_reads_settled`), and with 58 cycles at tt it read up to 34.9 µV off, so the wait matters in the model.
+At every corner the transistors' estimate signs at the model's converged codes agree with the model's, so one round suffices. At tt the model's SFDR at the trimmed codes is 1.0 dB below the transistors' (row `model_agreement`, at most 3 dB). With the logic's 147-cycle wait the model reads every level within 5.7 µV of its settled value at every corner and sample (row `model_reads_settled`), and with 57 to 59 cycles at tt it read up to 39.4 µV off, so the wait matters in the model.
 
 The planted fault `tests/faults/tail_unit_width.patch` gives bit 0 of every tail array two fingers in the schematic and the layout alike, so LVS passes and the trim absorbs it. The `arrays` bench reads a step error of 1.00 to 1.16 LSB with it, which fails `array_step_error` at every corner.
 
 ## Calibration logic
 
-`rtl/kenthal_cal.sv` runs the search in hardware from a 100 MHz clock (`doc/logic.md`). It reads all 64 x with `bypass` high and then all 64 y, and waits `SETTLE_CYCLES` = 147 cycles (1.47 µs) after every change of `dac`, `cal` or `bypass`. The wait comes from the `settle` bench, which runs the logic's own sequence on the real loads: at ss_cold outp − outn takes 1.22 µs to come within 30 µV after `bypass` falls and the hold nodes recharge from vss, against 0.59 µs at tt and 0.51 µs at ff_hot, where a one-code step is the slowest (row `settle_wait`). The bench drops the sampling switches and holds the hold nodes with two ideal 70 Ω switches while `cal` is low, which is listed in `signoff/pending`. `make settle_full` runs all 129 changes of one iteration and found no change slower than the bench's subset at any corner. The flow builds the logic in 9,107 cells.
+`rtl/kenthal_cal.sv` runs the search in hardware from a 100 MHz clock (`doc/logic.md`). It reads all 64 x with `bypass` high and then all 64 y, and waits `SETTLE_CYCLES` = 147 cycles (1.47 µs) after every change of `dac`, `cal` or `bypass`. The wait comes from the `settle` bench, which runs the logic's own sequence on the real loads: at ss_cold outp − outn takes 1.22 µs to come within 30 µV after `bypass` falls and the hold nodes recharge from vss, against 0.58 µs at tt and 0.51 µs at ff_hot, where a one-code step is the slowest (row `settle_wait`). The bench drops the sampling switches and holds the hold nodes with two ideal 70 Ω switches while `cal` is low, which is listed in `signoff/pending`. `make settle_full` runs all 129 changes of one iteration and found no change slower than the bench's subset at any corner. The flow builds the logic in 9,107 cells.
 
-`make cosim` runs the logic in the transistor channel through one self-measurement at tt: ngspice holds the whole channel with the extracted buffer and bias, and `kenthal_cal` runs in Icarus through d_cosim with a successive-approximation bench digitizer (`tb/kenthal_cosim.sv`). In its run on this version every one of the 128 readings lay within 0.41 µV of the level that a DC sweep of the same channel gives at that code, every code equalled the DC sweep's, and the first update (160, 160, 160, 160 at 215.7 µs) matched `kenthal/search.py` on the same readings. The run took 9.3 CPU-minutes.
+`make cosim` runs the logic in the transistor channel through one self-measurement at tt: ngspice holds the whole channel with the extracted buffer and bias, and `kenthal_cal` runs in Icarus through d_cosim with a successive-approximation bench digitizer (`tb/kenthal_cosim.sv`). In its run on this version every one of the 128 readings lay within 0.41 µV of the level that a DC sweep of the same channel gives at that code, every code equalled the DC sweep's, and the first update (160, 160, 160, 160 at 215.7 µs) matched `kenthal/search.py` on the same readings. The run took 18.7 CPU-minutes while other runs shared the machine, against 9.3 alone on the previous version.
 
 ## Crossed corners
 
-`make crossed` runs every block bench at four corners that the locked three don't cover: ss at 1.14 V and 85 °C (ss_hot), ff at 1.14 V and 85 °C (ff_hot_low), ss devices with bcs passives at 1.14 V and 0 °C (ss_bcs), and ff devices with wcs passives at 1.26 V and 85 °C (ff_wcs). The table it writes is `doc/crossed_corners.md` (schematics). On the first cut these runs showed a tail margin of −24 mV and an output common mode of 0.745 V at ff_hot_low, 254 µV of bypass level error there, a 43.6 ps switch gate fall at ss_hot and a failed operating point of the boot switch at ss_bcs. The switch and the bypass now meet their rows at every crossed corner. The buffer still misses its tail margin at ss_hot and its output common mode at ff_hot_low, because the constant-gm bias raises the tail current by about a quarter when hot. Both cases stand as rows at the locked corners (`buffer_headroom_slow_hot`, `buffer_output_common_mode_fast_low`), together with `bypass_level_fast_low` and `switch_edge_slow_hot`, and the attempts at them are in `doc/design_failures.rst`.
+`make crossed` runs every block bench at four corners that the locked three don't cover: ss at 1.14 V and 85 °C (ss_hot), ff at 1.14 V and 85 °C (ff_hot_low), ss devices with bcs passives at 1.14 V and 0 °C (ss_bcs), and ff devices with wcs passives at 1.26 V and 85 °C (ff_wcs). The table it writes is `doc/crossed_corners.md` (schematics). On the first cut these runs showed a tail margin of −24 mV and an output common mode of 0.745 V at ff_hot_low, 254 µV of bypass level error there, a 43.6 ps switch gate fall at ss_hot and a failed operating point of the boot switch at ss_bcs. The switch and the bypass now meet their rows at every crossed corner. With the rsil and thick-oxide share of the bias resistor the tail margin reads 42.8 mV at ss_hot, and the buffer misses its tail margin only at ss_bcs (30.6 mV), where the low resistors raise the bias current while the slow tails need the most overdrive, and its output common mode at ss_hot, ff_hot_low and ss_bcs (0.898, 0.827 and 0.898 V). Four cases stand as rows at the locked corners with `at` (`buffer_headroom_slow_hot`, `buffer_output_common_mode_fast_low`, `bypass_level_fast_low` and `switch_edge_slow_hot`), and the attempts at them are in `doc/design_failures.rst`.
+
+The gain trim is judged at ss, 85 °C and 1.14 V by the rows `gain_error_trimmed_slow_hot` and `gain_before_trim_slow_hot`. `make crossed_trim` runs the trim at the twelve crossings of typical, slow and fast devices with 1.14 and 1.26 V and 0 and 85 °C on the extracted buffer and bias at nominal devices. In its run on this version the gain started between 0.10 and 1.87% from unity and trimmed under 0.1% at every crossing, at most 0.095% with fast devices at 85 °C and 1.14 V, in 65 CPU-minutes on 6 cores.
 
 ## Run time
 
@@ -129,7 +133,7 @@ The CI run of this version on a clean clone with an empty HOME took 36 minutes o
 
 The thru transient integrates with the trapezoidal rule under a 100 ps step limit, which takes a quarter fewer iterations than gear under 50 ps and meets the 8-minute budget at every corner. ngspice evaluates every device at every Newton iteration, so the idle test DAC still costs about half of a thru run. The trim meets the 3-minute budget when it runs alone (115 to 143 s), but two of the 27 trims of the CI run took up to 187 s while eight runs shared the machine, where a buffer sweep costs up to 1.6 s against 0.9 s alone. Merging the extracted buffer's 1,900 fingers into 261 multiplied devices cut a `buffer_dc` run from 3.9 to 0.8 CPU-minutes with the same figures. `make` runs its four benches side by side.
 
-`make mismatch` ran the trim over 30 fixed-seed samples at tt on the extracted buffer and bias, each searched on its own model and confirmed on transistors in one round, while the logic still waited 100 cycles (the wait enters only the model's readings, and the trim at tt gave the same figures with 147 cycles). Every sample trims its gain error under 0.1% (worst −0.054%, sample 3, sigma 0.023%) and its offset under 0.8 mV (worst +0.160 mV, sample 18, sigma 0.082 mV), and every search settles within 28 iterations. `kenthal_cal` reached the codes of `kenthal/search.py` at every iteration of every sample. Three samples start with a gain error over 3% (worst 3.58%, sample 29), inside the reach of p1 + p2 but over the `gain_before_trim` row. The run took 59 CPU-minutes on 3 cores.
+`make mismatch` ran the trim over 30 fixed-seed samples at tt on the extracted buffer and bias, each searched on its own model and confirmed on transistors, 28 in one round and 2 in two. Every sample trims its gain error under 0.1% (worst −0.046%, sample 6, sigma 0.019%) and its offset under 0.8 mV (worst −0.141 mV, sample 26, sigma 0.072 mV), and every search settles within 22 iterations. `kenthal_cal` reached the codes of `kenthal/search.py` at every iteration of every sample. Four samples start with a gain error over 3% (worst 3.83%, sample 30), inside the reach of p1 + p2 but over the `gain_before_trim` row. The run also trimmed nominal devices at tt and 85 °C, for the rows with `at`, and took 153 CPU-minutes on 6 cores while other runs shared the machine.
 
 ## Set-up
 
@@ -142,7 +146,7 @@ Two commands do all the set-up on a fresh machine:
 | `make` | Netlists the cells and runs the main job at typical side by side (trim, the trimmed and untrimmed thru runs, start-up), then prints the results table from the run folders. The rows still pending are printed as missed, and a figure that no run printed fails the job |
 | `make check` | Runs the tests (`python3 -m pytest -q tests`) and `signoff run` on every configuration in `signoff/` |
 
-`bash .ci/run` installs what it uses and runs `make check`, as CI does, and prints its wall and CPU time. Longer runs are make targets whose results are recorded: `make corners` runs every deck bench at the three corners without mismatch, `make crossed` the block benches at the crossed corners, `make mismatch` the trim over 30 fixed-seed samples at tt on `JOBS` cores (default 3) with the spread of the trimmed gain error and offset and its plot, `make settle_full` the whole sequence of one iteration against the settle bench's subset, `make cosim` the logic in the transistor channel through one self-measurement, `make sfdr_frequency SFDR_RUNS=...` the model's SFDR over input frequency from sfdr run folders, `make logic` and `make flow` the logic's two benches outside signoff, and `make record CORNER=ff_hot SAMPLES=0` a search case from transistor sweeps into `build/record`. `make plots RUN=folder` redraws the spectra and search plots and rewrites the datasheet's results table from a `signoff run` folder (it needs matplotlib).
+`bash .ci/run` installs what it uses and runs `make check`, as CI does, and prints its wall and CPU time. Longer runs are make targets whose results are recorded: `make corners` runs every deck bench at the three corners without mismatch, `make crossed` the block benches at the crossed corners, `make crossed_trim` the trim at the twelve crossings of device corner, supply and temperature on `JOBS` cores, `make mismatch` the trim over 30 fixed-seed samples at tt on `JOBS` cores (default 3) with the spread of the trimmed gain error and offset and its plot, `make settle_full` the whole sequence of one iteration against the settle bench's subset, `make cosim` the logic in the transistor channel through one self-measurement, `make sfdr_frequency SFDR_RUNS=...` the model's SFDR over input frequency from sfdr run folders, `make logic` and `make flow` the logic's two benches outside signoff, and `make record CORNER=ff_hot SAMPLES=0` a search case from transistor sweeps into `build/record`. `make plots RUN=folder` redraws the spectra and search plots and rewrites the datasheet's results table from a `signoff run` folder (it needs matplotlib).
 
 ## Repository
 
