@@ -62,7 +62,7 @@ Every figure below is an ngspice simulation, except the logic's rows, which come
 | switch_edge_slow_hot | ≤ 40 | – | 36.79 at temp=85 | – | ps | schematic |
 | logic_cells | ≤ 10000 | 9107 | – | – |  | RTL through the stock flow |
 
-With the drawn buffer and bias the channel meets its SFDR row before trim at every corner (56.4, 41.5 and 60.6 dB at tt, ss_cold and ff_hot), draws 5.4 mW at tt, and after trim reaches 57.9 dB at tt and 71.6 dB at ff_hot, 0.14 dB under the 58 dB stretch row at tt (`signoff/pending`). Every sample at every corner trims its gain error under 0.1% (worst 0.076%, ff_hot sample 8) and its offset under 0.8 mV, and every search settles within 12 iterations on the model, where `kenthal_cal` and `kenthal/search.py` reach the same codes at every iteration. With slow devices at 85 °C and 1.14 V the gain starts 1.08% from unity and trims to 0.022% (rows `gain_before_trim_slow_hot` and `gain_error_trimmed_slow_hot`). At ss_cold the odd lever works against the search's polarity, so the trim lowers the SFDR there from 41.5 to 38.3 dB, and the buffer's fifth harmonic (−46.5 dBc at reset codes) would keep that corner under 50 dB at any odd code. The model's SFDR lies 1.0 dB under the transistors' at tt. The logic passes its replay bench and reset test and the stock flow (setup slack 0.90 ns at the slow corner, hold slack 0.05 ns at the fast corner, no routing violations), and the planted faults `boot_cap_bottom_plate` (caught by `switch_on_resistance`), `tail_unit_width` (caught by `array_step_error`) and `settle_one_short` (caught by `logic_bench`) were caught in the same run. The rows that are not met stand in `signoff/pending` with their causes, the review's cases with their fixes in `doc/design_review.rst`, and the design failures and the attempts behind each open row in `doc/design_failures.rst`.
+With the drawn buffer and bias the channel meets its SFDR row before trim at every corner (56.4, 41.5 and 60.6 dB at tt, ss_cold and ff_hot), draws 5.4 mW at tt, and after trim reaches 57.9 dB at tt and 71.6 dB at ff_hot, 0.14 dB under the 58 dB stretch row at tt (`signoff/pending`). Every sample at every corner trims its gain error under 0.1% (worst 0.076%, ff_hot sample 8) and its offset under 0.8 mV, and every search settles within 12 iterations on the model, where `kenthal_cal` and `kenthal/search.py` reach the same codes at every iteration. Gain error and offset are taken through the calibration path, from the test DAC at the hold nodes to the outputs. The sampling switches' charge injection lies outside that path and the trim does not remove it, so from inp and inn in normal mode the gain is lower and the offset larger, and on one mismatch sample at ff_hot the offset exceeded 0.8 mV. With slow devices at 85 °C and 1.14 V the gain starts 1.08% from unity and trims to 0.022% (rows `gain_before_trim_slow_hot` and `gain_error_trimmed_slow_hot`). At ss_cold the odd lever works against the search's polarity, so the trim lowers the SFDR there from 41.5 to 38.3 dB, and the buffer's fifth harmonic (−46.5 dBc at reset codes) would keep that corner under 50 dB at any odd code. The trimmed SFDR also falls under 50 dB with typical devices at 0 °C and 1.14 V, for the same cause. The model's SFDR lies 1.0 dB under the transistors' at tt. The logic passes its replay bench and reset test and the stock flow (setup slack 0.90 ns at the slow corner, hold slack 0.05 ns at the fast corner, no routing violations), and the planted faults `boot_cap_bottom_plate` (caught by `switch_on_resistance`), `tail_unit_width` (caught by `array_step_error`) and `settle_one_short` (caught by `logic_bench`) were caught in the same run. The rows that are not met stand in `signoff/pending` with their causes, the review's cases with their fixes in `doc/design_review.rst`, and the design failures and the attempts behind each open row in `doc/design_failures.rst`.
 
 ## Layout
 

@@ -34,7 +34,7 @@ For calibration you hold `cal` high, which turns the main switches off and conne
 | y | 64 | 1 | 0 | 0 to 63 |
 | Estimates and update | none | 1 | 0 | 63 |
 
-In bypass the calibration switch opens and pulls both hold nodes to vss, so the disabled input pair cannot leak between the outputs while x is read, and the hold nodes recharge from vss once an iteration, at code 0 of the y phase. A least-squares line through (x_i, y_i) gives the gain and offset estimates, and the residual gives the odd and even estimates of Harpe's equations (4) to (7). Each estimate moves its lever by a step that starts at 32 LSB and halves at each sign change down to 1 LSB, and an estimate inside its dead zone holds its codes. After 96 iterations you return `cal` and `bypass` low and keep the codes.
+In bypass the calibration switch opens and pulls both hold nodes to vss, so the disabled input pair cannot leak between the outputs while x is read, and the hold nodes recharge from vss once an iteration, at code 0 of the y phase. A least-squares line through (x_i, y_i) gives the gain and offset estimates, and the residual gives the odd and even estimates of Harpe's equations (4) to (7). Each estimate moves its lever by a step that starts at 32 LSB and halves at each sign change down to 1 LSB, and an estimate inside its dead zone holds its codes. After 96 iterations you return `cal` and `bypass` low and keep the codes. The codes hold the gain error row only at the temperature and supply at which the calibration ran, because the buffer's gain moves with both. Run the calibration again whenever either changes.
 
 Every reading must wait 1.47 µs after a change of the DAC code, `cal` or `bypass`. The slowest change is the fall of `bypass` at ss_cold, after which the hold nodes recharge from vss through the DAC tree and outp − outn takes 1.22 µs to come within 30 µV (0.58 µs at tt and 0.37 µs at ff_hot, `settle` bench, row `settle_wait`). A one-code step takes up to 0.71 µs. The timing of a calibration with `kenthal_cal` at 100 MHz is:
 
@@ -123,7 +123,7 @@ The figures come from `signoff run signoff/kenthal.toml` in the CI run of this v
 
 <!-- end of results -->
 
-The trim at nominal devices reads as follows at each corner, from the sfdr runs of the same CI run. The search runs on the real-number model, and the gain error and offset after trim are confirmed by one sweep of the whole calibration path on transistors.
+The trim at nominal devices reads as follows at each corner, from the sfdr runs of the same CI run. The search runs on the real-number model, and the gain error and offset after trim are confirmed by one sweep of the whole calibration path on transistors. Gain error and offset are taken through the calibration path, from the test DAC at the hold nodes to the outputs. The sampling switches' charge injection lies outside that path and the trim does not remove it, so from inp and inn in normal mode the gain is lower and the offset larger, and on one mismatch sample at ff_hot the offset exceeded 0.8 mV.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
@@ -138,7 +138,7 @@ The trim at nominal devices reads as follows at each corner, from the sfdr runs 
 | SFDR after trim, model | 56.83 | 38.77 | 66.80 | dB |
 | Power | 5.45 | 3.63 | 7.79 | mW |
 
-At every corner the transistors' estimate signs at the model's converged codes agree with the model's, so one round suffices. At ss_cold the odd lever works against its polarity (row `odd_lever_sign`), so the search runs p3 and p4 to 0 and the trimmed SFDR (38.3 dB) falls below the untrimmed one (41.5 dB). At tt the model reads 1.0 dB less SFDR than the transistors (row `model_agreement`, at most 3 dB), and the trimmed 57.9 dB lies 0.14 dB under the 58 dB stretch row. At ff_hot the model reads 4.8 dB less, and the specification compares the two at tt alone.
+At every corner the transistors' estimate signs at the model's converged codes agree with the model's, so one round suffices. At ss_cold the odd lever works against its polarity (row `odd_lever_sign`), so the search runs p3 and p4 to 0 and the trimmed SFDR (38.3 dB) falls below the untrimmed one (41.5 dB). The trimmed SFDR also falls under 50 dB with typical devices at 0 °C and 1.14 V, for the same cause. At tt the model reads 1.0 dB less SFDR than the transistors (row `model_agreement`, at most 3 dB), and the trimmed 57.9 dB lies 0.14 dB under the 58 dB stretch row. At ff_hot the model reads 4.8 dB less, and the specification compares the two at tt alone.
 
 `make crossed_trim` runs the trim at nominal devices at the twelve crossings of typical, slow and fast devices with 1.14 and 1.26 V and 0 and 85 °C. In its run on this version the gain started between 0.10 and 1.87% from unity and trimmed under 0.1% at every crossing, at most 0.095% with fast devices at 85 °C and 1.14 V.
 
