@@ -113,7 +113,7 @@ The gain trim is judged at ss, 85 °C and 1.14 V by the rows `gain_error_trimmed
 
 ## Run time
 
-The CI run of this version on a clean clone with an empty HOME took 36 minutes on 8 cores and 168 CPU-minutes (`bash .ci/run`), against 43 minutes and 329 CPU-minutes for the first cut. `signoff run` starts its runs in the order of the locked rows, so the stock flow, the longest single run (17.6 CPU-minutes on one thread), starts only after the trims and sets the end of the run, which misses the 25-minute aim. The costs below are CPU time on one core, from the run logs of that CI run, where eight runs shared the machine, and from `signoff sim` runs of single benches on this version.
+The CI run of this version on a clean clone with an empty HOME took 73 minutes on 8 cores and 345 CPU-minutes (`bash .ci/run`), over the 200 CPU-minutes that a 2-core machine allows, against 36 minutes and 168 CPU-minutes on the previous version; the cause of the rise is not yet found, and the row `ci_time` in `signoff/pending` holds it. The costs below are CPU time on one core, from the run logs of that CI run, where eight runs shared the machine, and from `signoff sim` runs of single benches on this version.
 
 | Run | CPU | Runs in CI |
 |---|---|---|
