@@ -237,3 +237,17 @@ With this bias the trimmed SFDR at tt fell from 58.21 to 57.86 dB (``signoff run
 The trim ran at the twelve crossings of typical, slow and fast devices with 1.14 and 1.26 V and 0 and 85 °C (the command of ``make crossed_trim``, extracted buffer and bias, nominal devices). The untrimmed gain error lay between 0.10 and 1.87%, and the trimmed one under 0.1% at all twelve, at most 0.095% with fast devices at 85 °C and 1.14 V, where the search ends with the gain estimate inside its dead zone. Three fixes of the benches came with it, and before the change the trim stopped at two of these crossings too. With slow devices at 1.26 V and 0 °C a one-code step has a 120 ns tail and the fall of bypass takes 1.42 µs to 30 µV, within the logic's 1.47 µs wait but beyond the settle windows, so a segment whose state does not settle runs again with windows 1.5 times as long. The first version of that retry kept the deck of the same name loaded, so the stretched run repeated the first windows' events while the measurement read the stretched ones, and the fall at 1.26 V and 0 °C failed as unsettled; each stretch now loads its own deck, and that crossing trims to 0.005%. With slow devices at 1.26 V and 85 °C the first point of a buffer sweep at p1 = p2 = 255 failed dynamic and true gmin stepping under the 50 iterations that ngspice allows a sweep point, where a plain operating point of the same deck converged, so buffer sweeps allow 200. At ss_cold the switch transient of the sfdr bench at codes 87, 87, 0 and 0 needed more than 100 Newton iterations for its operating point and fell back to a transient one, so that deck allows 300.
 
 ``make crossed`` on the schematics reads a tail margin of 42.8 mV at ss_hot (−8.6 mV before) and 30.6 mV with slow devices and bcs passives at 1.14 V and 0 °C (ss_bcs, 23.0 mV before), where the low resistors raise the bias current while the slow tails need the most overdrive.
+
+Trimmed SFDR of slow devices at 85 °C and 1.14 V
+------------------------------------------------
+With slow devices and wcs passives at 85 °C and 1.14 V the trim ends at codes 85, 85, 0 and 0 with 0.022% of gain error, and the sfdr bench reads 46.7 dB, set by the third harmonic (``signoff sim signoff/kenthal.toml sfdr --corner ss_cold --at temp=85``, extracted buffer and bias). On the bias before its rsil and thick-oxide share the same crossing read 60.4 dB, at codes where the gain trim had failed. The locked corners never cross slow devices with the hot end, and the rows that kept this crossing judged the gain alone; the row ``sfdr_trimmed_slow_hot`` now keeps its SFDR.
+
+DC phase sweeps of the buffer and bias (0.3 V cosine, extracted and schematic alike) read an h3 of −51.2 dBc at codes 128 and −47.0 dBc at the trimmed codes, so the static transfer sets the figure. The trim sets the gain and so the pair's current. Unity gain there needs p1 and p2 at 89, 114 and 140 with p3 and p4 at 0, 128 and 255, where the static SFDR reads 47.3, 49.8 and 52.0 dB, and the search's polarity runs p3 and p4 to 0 (row ``odd_lever_sign``). The headers raise the load most at this crossing, so the pair reaches unity at the lowest current of any crossing (2.70 mA for buffer and bias, against 3.67 mA at tt after trim), and the bias reference, which the cross tails mirror, falls to 31.8 µA against 39.6 µA at tt, so the cross pair's linear share is small and the main pair's cubic is least cancelled.
+
+Three designs were tried, each with DC phase sweeps of the schematic buffer and bias at nine crossings, at the p1 = p2 code of unity gain for p3 = p4 at 0, 128 and 255 (static SFDR below), and ``buffer_dc`` runs of the schematic:
+
+1. MDX at 51 µm, for 36% more cross current. The cross pair's gm then takes more of the gain, unity needs more tail current, and ss at 85 °C and 1.14 V read 52.8 to 53.8 dB over the odd lever (ss_cold 44.2 to 49.5 dB). The untrimmed gain at tt fell to 0.938, and MDM at 53.6 µm, which brought it back to 0.992, took the tail margin at ss, 85 °C and 1.14 V to 26.5 mV and the output common mode at ff_hot to 0.898 V. Not taken.
+2. MDX at 60 µm alone, for 15% more cross current. The ``buffer_dc`` rows held (tail margin 42.7 mV at ss, 85 °C and 1.14 V, output common mode at least 0.928 V), and the sfdr bench at that crossing trimmed to 109, 109, 0 and 0 and read 50.36 dB (schematic buffer and bias). The nominal untrimmed gain at tt fell to 0.968, outside the 3% of ``gain_before_trim`` at nominal devices. Headers of 480 µm brought it back to 1.006, but they raise the load most where it is already highest, and ss at 85 °C and 1.14 V fell to 46.5 to 49.0 dB. Not taken.
+3. The degeneration. Rx of five units in series (1.25 units) read 49.2 to 55.9 dB at ss, 85 °C and 1.14 V, but tt fell from 52.0 to 56.9 dB to 49.6 to 52.7 dB and ff at 1.26 V and 0 °C to 44.2 to 48.2 dB. Rs units 2 µm long in place of 1.75 µm read 50.0 to 52.9 dB there and 43.4 to 45.9 dB at tt, and 1.5 µm long (with MDX at 51 µm) 40.5 to 40.8 dB there. The cross pair's cancellation is set against the main pair at tt, and these move every corner together. Not taken.
+
+With each crossing run at its own MDX, scaled by the bias reference's current there so that the cross current stays at its tt value everywhere, ss at 85 °C and 1.14 V read 51.6 to 53.7 dB, but the unity code at ff_hot fell to 27 to 104, where codes 128 gave a gain of 1.042, and such a current needs a second reference beside the beta multiplier. The headers cannot be widened to take their share out of the load, because their leakage in bypass already puts ``dac_span`` at 0.019% against 0.02% at ff_hot. The miss stands in ``signoff/pending``.

@@ -171,6 +171,10 @@ RV2: gain and offset spread beyond the levers
      - high
      - rsil and a thick-oxide NMOS in RB make the current follow temperature and the headers. Untrimmed gain within 1.9% at every crossing.
      - Rows ``gain_error_trimmed_slow_hot`` and ``gain_before_trim_slow_hot``
+   * - At ss, 85 °C and 1.14 V the trimmed SFDR is 46.7 dB: the pair reaches unity at its lowest current.
+     - high
+     - Open; three attempts traded tail margin, untrimmed gain or tt.
+     - Row ``sfdr_trimmed_slow_hot``
 
 RV3: odd lever sign over corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -58,11 +58,12 @@ Every figure below is an ngspice simulation, except the logic's rows, which come
 | buffer_output_common_mode_fast_low | ≥ 0.9 | – | – | 0.8266 at vdd=1.14 | V | extracted buffer and bias |
 | gain_error_trimmed_slow_hot | ≤ 0.1 | – | 0.02159 at temp=85 | – | % | extracted buffer and bias |
 | gain_before_trim_slow_hot | ≤ 3 | – | 1.082 at temp=85 | – | % | extracted buffer and bias |
+| sfdr_trimmed_slow_hot | ≥ 50 | – | 46.68 at temp=85 | – | dB | extracted buffer and bias |
 | bypass_level_fast_low | ≤ 30 | – | – | 4.864 at vdd=1.14 | uV | extracted buffer and bias |
 | switch_edge_slow_hot | ≤ 40 | – | 36.79 at temp=85 | – | ps | schematic |
 | logic_cells | ≤ 10000 | 9107 | – | – |  | RTL through the stock flow |
 
-With the drawn buffer and bias the channel meets its SFDR row before trim at every corner (56.4, 41.5 and 60.6 dB at tt, ss_cold and ff_hot), draws 5.4 mW at tt, and after trim reaches 57.9 dB at tt and 71.6 dB at ff_hot, 0.14 dB under the 58 dB stretch row at tt (`signoff/pending`). Every sample at every corner trims its gain error under 0.1% (worst 0.076%, ff_hot sample 8) and its offset under 0.8 mV, and every search settles within 12 iterations on the model, where `kenthal_cal` and `kenthal/search.py` reach the same codes at every iteration. Gain error and offset are taken through the calibration path, from the test DAC at the hold nodes to the outputs. The sampling switches' charge injection lies outside that path and the trim does not remove it, so from inp and inn in normal mode the gain is lower and the offset larger, and on one mismatch sample at ff_hot the offset exceeded 0.8 mV. With slow devices at 85 °C and 1.14 V the gain starts 1.08% from unity and trims to 0.022% (rows `gain_before_trim_slow_hot` and `gain_error_trimmed_slow_hot`). At ss_cold the odd lever works against the search's polarity, so the trim lowers the SFDR there from 41.5 to 38.3 dB, and the buffer's fifth harmonic (−46.5 dBc at reset codes) would keep that corner under 50 dB at any odd code. The trimmed SFDR also falls under 50 dB with typical devices at 0 °C and 1.14 V, for the same cause. The model's SFDR lies 1.0 dB under the transistors' at tt. The logic passes its replay bench and reset test and the stock flow (setup slack 0.90 ns at the slow corner, hold slack 0.05 ns at the fast corner, no routing violations), and the planted faults `boot_cap_bottom_plate` (caught by `switch_on_resistance`), `tail_unit_width` (caught by `array_step_error`) and `settle_one_short` (caught by `logic_bench`) were caught in the same run. The rows that are not met stand in `signoff/pending` with their causes, the review's cases with their fixes in `doc/design_review.rst`, and the design failures and the attempts behind each open row in `doc/design_failures.rst`.
+With the drawn buffer and bias the channel meets its SFDR row before trim at every corner (56.4, 41.5 and 60.6 dB at tt, ss_cold and ff_hot), draws 5.4 mW at tt, and after trim reaches 57.9 dB at tt and 71.6 dB at ff_hot, 0.14 dB under the 58 dB stretch row at tt (`signoff/pending`). Every sample at every corner trims its gain error under 0.1% (worst 0.076%, ff_hot sample 8) and its offset under 0.8 mV, and every search settles within 12 iterations on the model, where `kenthal_cal` and `kenthal/search.py` reach the same codes at every iteration. Gain error and offset are taken through the calibration path, from the test DAC at the hold nodes to the outputs. The sampling switches' charge injection lies outside that path and the trim does not remove it, so from inp and inn in normal mode the gain is lower and the offset larger, and on one mismatch sample at ff_hot the offset exceeded 0.8 mV. With slow devices at 85 °C and 1.14 V the gain starts 1.08% from unity and trims to 0.022% (rows `gain_before_trim_slow_hot` and `gain_error_trimmed_slow_hot`). At ss_cold the odd lever works against the search's polarity, so the trim lowers the SFDR there from 41.5 to 38.3 dB, and the buffer's fifth harmonic (−46.5 dBc at reset codes) would keep that corner under 50 dB at any odd code. The trimmed SFDR also falls under 50 dB with typical devices at 0 °C and 1.14 V, for the same cause, and with slow devices at 85 °C and 1.14 V (46.7 dB, row `sfdr_trimmed_slow_hot`), where the headers raise the load most, so unity gain leaves the pair at its lowest current and the third harmonic leads. The model's SFDR lies 1.0 dB under the transistors' at tt. The logic passes its replay bench and reset test and the stock flow (setup slack 0.90 ns at the slow corner, hold slack 0.05 ns at the fast corner, no routing violations), and the planted faults `boot_cap_bottom_plate` (caught by `switch_on_resistance`), `tail_unit_width` (caught by `array_step_error`) and `settle_one_short` (caught by `logic_bench`) were caught in the same run. The rows that are not met stand in `signoff/pending` with their causes, the review's cases with their fixes in `doc/design_review.rst`, and the design failures and the attempts behind each open row in `doc/design_failures.rst`.
 
 ## Layout
 
@@ -109,7 +110,7 @@ The planted fault `tests/faults/tail_unit_width.patch` gives bit 0 of every tail
 
 `make crossed` runs every block bench at four corners that the locked three don't cover: ss at 1.14 V and 85 °C (ss_hot), ff at 1.14 V and 85 °C (ff_hot_low), ss devices with bcs passives at 1.14 V and 0 °C (ss_bcs), and ff devices with wcs passives at 1.26 V and 85 °C (ff_wcs). The table it writes is `doc/crossed_corners.md` (schematics). On the first cut these runs showed a tail margin of −24 mV and an output common mode of 0.745 V at ff_hot_low, 254 µV of bypass level error there, a 43.6 ps switch gate fall at ss_hot and a failed operating point of the boot switch at ss_bcs. The switch and the bypass now meet their rows at every crossed corner. With the rsil and thick-oxide share of the bias resistor the tail margin reads 42.8 mV at ss_hot, and the buffer misses its tail margin only at ss_bcs (30.6 mV), where the low resistors raise the bias current while the slow tails need the most overdrive, and its output common mode at ss_hot, ff_hot_low and ss_bcs (0.898, 0.827 and 0.898 V). Four cases stand as rows at the locked corners with `at` (`buffer_headroom_slow_hot`, `buffer_output_common_mode_fast_low`, `bypass_level_fast_low` and `switch_edge_slow_hot`), and the attempts at them are in `doc/design_failures.rst`.
 
-The gain trim is judged at ss, 85 °C and 1.14 V by the rows `gain_error_trimmed_slow_hot` and `gain_before_trim_slow_hot`. `make crossed_trim` runs the trim at the twelve crossings of typical, slow and fast devices with 1.14 and 1.26 V and 0 and 85 °C on the extracted buffer and bias at nominal devices. In its run on this version the gain started between 0.10 and 1.87% from unity and trimmed under 0.1% at every crossing, at most 0.095% with fast devices at 85 °C and 1.14 V, in 65 CPU-minutes on 6 cores.
+The trim is judged at ss, 85 °C and 1.14 V by the rows `gain_error_trimmed_slow_hot`, `gain_before_trim_slow_hot` and `sfdr_trimmed_slow_hot`. `make crossed_trim` runs the trim at the twelve crossings of typical, slow and fast devices with 1.14 and 1.26 V and 0 and 85 °C on the extracted buffer and bias at nominal devices. In its run on this version the gain started between 0.10 and 1.87% from unity and trimmed under 0.1% at every crossing, at most 0.095% with fast devices at 85 °C and 1.14 V, in 65 CPU-minutes on 6 cores.
 
 ## Run time
 

@@ -138,7 +138,7 @@ The trim at nominal devices reads as follows at each corner, from the sfdr runs 
 | SFDR after trim, model | 56.83 | 38.77 | 66.80 | dB |
 | Power | 5.45 | 3.63 | 7.79 | mW |
 
-At every corner the transistors' estimate signs at the model's converged codes agree with the model's, so one round suffices. At ss_cold the odd lever works against its polarity (row `odd_lever_sign`), so the search runs p3 and p4 to 0 and the trimmed SFDR (38.3 dB) falls below the untrimmed one (41.5 dB). The trimmed SFDR also falls under 50 dB with typical devices at 0 °C and 1.14 V, for the same cause. At tt the model reads 1.0 dB less SFDR than the transistors (row `model_agreement`, at most 3 dB), and the trimmed 57.9 dB lies 0.14 dB under the 58 dB stretch row. At ff_hot the model reads 4.8 dB less, and the specification compares the two at tt alone.
+At every corner the transistors' estimate signs at the model's converged codes agree with the model's, so one round suffices. At ss_cold the odd lever works against its polarity (row `odd_lever_sign`), so the search runs p3 and p4 to 0 and the trimmed SFDR (38.3 dB) falls below the untrimmed one (41.5 dB). The trimmed SFDR also falls under 50 dB with typical devices at 0 °C and 1.14 V, for the same cause, and with slow devices at 85 °C and 1.14 V, where the trim ends at codes 85, 85, 0 and 0 and reads 46.7 dB (row `sfdr_trimmed_slow_hot`): the headers raise the load most there, so unity gain leaves the pair at its lowest current, and the third harmonic leads. At tt the model reads 1.0 dB less SFDR than the transistors (row `model_agreement`, at most 3 dB), and the trimmed 57.9 dB lies 0.14 dB under the 58 dB stretch row. At ff_hot the model reads 4.8 dB less, and the specification compares the two at tt alone.
 
 `make crossed_trim` runs the trim at nominal devices at the twelve crossings of typical, slow and fast devices with 1.14 and 1.26 V and 0 and 85 °C. In its run on this version the gain started between 0.10 and 1.87% from unity and trimmed under 0.1% at every crossing, at most 0.095% with fast devices at 85 °C and 1.14 V.
 
