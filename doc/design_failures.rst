@@ -250,4 +250,4 @@ Three designs were tried, each with DC phase sweeps of the schematic buffer and 
 2. MDX at 60 µm alone, for 15% more cross current. The ``buffer_dc`` rows held (tail margin 42.7 mV at ss, 85 °C and 1.14 V, output common mode at least 0.928 V), and the sfdr bench at that crossing trimmed to 109, 109, 0 and 0 and read 50.36 dB (schematic buffer and bias). The nominal untrimmed gain at tt fell to 0.968, outside the 3% of ``gain_before_trim`` at nominal devices. Headers of 480 µm brought it back to 1.006, but they raise the load most where it is already highest, and ss at 85 °C and 1.14 V fell to 46.5 to 49.0 dB. Not taken.
 3. The degeneration. Rx of five units in series (1.25 units) read 49.2 to 55.9 dB at ss, 85 °C and 1.14 V, but tt fell from 52.0 to 56.9 dB to 49.6 to 52.7 dB and ff at 1.26 V and 0 °C to 44.2 to 48.2 dB. Rs units 2 µm long in place of 1.75 µm read 50.0 to 52.9 dB there and 43.4 to 45.9 dB at tt, and 1.5 µm long (with MDX at 51 µm) 40.5 to 40.8 dB there. The cross pair's cancellation is set against the main pair at tt, and these move every corner together. Not taken.
 
-With each crossing run at its own MDX, scaled by the bias reference's current there so that the cross current stays at its tt value everywhere, ss at 85 °C and 1.14 V read 51.6 to 53.7 dB, but the unity code at ff_hot fell to 27 to 104, where codes 128 gave a gain of 1.042, and such a current needs a second reference beside the beta multiplier. The headers cannot be widened to take their share out of the load, because their leakage in bypass already puts ``dac_span`` at 0.019% against 0.02% at ff_hot. The miss stands in ``signoff/pending``.
+With each crossing run at its own MDX, scaled by the bias reference's current there so that the cross current stays at its tt value everywhere, ss at 85 °C and 1.14 V read 51.6 to 53.7 dB, but the unity code at ff_hot fell to 27 to 104, where codes 128 gave a gain of 1.042, and such a current needs a second reference beside the beta multiplier. A 40 µm thick-oxide NMOS held on from vdd under MDX, tried as a cross bias that rises where the headers' resistance does, lowered the untrimmed gain by the same 1.3 to 1.4% at tt, ss_cold, ff_hot and ss at 85 °C and 1.14 V (DC sweeps of the schematic), so it does not single out that crossing. The headers cannot be widened to take their share out of the load, because their leakage in bypass already puts ``dac_span`` at 0.019% against 0.02% at ff_hot. The miss stands in ``signoff/pending``.
