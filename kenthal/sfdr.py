@@ -65,7 +65,7 @@ def main():
     delta = modelled["model_sfdr_db"] - figures["sfdr_db"]
     for name, value in {**figures, **modelled, "model_delta_db": abs(delta), "model_delta_signed_db": delta}.items():
         print(f"{name} = {value:.6g}")
-    for name in ("gain_error_pct", "offset_mv", "iterations"):
+    for name in ("gain_error_pct", "gain_error_before_pct", "offset_mv", "iterations"):
         print(f"trim_{name} = {found.figures[name]:.6g}")
 
 

@@ -114,15 +114,15 @@ The trim is judged at ss, 85 °C and 1.14 V by the rows `gain_error_trimmed_slow
 
 ## Run time
 
-The CI run of this version on a clean clone with an empty HOME took 63 minutes on 8 cores and 337 CPU-minutes (`bash .ci/run`), over the 200 CPU-minutes that a 2-core machine allows, against 36 minutes and 168 CPU-minutes on the version before the bias resistor took its rsil and thick-oxide share; the cause of the rise is not yet found, and the row `ci_time` in `signoff/pending` holds it. The costs below are CPU time on one core, from the run logs of that CI run, where eight runs shared the machine, and, where marked alone, from `signoff sim` runs of single benches on earlier versions.
+The CI run of commit c9c0808 on a clean clone with an empty HOME took 63 minutes on 8 cores and 337 CPU-minutes (`bash .ci/run`), over the 200 CPU-minutes that a 2-core machine allows, against 36 minutes and 168 CPU-minutes on the version before the bias resistor took its rsil and thick-oxide share; the cause of the rise is not yet found, and the row `ci_time` in `signoff/pending` holds it. The costs below are CPU time on one core. The trim's, the thru's in CI and the trim's parts come from the run logs of that CI run, where eight runs shared the machine and the trim bench still ran a 25th trim at ss, 85 °C and 1.14 V that the sfdr run there now serves; the others come from `signoff sim` runs of single benches and make targets on earlier versions.
 
 | Run | CPU | Runs in CI |
 |---|---|---|
-| `trim`: 3 path sweeps, 26 or 27 buffer sweeps, 4 unit sweeps, one sequence transient and the searches in Icarus | 224 to 394 s in CI, 115 to 143 s alone before the bias change | 25, and 4 inside `sfdr` |
-| Of which path sweeps, 64 DAC codes through the whole calibration path | 24 to 42 s a trim | |
-| Of which buffer sweeps, 64 hold levels | 22 to 44 s a trim | |
-| Of which unit sweeps of the four arrays | 11 to 49 s a trim | |
-| Of which the sequence transient of the calibration path | 26 to 42 s a trim | |
+| `trim`: 3 path sweeps, 26 or 27 buffer sweeps, 4 unit sweeps, 4 sequence transients and the searches in Icarus | 224 to 394 s in CI, 115 to 143 s alone before the bias change | 24, and 4 inside `sfdr` |
+| Of which path sweeps, 64 DAC codes through the whole calibration path | 40 to 74 s a trim | |
+| Of which buffer sweeps, 64 hold levels | 62 to 129 s a trim | |
+| Of which unit sweeps of the four arrays | 33 to 128 s a trim | |
+| Of which the sequence transients of the calibration path | 45 to 76 s a trim | |
 | `thru` (161 ns, trapezoidal rule, 100 ps step limit) | 4.3 to 6.1 min alone, 7.2 to 10.1 min inside `sfdr` in CI | 3, and 4 inside `sfdr` |
 | `sfdr` (trim, switch transient, thru, model's thru) | 8.2 to 9.7 min alone | 4 |
 | `settle` (seven pieces of the logic's sequence) | 61 to 83 s | 3 |
@@ -132,7 +132,7 @@ The CI run of this version on a clean clone with an empty HOME took 63 minutes o
 | `flow` (stock OpenROAD flow of `kenthal_cal`) | 14.4 to 17.6 min | 1 |
 | `make cosim` (d_cosim run of one self-measurement) | 9.3 min | none |
 
-The thru transient integrates with the trapezoidal rule under a 100 ps step limit, which takes a quarter fewer iterations than gear under 50 ps and meets the 8-minute budget at every corner when it runs alone. ngspice evaluates every device at every Newton iteration, so the idle test DAC still costs about half of a thru run. Before the bias change the trim met the 3-minute budget alone (115 to 143 s). In the CI run of this version the 25 trims of the `trim` bench took 224 to 394 s while eight runs shared the machine, with 2.4 to 5.0 s a buffer sweep against 0.9 s alone before the change. Merging the extracted buffer's 1,900 fingers into 261 multiplied devices cut a `buffer_dc` run from 3.9 to 0.8 CPU-minutes with the same figures. `make` runs its four benches side by side.
+The thru transient integrates with the trapezoidal rule under a 100 ps step limit, which takes a quarter fewer iterations than gear under 50 ps and meets the 8-minute budget at every corner when it runs alone. ngspice evaluates every device at every Newton iteration, so the idle test DAC still costs about half of a thru run. Before the bias change the trim met the 3-minute budget alone (115 to 143 s). In the CI run of commit c9c0808 the 25 trims of the `trim` bench took 224 to 394 s while eight runs shared the machine, with 2.4 to 5.0 s a buffer sweep against 0.9 s alone before the change. Merging the extracted buffer's 1,900 fingers into 261 multiplied devices cut a `buffer_dc` run from 3.9 to 0.8 CPU-minutes with the same figures. `make` runs its four benches side by side.
 
 `make mismatch` ran the trim over 30 fixed-seed samples at tt on the extracted buffer and bias, each searched on its own model and confirmed on transistors, 28 in one round and 2 in two. Every sample trims its gain error under 0.1% (worst −0.046%, sample 6, sigma 0.019%) and its offset under 0.8 mV (worst −0.141 mV, sample 26, sigma 0.072 mV), and every search settles within 22 iterations. `kenthal_cal` reached the codes of `kenthal/search.py` at every iteration of every sample. Four samples start with a gain error over 3% (worst 3.83%, sample 30), inside the reach of p1 + p2 but over the `gain_before_trim` row. The run also trimmed nominal devices at tt and 85 °C, for the rows with `at`, and took 153 CPU-minutes on 6 cores while other runs shared the machine.
 
