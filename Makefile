@@ -12,7 +12,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(or $(PYTHON_E
 BLOCK_BENCHES := boot_switch cal_switch buffer_dc test_dac bypass startup
 CROSSED := ss_hot,ff_hot_low,ss_bcs,ff_wcs
 
-.PHONY: all netlist layout extract typical test check corners crossed crossed_trim mismatch sfdr_frequency plots clean logic flow record cosim settle_full
+.PHONY: all netlist layout latchup extract typical test check corners crossed crossed_trim mismatch sfdr_frequency plots clean logic flow record cosim settle_full
 
 all: typical
 
@@ -34,6 +34,10 @@ layout: $(LAYOUTS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/kit.py
 	$(KLAYOUT) $<
+
+# LU.b for each part of the drawn cells' N+Activ: the kit's deck judges each active shape as a whole
+latchup: layout
+	$(or $(PYTHON_EXE),$(PYTHON)) -m kenthal.latchup $(LAYOUTS:%=build/gds/%.gds)
 
 # Magic's extraction of the drawn buffer, with its parallel fingers merged into multiplied devices
 # The merge is exact and cuts the buffer's devices from about 2000 to 260, which sets the channel runs' time.
@@ -57,7 +61,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, the locked limits aside
-check: netlist layout extract test
+check: netlist layout latchup extract test
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status

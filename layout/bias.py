@@ -295,8 +295,9 @@ def resistor_row():
     for index in range(count):
         ends = (nodes[index + 1], nodes[index]) if index % 2 == 0 else (nodes[index], nodes[index + 1])
         entries.append((silicide(width, length), dict(t=ends[0], b=ends[1])))
+    # MRB with a substrate tie beside it: without it, part of its active lies 22.9 um from the nearest tie (LU.b: 20 um)
     width, length = RB_DEVICE
-    entries.append((mos("nmosHV", width, length, 1), dict(d=nodes[-1], g="vdd", s="vss")))
+    entries += [(mos("nmosHV", width, length, 1), dict(d=nodes[-1], g="vdd", s="vss")), ptap]
 
     # every other segment is turned round so that neighbours share a track
     nodes, lengths = [DIVIDER[0][0]], []

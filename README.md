@@ -67,16 +67,17 @@ With the drawn buffer and bias the channel meets its SFDR row before trim at eve
 
 ## Layout
 
-The buffer with its four tail arrays and the bias are drawn by `layout/buffer.py` and `layout/bias.py` from the PDK's PCells, with straight wires placed by the scripts (`make layout`). The main and cross pairs are common-centroid crosses with dummies, the load, Rs and Rx units are interleaved between the two sides with end dummies, and the p1 and p2 arrays (and p3 and p4) alternate row pair by row pair in common-centroid order, so each bit of both arrays shares one centroid. The two fingers of each tail cell share one drain, and each pair of rows shares one narrow drain track, which keeps the pair's source nodes at 123 to 175 fF of wiring. A first layout that ran a drain track over every row carried 650 to 930 fF there and lost 10 dB of channel SFDR at tt (`doc/design_failures.rst`). `signoff run signoff/buffer.toml` judges both cells with DRC, LVS and capacitance extraction, the headroom and input-capacitance rows on the extracted cells, and the planted layout fault `tests/faults/tail_unit_wrong_gate.patch` (a bit-0 unit drawn twice as wide), which LVS catches.
+The buffer with its four tail arrays and the bias are drawn by `layout/buffer.py` and `layout/bias.py` from the PDK's PCells, with straight wires placed by the scripts (`make layout`). The main and cross pairs are common-centroid crosses with dummies, the load, Rs and Rx units are interleaved between the two sides with end dummies, and the p1 and p2 arrays (and p3 and p4) alternate row pair by row pair in common-centroid order, so each bit of both arrays shares one centroid. The two fingers of each tail cell share one drain, and each pair of rows shares one narrow drain track, which keeps the pair's source nodes at 123 to 175 fF of wiring. A first layout that ran a drain track over every row carried 650 to 930 fF there and lost 10 dB of channel SFDR at tt (`doc/design_failures.rst`). `signoff run signoff/buffer.toml` judges both cells with DRC, LVS and capacitance extraction, the headroom and input-capacitance rows on the extracted cells, and the planted layout fault `tests/faults/tail_unit_wrong_gate.patch` (a bit-0 unit drawn twice as wide), which LVS catches. The kit's deck judges LU.b (at most 20 µm from N+Activ outside NWell to a substrate tie) for each active shape as a whole, so `make check` also runs `make latchup` (`kenthal/latchup.py`), which measures every part of every shape; a substrate tie beside the bias's thick-oxide MRB holds its 12.7 µm active within the limit.
 
 | Check or row | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
 | DRC (PDK's KLayout deck), buffer and bias | 0 errors | 0 | – | – | |
 | LVS, buffer and bias | match | match | – | – | |
+| LU.b, farthest N+Activ from a substrate tie (`make latchup`), buffer and bias | ≤ 20 | 14.17 | – | – | µm |
 | buffer_headroom | ≥ 40 | 70.44 | 67.33 | 58.51 | mV |
 | buffer_input_capacitance | ≤ 132 | 124.9 | 123.5 | 128 | fF |
 
-The buffer measures 237 × 392 µm and the bias 77 × 62 µm. These figures come from `signoff run signoff/buffer.toml` in the same CI run, which ended SIGNOFF PASS.
+The buffer measures 237 × 392 µm and the bias 78 × 62 µm. These figures come from `signoff run signoff/buffer.toml` in the same CI run, which ended SIGNOFF PASS, and the LU.b row from `make latchup` in that run (13.48 µm in the buffer, 14.17 µm in the bias).
 
 ![Buffer layout](doc/buffer_layout.png)
 
@@ -145,7 +146,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | Netlists the cells and runs the main job at typical side by side (trim, the trimmed and untrimmed thru runs, start-up), then prints the results table from the run folders. The rows still pending are printed as missed, and a figure that no run printed fails the job |
-| `make check` | Runs the tests (`python3 -m pytest -q tests`) and `signoff run` on every configuration in `signoff/` |
+| `make check` | Runs the latch-up spacing of the drawn cells (`make latchup`), the tests (`python3 -m pytest -q tests`) and `signoff run` on every configuration in `signoff/` |
 
 `bash .ci/run` installs what it uses and runs `make check`, as CI does, and prints its wall and CPU time. Longer runs are make targets whose results are recorded: `make corners` runs every deck bench at the three corners without mismatch, `make crossed` the block benches at the crossed corners, `make crossed_trim` the trim at the twelve crossings of device corner, supply and temperature on `JOBS` cores, `make mismatch` the trim over 30 fixed-seed samples at tt on `JOBS` cores (default 3) with the spread of the trimmed gain error and offset and its plot, `make settle_full` the whole sequence of one iteration against the settle bench's subset, `make cosim` the logic in the transistor channel through one self-measurement, `make sfdr_frequency SFDR_RUNS=...` the model's SFDR over input frequency from sfdr run folders, `make logic` and `make flow` the logic's two benches outside signoff, and `make record CORNER=ff_hot SAMPLES=0` a search case from transistor sweeps into `build/record`. `make plots RUN=folder` redraws the spectra and search plots and rewrites the datasheet's results table from a `signoff run` folder (it needs matplotlib).
 
@@ -156,7 +157,7 @@ Two commands do all the set-up on a fresh machine:
 | xschem/ | Leaf cells and their symbols |
 | spice/ | The top level `kenthal_channel` |
 | benches/ | ngspice decks of the block and channel benches, `blocks.toml` with the block benches and their rows, `logic.toml` with the logic's benches, its size row and planted fault, `crossed.toml` for the crossed corners, and `record.toml`, `settle_full.toml` and `cosim.toml` for the runs outside CI |
-| kenthal/ | Digitizer, estimates, search, trim and SFDR benches, the model's parameters and fits, the logic bench, operating-point and steady-state checks, spectra and plots |
+| kenthal/ | Digitizer, estimates, search, trim and SFDR benches, the model's parameters and fits, the logic bench, operating-point and steady-state checks, the latch-up spacing of the drawn cells, spectra and plots |
 | model/ | The real-number model of the channel, the bench digitizer, the search bridge and the model's search and thru benches |
 | rtl/, tb/ | The calibration logic `kenthal_cal`, its Icarus testbenches and its wrapper for the mixed-signal run |
 | flow/ | The logic's configuration of the stock OpenROAD flow and the script that runs it |

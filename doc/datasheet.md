@@ -93,7 +93,7 @@ In a mixed-signal run (`make cosim`, ngspice with `kenthal_cal` in Icarus throug
 | test_dac | 63 rppd segments of 9.3 kΩ between refp and refn, a PMOS enable at refp and two 6-level trees of `dac_switch` cells (p takes tap i, n takes tap 63 − i). Each cell passes one side through a transmission gate and the other through a PMOS, and every tree takes its bits from the pins |
 | bypass_mux | PMOS with an NMOS in parallel from each DAC output to its output pin, on only in bypass, so that its resistance stays flat over the DAC range, and the buffer's disable signals |
 
-The buffer (237 × 392 µm) and the bias (77 × 62 µm) are drawn by `layout/buffer.py` and `layout/bias.py` from the PDK's PCells.
+The buffer (237 × 392 µm) and the bias (78 × 62 µm) are drawn by `layout/buffer.py` and `layout/bias.py` from the PDK's PCells. Every part of their N+Activ outside NWell lies within 14.17 µm of a substrate tie, against the 20 µm of rule LU.b (`make latchup` in the CI run of this version).
 
 ## Results
 
@@ -182,4 +182,4 @@ The layout pictures are drawn from the GDS that `make layout` builds, by `make d
 
 ![Buffer layout, 237 × 392 µm](buffer_layout.png)
 
-![Bias layout, 77 × 62 µm](bias_layout.png)
+![Bias layout, 78 × 62 µm](bias_layout.png)
