@@ -22,9 +22,12 @@ AC_FREQUENCY = 1e9
 # solve of each operating point never converged from scratch, so it is skipped for gmin stepping.
 # The first point of a buffer sweep with both main tails at 255 failed gmin stepping at ss, 1.26 V and
 # 85 C under the default 50 iterations of a sweep point, where a plain operating point converged, so
-# buffer sweeps allow 200.
+# buffer sweeps allow 200. Their dynamic gmin stepping moves gmin by a factor of 3 a step, not the
+# default 10: with 10, the first point at tail codes 255, 255, 128, 128 (and at 255 on all four) failed
+# every stepping on 3 of 96 sweeps of the trim's samples at tt, ss_cold and ff_hot at four code sets,
+# and with 3 all 96 converged; nine sweeps that converged either way moved by at most 1 nV.
 PATH_OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12 noopiter"
-BUFFER_OPTIONS = ".option method=gear reltol=1e-5 vntol=1e-7 rshunt=1e12 noopiter itl2=200"
+BUFFER_OPTIONS = ".option method=gear reltol=1e-5 vntol=1e-7 rshunt=1e12 noopiter itl2=200 gminfactor=3"
 LOADS = ["xloadp outp 0 cap_cmim w=11.55e-6 l=11.55e-6 m=1", "xloadn outn 0 cap_cmim w=11.55e-6 l=11.55e-6 m=1"]
 
 
