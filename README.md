@@ -17,16 +17,16 @@ Every figure below is an ngspice simulation, except the logic's rows, which come
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| channel_typ | ≥ 45 | 56.42 | – | – | dB | extracted buffer and bias |
-| channel | ≥ 40 | 56.42 | 41.5 | 60.65 | dB | extracted buffer and bias |
+| channel_typ | ≥ 45 | 56.44 | – | – | dB | extracted buffer and bias |
+| channel | ≥ 40 | 56.44 | 41.51 | 60.71 | dB | extracted buffer and bias |
 | bias_startup | ≤ 5 | 0 | 0.02702 | 0.0015 | us | extracted buffer and bias |
-| sfdr_trimmed | ≥ 50 | 57.86 | 38.35 | 71.63 | dB | extracted buffer and bias |
+| sfdr_trimmed | ≥ 50 | 57.86 | 38.35 | 73.17 | dB | extracted buffer and bias |
 | sfdr_trimmed_typ | ≥ 58 | 57.86 | – | – | dB | extracted buffer and bias |
-| gain_error_trimmed | ≤ 0.1 | 0.04634 (8 samples) | 0.03762 (8 samples) | 0.07563 (8 samples) | % | extracted buffer and bias |
-| offset_trimmed | ≤ 0.8 | 0.105 (8 samples) | 0.1701 (8 samples) | 0.1877 (8 samples) | mV | extracted buffer and bias |
+| gain_error_trimmed | ≤ 0.1 | 0.03461 (8 samples) | 0.03573 (8 samples) | 0.08747 (8 samples) | % | extracted buffer and bias |
+| offset_trimmed | ≤ 0.8 | 0.171 (8 samples) | 0.16 (8 samples) | 0.1165 (8 samples) | mV | extracted buffer and bias |
 | power | ≤ 10 | 5.445 | – | – | mW | extracted buffer and bias |
-| search_converges | ≤ 48 | 11 (8 samples) | 11 (8 samples) | 12 (8 samples) |  | model of the extracted buffer and bias |
-| model_agreement | ≤ 3 | 1.026 | – | – | dB | model and extracted buffer and bias |
+| search_converges | ≤ 48 | 10 (8 samples) | 9 (8 samples) | 10 (8 samples) |  | model of the extracted buffer and bias |
+| model_agreement | ≤ 3 | 1.035 | – | – | dB | model and extracted buffer and bias |
 | logic_bench | ≤ 0 | 0 | – | – |  | RTL in Icarus |
 | logic_reset | ≤ 0 | 0 | – | – |  | RTL in Icarus |
 | flow_setup_slack | ≥ 0 | 0.8969 | – | – | ns | RTL through the stock flow |
@@ -45,25 +45,25 @@ Every figure below is an ngspice simulation, except the logic's rows, which come
 | cal_switch_off_capacitance | ≤ 12.6 | 3.573 | 3.659 | 3.5 | fF | schematic |
 | odd_lever_sign | ≥ 1 | -6.256 | -9.79 | 0.9563 | ppm/LSB | extracted buffer and bias |
 | even_lever_sign | ≥ 1 | 7.165 | 3.458 | 8.871 | ppm/LSB | extracted buffer and bias |
-| odd_lever_reach | ≤ 0.75 | 1.379 (8 samples) | – | – |  | extracted buffer and bias |
-| even_lever_reach | ≤ 0.75 | 1.199 (8 samples) | – | – |  | extracted buffer and bias |
-| gain_before_trim | ≤ 3 | 2.637 (8 samples) | 5.805 (8 samples) | 1.073 (8 samples) | % | extracted buffer and bias |
-| offset_before_trim | ≤ 12.9 | 4.014 (8 samples) | 3.689 (8 samples) | 3.979 (8 samples) | mV | extracted buffer and bias |
+| odd_lever_reach | ≤ 0.75 | 1.479 (8 samples) | – | – |  | extracted buffer and bias |
+| even_lever_reach | ≤ 0.75 | 1.504 (8 samples) | – | – |  | extracted buffer and bias |
+| gain_before_trim | ≤ 3 | 3.038 (8 samples) | 4.682 (8 samples) | 1.311 (8 samples) | % | extracted buffer and bias |
+| offset_before_trim | ≤ 12.9 | 3.992 (8 samples) | 3.662 (8 samples) | 3.963 (8 samples) | mV | extracted buffer and bias |
 | dac_span | ≤ 0.02 | 0.005649 (8 samples) | 0.005818 (8 samples) | 0.01937 (8 samples) | % | extracted buffer and bias |
 | logic_differences | ≤ 0 | 0 (8 samples) | 0 (8 samples) | 0 (8 samples) |  | model of the extracted buffer and bias, RTL in Icarus |
 | settle_wait | ≤ 1470 | 583.1 | 1216 | 508.6 | ns | extracted buffer and bias |
-| model_reads_settled | ≤ 30 | 0.004951 (8 samples) | 5.691 (8 samples) | 0.001858 (8 samples) | uV | model of the extracted buffer and bias |
-| array_step_error | ≤ 0.5 | 0.09076 | 0.08571 | 0.1604 | LSB | extracted buffer and bias |
+| model_reads_settled | ≤ 30 | 0.004925 (8 samples) | 5.071 (8 samples) | 0.00186 (8 samples) | uV | model of the extracted buffer and bias |
+| array_step_error | ≤ 0.5 | 0.09077 | 0.08571 | 0.1604 | LSB | extracted buffer and bias |
 | buffer_headroom_slow_hot | ≥ 40 | – | 42.87 at temp=85 | – | mV | extracted buffer and bias |
 | buffer_output_common_mode_fast_low | ≥ 0.9 | – | – | 0.8266 at vdd=1.14 | V | extracted buffer and bias |
 | gain_error_trimmed_slow_hot | ≤ 0.1 | – | 0.02159 at temp=85 | – | % | extracted buffer and bias |
 | gain_before_trim_slow_hot | ≤ 3 | – | 1.082 at temp=85 | – | % | extracted buffer and bias |
-| sfdr_trimmed_slow_hot | ≥ 50 | – | 46.68 at temp=85 | – | dB | extracted buffer and bias |
+| sfdr_trimmed_slow_hot | ≥ 50 | – | 46.67 at temp=85 | – | dB | extracted buffer and bias |
 | bypass_level_fast_low | ≤ 30 | – | – | 4.864 at vdd=1.14 | uV | extracted buffer and bias |
 | switch_edge_slow_hot | ≤ 40 | – | 36.79 at temp=85 | – | ps | schematic |
 | logic_cells | ≤ 10000 | 9107 | – | – |  | RTL through the stock flow |
 
-With the drawn buffer and bias the channel meets its SFDR row before trim at every corner (56.4, 41.5 and 60.6 dB at tt, ss_cold and ff_hot), draws 5.4 mW at tt, and after trim reaches 57.9 dB at tt and 71.6 dB at ff_hot, 0.14 dB under the 58 dB stretch row at tt (`signoff/pending`). Every sample at every corner trims its gain error under 0.1% (worst 0.076%, ff_hot sample 8) and its offset under 0.8 mV, and every search settles within 12 iterations on the model, where `kenthal_cal` and `kenthal/search.py` reach the same codes at every iteration. Gain error and offset are taken through the calibration path, from the test DAC at the hold nodes to the outputs. The sampling switches' charge injection lies outside that path and the trim does not remove it, so from inp and inn in normal mode the gain is lower and the offset larger, and on one mismatch sample at ff_hot the offset exceeded 0.8 mV. With slow devices at 85 °C and 1.14 V the gain starts 1.08% from unity and trims to 0.022% (rows `gain_before_trim_slow_hot` and `gain_error_trimmed_slow_hot`). At ss_cold the odd lever works against the search's polarity, so the trim lowers the SFDR there from 41.5 to 38.3 dB, and the buffer's fifth harmonic (−46.5 dBc at reset codes) would keep that corner under 50 dB at any odd code. The trimmed SFDR also falls under 50 dB with typical devices at 0 °C and 1.14 V, for the same cause, and with slow devices at 85 °C and 1.14 V (46.7 dB, row `sfdr_trimmed_slow_hot`), where the headers raise the load most, so unity gain leaves the pair at its lowest current and the third harmonic leads. The model's SFDR lies 1.0 dB under the transistors' at tt. The logic passes its replay bench and reset test and the stock flow (setup slack 0.90 ns at the slow corner, hold slack 0.05 ns at the fast corner, no routing violations), and the planted faults `boot_cap_bottom_plate` (caught by `switch_on_resistance`), `tail_unit_width` (caught by `array_step_error`) and `settle_one_short` (caught by `logic_bench`) were caught in the same run. The rows that are not met stand in `signoff/pending` with their causes, the review's cases with their fixes in `doc/design_review.rst`, and the design failures and the attempts behind each open row in `doc/design_failures.rst`.
+With the drawn buffer and bias the channel meets its SFDR row before trim at every corner (56.4, 41.5 and 60.7 dB at tt, ss_cold and ff_hot), draws 5.4 mW at tt, and after trim reaches 57.9 dB at tt and 73.2 dB at ff_hot, 0.14 dB under the 58 dB stretch row at tt (`signoff/pending`). Every sample at every corner trims its gain error under 0.1% (worst 0.087%, ff_hot sample 2) and its offset under 0.8 mV, and every search settles within 10 iterations on the model, where `kenthal_cal` and `kenthal/search.py` reach the same codes at every iteration. Gain error and offset are taken through the calibration path, from the test DAC at the hold nodes to the outputs. The sampling switches' charge injection lies outside that path and the trim does not remove it, so from inp and inn in normal mode the gain is lower and the offset larger, and on one mismatch sample at ff_hot in a run of commit 4c81c98 the offset exceeded 0.8 mV. With slow devices at 85 °C and 1.14 V the gain starts 1.08% from unity and trims to 0.022% (rows `gain_before_trim_slow_hot` and `gain_error_trimmed_slow_hot`). At ss_cold the odd lever works against the search's polarity, so the trim lowers the SFDR there from 41.5 to 38.3 dB, and the buffer's fifth harmonic (−46.5 dBc at reset codes) would keep that corner under 50 dB at any odd code. The trimmed SFDR also falls under 50 dB with typical devices at 0 °C and 1.14 V, for the same cause, and with slow devices at 85 °C and 1.14 V (46.7 dB, row `sfdr_trimmed_slow_hot`), where the headers raise the load most, so unity gain leaves the pair at its lowest current and the third harmonic leads. The model's SFDR lies 1.0 dB under the transistors' at tt. The logic passes its replay bench and reset test and the stock flow (setup slack 0.90 ns at the slow corner, hold slack 0.05 ns at the fast corner, no routing violations), and the planted faults `boot_cap_bottom_plate` (caught by `switch_on_resistance`), `tail_unit_width` (caught by `array_step_error`) and `settle_one_short` (caught by `logic_bench`) were caught in the same run. The rows that are not met stand in `signoff/pending` with their causes, the review's cases with their fixes in `doc/design_review.rst`, and the design failures and the attempts behind each open row in `doc/design_failures.rst`.
 
 ## Layout
 
@@ -95,9 +95,9 @@ The figures below come from the sfdr runs of the same CI run (nominal devices), 
 | Rounds on transistors | 1 | 1 | 1 | |
 | Model against the buffer at the converged codes | 29.0 | 12.6 | 13.6 | µV |
 | Largest step error of an array (row array_step_error) | 0.091 | 0.086 | 0.160 | LSB |
-| SFDR after trim, transistors (model) | 57.86 (56.83) | 38.35 (38.77) | 71.63 (66.80) | dB |
+| SFDR after trim, transistors (model) | 57.86 (56.83) | 38.35 (38.77) | 73.17 (66.80) | dB |
 
-At every corner the transistors' estimate signs at the model's converged codes agree with the model's, so one round suffices. At tt the model's SFDR at the trimmed codes is 1.0 dB below the transistors' (row `model_agreement`, at most 3 dB). With the logic's 147-cycle wait the model reads every level within 5.7 µV of its settled value at every corner and sample (row `model_reads_settled`), and with 57 to 59 cycles at tt it read up to 39.4 µV off, so the wait matters in the model.
+At every corner the transistors' estimate signs at the model's converged codes agree with the model's, so one round suffices. At tt the model's SFDR at the trimmed codes is 1.0 dB below the transistors' (row `model_agreement`, at most 3 dB). With the logic's 147-cycle wait the model reads every level within 5.1 µV of its settled value at every corner and sample (row `model_reads_settled`), and with 57 to 59 cycles at tt it read up to 39.6 µV off, so the wait matters in the model.
 
 The planted fault `tests/faults/tail_unit_width.patch` gives bit 0 of every tail array two fingers in the schematic and the layout alike, so LVS passes and the trim absorbs it. The `arrays` bench reads a step error of 1.00 to 1.16 LSB with it, which fails `array_step_error` at every corner.
 
@@ -105,26 +105,26 @@ The planted fault `tests/faults/tail_unit_width.patch` gives bit 0 of every tail
 
 `rtl/kenthal_cal.sv` runs the search in hardware from a 100 MHz clock (`doc/logic.md`). It reads all 64 x with `bypass` high and then all 64 y, and waits `SETTLE_CYCLES` = 147 cycles (1.47 µs) after every change of `dac`, `cal` or `bypass`. The wait comes from the `settle` bench, which runs the logic's own sequence on the real loads: at ss_cold outp − outn takes 1.22 µs to come within 30 µV after `bypass` falls and the hold nodes recharge from vss, against 0.58 µs at tt and 0.51 µs at ff_hot, where a one-code step is the slowest (row `settle_wait`). The bench drops the sampling switches and holds the hold nodes with two ideal 70 Ω switches while `cal` is low, which is listed in `signoff/pending`. `make settle_full` runs all 129 changes of one iteration and found no change slower than the bench's subset at any corner. The flow builds the logic in 9,107 cells.
 
-`make cosim` runs the logic in the transistor channel through one self-measurement at tt: ngspice holds the whole channel with the extracted buffer and bias, and `kenthal_cal` runs in Icarus through d_cosim with a successive-approximation bench digitizer (`tb/kenthal_cosim.sv`). In its run on this version every one of the 128 readings lay within 0.41 µV of the level that a DC sweep of the same channel gives at that code, every code equalled the DC sweep's, and the first update (160, 160, 160, 160 at 215.7 µs) matched `kenthal/search.py` on the same readings. The run took 18.7 CPU-minutes while other runs shared the machine, against 9.3 alone on the previous version.
+`make cosim` runs the logic in the transistor channel through one self-measurement at tt: ngspice holds the whole channel with the extracted buffer and bias, and `kenthal_cal` runs in Icarus through d_cosim with a successive-approximation bench digitizer (`tb/kenthal_cosim.sv`). In its run on this version every one of the 128 readings lay within 0.40 µV of the level that a DC sweep of the same channel gives at that code, every code equalled the DC sweep's, and the first update (160, 160, 160, 160 at 215.7 µs) matched `kenthal/search.py` on the same readings. The run took 13.6 CPU-minutes while other runs shared the machine, against 9.3 alone on an earlier version.
 
 ## Crossed corners
 
 `make crossed` runs every block bench at four corners that the locked three don't cover: ss at 1.14 V and 85 °C (ss_hot), ff at 1.14 V and 85 °C (ff_hot_low), ss devices with bcs passives at 1.14 V and 0 °C (ss_bcs), and ff devices with wcs passives at 1.26 V and 85 °C (ff_wcs). The table it writes is `doc/crossed_corners.md` (schematics). On the first cut these runs showed a tail margin of −24 mV and an output common mode of 0.745 V at ff_hot_low, 254 µV of bypass level error there, a 43.6 ps switch gate fall at ss_hot and a failed operating point of the boot switch at ss_bcs. The switch and the bypass now meet their rows at every crossed corner. With the rsil and thick-oxide share of the bias resistor the tail margin reads 42.8 mV at ss_hot, and the buffer misses its tail margin only at ss_bcs (30.6 mV), where the low resistors raise the bias current while the slow tails need the most overdrive, and its output common mode at ss_hot, ff_hot_low and ss_bcs (0.898, 0.827 and 0.898 V). Four cases stand as rows at the locked corners with `at` (`buffer_headroom_slow_hot`, `buffer_output_common_mode_fast_low`, `bypass_level_fast_low` and `switch_edge_slow_hot`), and the attempts at them are in `doc/design_failures.rst`.
 
-The trim is judged at ss, 85 °C and 1.14 V by the rows `gain_error_trimmed_slow_hot`, `gain_before_trim_slow_hot` and `sfdr_trimmed_slow_hot`. `make crossed_trim` runs the trim at the twelve crossings of typical, slow and fast devices with 1.14 and 1.26 V and 0 and 85 °C on the extracted buffer and bias at nominal devices. In its run on this version the gain started between 0.10 and 1.87% from unity and trimmed under 0.1% at every crossing, at most 0.095% with fast devices at 85 °C and 1.14 V, in 65 CPU-minutes on 6 cores.
+The trim is judged at ss, 85 °C and 1.14 V by the rows `gain_error_trimmed_slow_hot`, `gain_before_trim_slow_hot` and `sfdr_trimmed_slow_hot`. `make crossed_trim` runs the trim at the twelve crossings of typical, slow and fast devices with 1.14 and 1.26 V and 0 and 85 °C on the extracted buffer and bias at nominal devices. In its run on this version the gain started between 0.10 and 1.87% from unity and trimmed under 0.1% at every crossing, at most 0.095% with fast devices at 85 °C and 1.14 V, in 43 CPU-minutes on 3 cores while other runs shared the machine.
 
 ## Run time
 
-The CI run of commit c9c0808 on a clean clone with an empty HOME took 63 minutes on 8 cores and 337 CPU-minutes (`bash .ci/run`), over the 200 CPU-minutes that a 2-core machine allows, against 36 minutes and 168 CPU-minutes on the version before the bias resistor took its rsil and thick-oxide share; the cause of the rise is not yet found, and the row `ci_time` in `signoff/pending` holds it. The costs below are CPU time on one core. The trim's, the thru's in CI and the trim's parts come from the run logs of that CI run, where eight runs shared the machine and the trim bench still ran a 25th trim at ss, 85 °C and 1.14 V that the sfdr run there now serves; the others come from `signoff sim` runs of single benches and make targets on earlier versions.
+The CI run of commit e2bde7c on a clean clone with an empty HOME took 45 minutes on 8 cores and 221 CPU-minutes (`bash .ci/run`), over the 200 CPU-minutes that a 2-core machine allows, against 36 minutes and 168 CPU-minutes on the version before the bias resistor took its rsil and thick-oxide share; the cause of the rise is not yet found, and the row `ci_time` in `signoff/pending` holds it. The costs below are CPU time on one core. The trim's, the thru's in CI and the trim's parts come from the run logs of that CI run, where eight runs shared the machine; the others come from `signoff sim` runs of single benches and make targets on earlier versions.
 
 | Run | CPU | Runs in CI |
 |---|---|---|
-| `trim`: 3 path sweeps, 26 or 27 buffer sweeps, 4 unit sweeps, 4 sequence transients and the searches in Icarus | 224 to 394 s in CI, 115 to 143 s alone before the bias change | 24, and 4 inside `sfdr` |
-| Of which path sweeps, 64 DAC codes through the whole calibration path | 40 to 74 s a trim | |
-| Of which buffer sweeps, 64 hold levels | 62 to 129 s a trim | |
-| Of which unit sweeps of the four arrays | 33 to 128 s a trim | |
-| Of which the sequence transients of the calibration path | 45 to 76 s a trim | |
-| `thru` (161 ns, trapezoidal rule, 100 ps step limit) | 4.3 to 6.1 min alone, 7.2 to 10.1 min inside `sfdr` in CI | 3, and 4 inside `sfdr` |
+| `trim`: 3 path sweeps, 26 or 27 buffer sweeps, 4 unit sweeps, 4 sequence transients and the searches in Icarus | 158 to 252 s in CI, 115 to 143 s alone before the bias change | 24, and 4 inside `sfdr` |
+| Of which path sweeps, 64 DAC codes through the whole calibration path | 30 to 53 s a trim | |
+| Of which buffer sweeps, 64 hold levels | 32 to 54 s a trim | |
+| Of which unit sweeps of the four arrays | 12 to 68 s a trim | |
+| Of which the sequence transients of the calibration path | 38 to 47 s a trim | |
+| `thru` (161 ns, trapezoidal rule, 100 ps step limit) | 4.3 to 6.1 min alone, 6.9 to 7.4 min inside `sfdr` in CI | 3, and 4 inside `sfdr` |
 | `sfdr` (trim, switch transient, thru, model's thru) | 8.2 to 9.7 min alone | 4 |
 | `settle` (seven pieces of the logic's sequence) | 61 to 83 s | 3 |
 | `lever_map` (27 buffer sweeps) | about 1.5 min | 3, and 8 samples at tt |
@@ -133,9 +133,9 @@ The CI run of commit c9c0808 on a clean clone with an empty HOME took 63 minutes
 | `flow` (stock OpenROAD flow of `kenthal_cal`) | 14.4 to 17.6 min | 1 |
 | `make cosim` (d_cosim run of one self-measurement) | 9.3 min | none |
 
-The thru transient integrates with the trapezoidal rule under a 100 ps step limit, which takes a quarter fewer iterations than gear under 50 ps and meets the 8-minute budget at every corner when it runs alone. ngspice evaluates every device at every Newton iteration, so the idle test DAC still costs about half of a thru run. Before the bias change the trim met the 3-minute budget alone (115 to 143 s). In the CI run of commit c9c0808 the 25 trims of the `trim` bench took 224 to 394 s while eight runs shared the machine, with 2.4 to 5.0 s a buffer sweep against 0.9 s alone before the change. Merging the extracted buffer's 1,900 fingers into 261 multiplied devices cut a `buffer_dc` run from 3.9 to 0.8 CPU-minutes with the same figures. `make` runs its four benches side by side.
+The thru transient integrates with the trapezoidal rule under a 100 ps step limit, which takes a quarter fewer iterations than gear under 50 ps and meets the 8-minute budget at every corner when it runs alone. ngspice evaluates every device at every Newton iteration, so the idle test DAC still costs about half of a thru run. Before the bias change the trim met the 3-minute budget alone (115 to 143 s). In the CI run of commit e2bde7c the 24 trims of the `trim` bench took 158 to 252 s while eight runs shared the machine, with 1.2 to 2.1 s a buffer sweep against 0.9 s alone before the change. Merging the extracted buffer's 1,900 fingers into 261 multiplied devices cut a `buffer_dc` run from 3.9 to 0.8 CPU-minutes with the same figures. `make` runs its four benches side by side.
 
-`make mismatch` ran the trim over 30 fixed-seed samples at tt on the extracted buffer and bias, each searched on its own model and confirmed on transistors, 28 in one round and 2 in two. Every sample trims its gain error under 0.1% (worst −0.046%, sample 6, sigma 0.019%) and its offset under 0.8 mV (worst −0.141 mV, sample 26, sigma 0.072 mV), and every search settles within 22 iterations. `kenthal_cal` reached the codes of `kenthal/search.py` at every iteration of every sample. Four samples start with a gain error over 3% (worst 3.83%, sample 30), inside the reach of p1 + p2 but over the `gain_before_trim` row. The run also trimmed nominal devices at tt and 85 °C, for the rows with `at`, and took 153 CPU-minutes on 6 cores while other runs shared the machine.
+`make mismatch` ran the trim over 30 fixed-seed samples at tt on the extracted buffer and bias of this version, each searched on its own model and confirmed on transistors, 29 in one round and 1 in two. Every sample trims its gain error under 0.1% (worst −0.046%, sample 30, sigma 0.024%) and its offset under 0.8 mV (worst +0.182 mV, sample 19, sigma 0.093 mV), and every search settles within 11 iterations. `kenthal_cal` reached the codes of `kenthal/search.py` at every iteration of every sample. Two samples start with a gain error over 3% (worst 3.11%, sample 13), inside the reach of p1 + p2 but over the `gain_before_trim` row. Its 30 trims took 115 CPU-minutes on 4 cores while other runs shared the machine.
 
 ## Set-up
 

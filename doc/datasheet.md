@@ -75,7 +75,7 @@ The logic has no register interface. Its outputs are registers with these reset 
 | GAIN_POLARITY to EVEN_POLARITY | 1, 1, −1, −1 | Lever polarities of `kenthal/levers.py` |
 | GAIN_ZONE to EVEN_ZONE (numerator and denominator) | 3/10000, 3/1, 1/503316480000, 1/122880000 | Dead zones of the four estimates |
 
-In a mixed-signal run (`make cosim`, ngspice with `kenthal_cal` in Icarus through d_cosim, at tt) the logic drove the whole transistor channel through one self-measurement with its own 147-cycle waits and a successive-approximation bench digitizer. Every one of its 128 readings lay within 0.41 µV of the level that a DC sweep of the same channel gives at that code, every code equalled the DC sweep's, and its first update (160, 160, 160 and 160 at 215.7 µs) matched `kenthal/search.py` on the same readings. The run took 9.3 CPU-minutes.
+In a mixed-signal run (`make cosim`, ngspice with `kenthal_cal` in Icarus through d_cosim, at tt) the logic drove the whole transistor channel through one self-measurement with its own 147-cycle waits and a successive-approximation bench digitizer. Every one of its 128 readings lay within 0.40 µV of the level that a DC sweep of the same channel gives at that code, every code equalled the DC sweep's, and its first update (160, 160, 160 and 160 at 215.7 µs) matched `kenthal/search.py` on the same readings. Its run on this version took 13.6 CPU-minutes while other runs shared the machine.
 
 `freeze` and `override` abort the iteration in progress, and `freeze` wins when both are asserted. Both pass through two-stage synchronisers, and you must hold the tester's codes steady while `override` is asserted.
 
@@ -105,16 +105,16 @@ The figures come from `signoff run signoff/kenthal.toml` in the CI run of this v
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit | Source |
 |---|---|---|---|---|---|---|
-| channel_typ | ≥ 45 | 56.42 | – | – | dB | extracted buffer and bias |
-| channel | ≥ 40 | 56.42 | 41.5 | 60.65 | dB | extracted buffer and bias |
+| channel_typ | ≥ 45 | 56.44 | – | – | dB | extracted buffer and bias |
+| channel | ≥ 40 | 56.44 | 41.51 | 60.71 | dB | extracted buffer and bias |
 | bias_startup | ≤ 5 | 0 | 0.02702 | 0.0015 | us | extracted buffer and bias |
-| sfdr_trimmed | ≥ 50 | 57.86 | 38.35 | 71.63 | dB | extracted buffer and bias |
+| sfdr_trimmed | ≥ 50 | 57.86 | 38.35 | 73.17 | dB | extracted buffer and bias |
 | sfdr_trimmed_typ | ≥ 58 | 57.86 | – | – | dB | extracted buffer and bias |
-| gain_error_trimmed | ≤ 0.1 | 0.04634 (8 samples) | 0.03762 (8 samples) | 0.07563 (8 samples) | % | extracted buffer and bias |
-| offset_trimmed | ≤ 0.8 | 0.105 (8 samples) | 0.1701 (8 samples) | 0.1877 (8 samples) | mV | extracted buffer and bias |
+| gain_error_trimmed | ≤ 0.1 | 0.03461 (8 samples) | 0.03573 (8 samples) | 0.08747 (8 samples) | % | extracted buffer and bias |
+| offset_trimmed | ≤ 0.8 | 0.171 (8 samples) | 0.16 (8 samples) | 0.1165 (8 samples) | mV | extracted buffer and bias |
 | power | ≤ 10 | 5.445 | – | – | mW | extracted buffer and bias |
-| search_converges | ≤ 48 | 11 (8 samples) | 11 (8 samples) | 12 (8 samples) |  | model, parameters from the extracted buffer and bias |
-| model_agreement | ≤ 3 | 1.026 | – | – | dB | model against the extracted buffer and bias |
+| search_converges | ≤ 48 | 10 (8 samples) | 9 (8 samples) | 10 (8 samples) |  | model, parameters from the extracted buffer and bias |
+| model_agreement | ≤ 3 | 1.035 | – | – | dB | model against the extracted buffer and bias |
 | logic_bench | ≤ 0 | 0 | – | – |  | RTL in Icarus |
 | logic_reset | ≤ 0 | 0 | – | – |  | RTL in Icarus |
 | flow_setup_slack | ≥ 0 | 0.8969 | – | – | ns | RTL through the OpenROAD flow |
@@ -123,7 +123,7 @@ The figures come from `signoff run signoff/kenthal.toml` in the CI run of this v
 
 <!-- end of results -->
 
-The trim at nominal devices reads as follows at each corner, from the sfdr runs of the same CI run. The search runs on the real-number model, and the gain error and offset after trim are confirmed by one sweep of the whole calibration path on transistors. Gain error and offset are taken through the calibration path, from the test DAC at the hold nodes to the outputs. The sampling switches' charge injection lies outside that path and the trim does not remove it, so from inp and inn in normal mode the gain is lower and the offset larger, and on one mismatch sample at ff_hot the offset exceeded 0.8 mV.
+The trim at nominal devices reads as follows at each corner, from the sfdr runs of the same CI run. The search runs on the real-number model, and the gain error and offset after trim are confirmed by one sweep of the whole calibration path on transistors. Gain error and offset are taken through the calibration path, from the test DAC at the hold nodes to the outputs. The sampling switches' charge injection lies outside that path and the trim does not remove it, so from inp and inn in normal mode the gain is lower and the offset larger, and on one mismatch sample at ff_hot in a run of commit 4c81c98 the offset exceeded 0.8 mV.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
@@ -134,11 +134,11 @@ The trim at nominal devices reads as follows at each corner, from the sfdr runs 
 | Model against the buffer at the converged codes | 29.0 | 12.6 | 13.6 | µV |
 | Gain error after trim, transistors (model) | +0.0240 (+0.0213) | −0.0135 (−0.0149) | −0.0452 (−0.0417) | % |
 | Offset after trim | −0.0001 | 0.0000 | −0.0007 | mV |
-| SFDR after trim, transistors | 57.86 | 38.35 | 71.63 | dB |
+| SFDR after trim, transistors | 57.86 | 38.35 | 73.17 | dB |
 | SFDR after trim, model | 56.83 | 38.77 | 66.80 | dB |
 | Power | 5.45 | 3.63 | 7.79 | mW |
 
-At every corner the transistors' estimate signs at the model's converged codes agree with the model's, so one round suffices. At ss_cold the odd lever works against its polarity (row `odd_lever_sign`), so the search runs p3 and p4 to 0 and the trimmed SFDR (38.3 dB) falls below the untrimmed one (41.5 dB). The trimmed SFDR also falls under 50 dB with typical devices at 0 °C and 1.14 V, for the same cause, and with slow devices at 85 °C and 1.14 V, where the trim ends at codes 85, 85, 0 and 0 and reads 46.7 dB (row `sfdr_trimmed_slow_hot`): the headers raise the load most there, so unity gain leaves the pair at its lowest current, and the third harmonic leads. At tt the model reads 1.0 dB less SFDR than the transistors (row `model_agreement`, at most 3 dB), and the trimmed 57.9 dB lies 0.14 dB under the 58 dB stretch row. At ff_hot the model reads 4.8 dB less, and the specification compares the two at tt alone.
+At every corner the transistors' estimate signs at the model's converged codes agree with the model's, so one round suffices. At ss_cold the odd lever works against its polarity (row `odd_lever_sign`), so the search runs p3 and p4 to 0 and the trimmed SFDR (38.3 dB) falls below the untrimmed one (41.5 dB). The trimmed SFDR also falls under 50 dB with typical devices at 0 °C and 1.14 V, for the same cause, and with slow devices at 85 °C and 1.14 V, where the trim ends at codes 85, 85, 0 and 0 and reads 46.7 dB (row `sfdr_trimmed_slow_hot`): the headers raise the load most there, so unity gain leaves the pair at its lowest current, and the third harmonic leads. At tt the model reads 1.0 dB less SFDR than the transistors (row `model_agreement`, at most 3 dB), and the trimmed 57.9 dB lies 0.14 dB under the 58 dB stretch row. At ff_hot the model reads 6.4 dB less, and the specification compares the two at tt alone.
 
 `make crossed_trim` runs the trim at nominal devices at the twelve crossings of typical, slow and fast devices with 1.14 and 1.26 V and 0 and 85 °C. In its run on this version the gain started between 0.10 and 1.87% from unity and trimmed under 0.1% at every crossing, at most 0.095% with fast devices at 85 °C and 1.14 V.
 
@@ -146,11 +146,11 @@ At every corner the transistors' estimate signs at the model's converged codes a
 
 | Figure over 30 samples | Worst | Sample | Mean | Sigma | Unit |
 |---|---|---|---|---|---|
-| Gain error after trim | −0.0463 | 6 | −0.0037 | 0.0190 | % |
-| Offset after trim | −0.141 | 26 | −0.0111 | 0.0716 | mV |
-| Search iterations on the model | 22 | 19 | | | |
+| Gain error after trim | −0.0459 | 30 | −0.0076 | 0.0242 | % |
+| Offset after trim | +0.182 | 19 | +0.0206 | 0.0933 | mV |
+| Search iterations on the model | 11 | 23 | | | |
 
-Every sample meets the gain error and offset rows, 28 of them in one round and samples 6 and 27 in two, where the transistors' gain or offset sign at the model's codes differed from the model's. The model's gain error at the final codes lies within 0.0037% of the transistors'. `kenthal_cal` on each sample's model reached the codes of `kenthal/search.py` at every iteration. Four samples start with a gain error over 3% (worst 3.83%, sample 30), inside the reach of p1 + p2 but over the `gain_before_trim` row.
+Every sample meets the gain error and offset rows, 29 of them in one round and sample 3 in two, where the transistors' gain sign at the model's codes differed from the model's. The model's gain error at the final codes lies within 0.0042% of the transistors'. `kenthal_cal` on each sample's model reached the codes of `kenthal/search.py` at every iteration. Two samples start with a gain error over 3% (worst 3.11%, sample 13), inside the reach of p1 + p2 but over the `gain_before_trim` row.
 
 ## Curves
 
