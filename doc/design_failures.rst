@@ -251,3 +251,11 @@ Three designs were tried, each with DC phase sweeps of the schematic buffer and 
 3. The degeneration. Rx of five units in series (1.25 units) read 49.2 to 55.9 dB at ss, 85 °C and 1.14 V, but tt fell from 52.0 to 56.9 dB to 49.6 to 52.7 dB and ff at 1.26 V and 0 °C to 44.2 to 48.2 dB. Rs units 2 µm long in place of 1.75 µm read 50.0 to 52.9 dB there and 43.4 to 45.9 dB at tt, and 1.5 µm long (with MDX at 51 µm) 40.5 to 40.8 dB there. The cross pair's cancellation is set against the main pair at tt, and these move every corner together. Not taken.
 
 With each crossing run at its own MDX, scaled by the bias reference's current there so that the cross current stays at its tt value everywhere, ss at 85 °C and 1.14 V read 51.6 to 53.7 dB, but the unity code at ff_hot fell to 27 to 104, where codes 128 gave a gain of 1.042, and such a current needs a second reference beside the beta multiplier. A 40 µm thick-oxide NMOS held on from vdd under MDX, tried as a cross bias that rises where the headers' resistance does, lowered the untrimmed gain by the same 1.3 to 1.4% at tt, ss_cold, ff_hot and ss at 85 °C and 1.14 V (DC sweeps of the schematic), so it does not single out that crossing. The headers cannot be widened to take their share out of the load, because their leakage in bypass already puts ``dac_span`` at 0.019% against 0.02% at ff_hot. The miss stands in ``signoff/pending``.
+
+Bias: MRB beyond 20 µm of a substrate tie
+-----------------------------------------
+MRB, the bias's 12.7 µm thick-oxide NMOS, stood in the resistor row with ties only at the row's ends and in the core row below, so the lower part of its active lay up to 22.90 µm from a tie, over LU.b's 20 µm. The kit's KLayout deck passed it, because it judges each active shape as a whole and MRB's upper end lies near the ring. A ptap1 now stands beside MRB (14.17 µm at most in the bias), and ``make latchup`` (``kenthal/latchup.py``) measures every part of every shape in both drawn cells as part of ``make check``.
+
+Buffer sweeps that fell to a transient operating point
+------------------------------------------------------
+With that tie, Magic lists the bias's devices in another order, and the trims of ss_cold samples 2 and 3 stopped at the first point of a buffer sweep at tail codes 255, 255, 128, 128: dynamic gmin stepping failed, and run alone so did true gmin and source stepping. Run alone on the 24 trim samples of CI at four code sets, 3 of 96 sweeps failed with ngspice's default gmin factor of 10 and none with 3, and nine sweeps that converged either way moved by at most 1 nV. Buffer sweeps now step gmin by a factor of 3 (``kenthal/channel.py``). The new device order also changes which mismatch values each sample draws, so the sampled rows read other values than before.

@@ -14,6 +14,8 @@ import math
 import sys
 from pathlib import Path
 
+import klayout.db as db
+
 from .measure import MeasurementError
 
 LIMIT_UM = 20.0
@@ -29,17 +31,8 @@ PWELL_BLOCK = (46, 21)
 DIGISUB = (60, 0)
 
 
-def _db():
-    try:
-        import klayout.db as db
-    except ImportError as error:
-        raise MeasurementError(f"KLayout's Python module is missing, so latch-up spacing cannot be measured: {error}") from None
-    return db
-
-
 def read(path):
     """The layout's one top cell, failing on a missing, unreadable or empty file."""
-    db = _db()
     path = Path(path)
     if not path.exists():
         raise MeasurementError(f"{path} is missing")
@@ -56,7 +49,6 @@ def read(path):
 
 def regions(layout, top):
     """N+Activ in PWell and the substrate ties, as merged regions in database units."""
-    db = _db()
 
     def shapes(pair):
         index = layout.find_layer(*pair)
@@ -75,7 +67,6 @@ def regions(layout, top):
 
 def beyond(nactiv, ties, radius, dbu):
     """The parts of nactiv farther than radius (um) from every tie."""
-    db = _db()
     if ties.is_empty():
         return nactiv.dup()
     r = radius / dbu

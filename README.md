@@ -73,7 +73,7 @@ The buffer with its four tail arrays and the bias are drawn by `layout/buffer.py
 |---|---|---|---|---|---|
 | DRC (PDK's KLayout deck), buffer and bias | 0 errors | 0 | – | – | |
 | LVS, buffer and bias | match | match | – | – | |
-| LU.b, farthest N+Activ from a substrate tie (`make latchup`), buffer and bias | ≤ 20 | 14.17 | – | – | µm |
+| LU.b, farthest N+Activ from a substrate tie (`make latchup` on the drawn GDS), buffer and bias | ≤ 20 | 14.17 | – | – | µm |
 | buffer_headroom | ≥ 40 | 70.44 | 67.33 | 58.51 | mV |
 | buffer_input_capacitance | ≤ 132 | 124.9 | 123.5 | 128 | fF |
 
